@@ -8,8 +8,8 @@ XM1a fold_mirror vinn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.
 XM1b fold_out vinp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * FOLDING CURRENT SOURCES
-XR2a vdd s2a vss sky130_fd_pr__res_high_po w=2.85 l=83   $ 9.6 kOhm, 0.14 V drop cuts M2's share of offset and noise
-XR2b vdd s2b vss sky130_fd_pr__res_high_po w=2.85 l=83
+XR2a vdd s2a vss sky130_fd_pr__res_high_po w=2.85 l=166   $ 19 kOhm, 0.25 V drop cuts M2's share of offset and noise
+XR2b vdd s2b vss sky130_fd_pr__res_high_po w=2.85 l=166
 XM2a fold_mirror vbp s2a vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58   $ 12 Iu, plain pfet since its gate is free
 XM2b fold_out vbp s2b vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
@@ -20,7 +20,7 @@ XM3b vo1 vbp_cas fold_out vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 ad=17.4 as=
 * NMOS CASCODE MIRROR
 XM4ca md vbn_cas m4a vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4cb vo1 vbn_cas m4b vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4a m4a md vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ 72 um2 for offset, Vdsat 0.18 V keeps vo1 free down to 0.4 V
-XM4b m4b md vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XM4a m4a md vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58   $ 200 um2 against flicker noise and offset, Vdsat 0.18 V
+XM4b m4b md vss vss sky130_fd_pr__nfet_01v8 w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 .ends input_stage
