@@ -5,11 +5,11 @@ XCm vout fold_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.8 pF, gm1 / Cc sets
 XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 98 fF
 
 * HEAVY-LOAD DAMPING
-XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=430   $ 400 kOhm, vo1 resistive above 1 / (RD CD)
-XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=120 l=120   $ 29 pF, doublet near 14 kHz
+XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=355   $ 330 kOhm, vo1 resistive above 1 / (RD CD)
+XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=120 l=120   $ 29 pF, doublet near 17 kHz
 
 * LIGHT-LOAD DAMPING
 XRl vo1 nl vss sky130_fd_pr__res_high_po w=0.35 l=8   $ 8.4 kOhm, damps the Cc_miller inner loop at 10 to 100 MHz
-XCl nl vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1 pF
+XCl nl vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7   $ 0.7 pF, small against vo1 at the 10 nF crossing
 
 .ends compensation
