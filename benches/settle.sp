@@ -17,6 +17,7 @@ Cload load 0 {cload}
 save v(vout) v(ref) i(vload)
 tran 20n 450u
 let error = abs(v(vout) - v(ref))
+wrdata settle.dat v(vout) v(ref)
 
 * BAND ENTRY
 * The last crossing of 4 mV before the next step is the entry into the band. A window that
