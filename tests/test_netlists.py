@@ -114,3 +114,21 @@ def test_leaf_ports_match_top_level_use():
         if tokens[0][0] in "Xx":
             nodes, cell, _ = split_instance(tokens)
             assert len(nodes) == len(ports[cell]), f"{TOP_CELL}.spice:{number}: {cell} port count"
+
+
+# MATCHED DEVICES
+
+MATCHED = {
+    "input_stage": [("XM1a", "XM1b"), ("XR2a", "XR2b"), ("XM2a", "XM2b"), ("XM3a", "XM3b"), ("XM4a", "XM4b"), ("XM4ca", "XM4cb")],
+}
+
+
+@pytest.mark.parametrize("cell", sorted(MATCHED))
+def test_matched_devices_are_equal(cell):
+    devices = {}
+    for _, tokens in element_lines(SPICE / f"{cell}.spice"):
+        _, model, params = split_instance(tokens)
+        devices[tokens[0]] = (model, params)
+    for left, right in MATCHED[cell]:
+        assert left in devices and right in devices, f"{cell}: {left} or {right} is missing"
+        assert devices[left] == devices[right], f"{cell}: {left} and {right} differ"

@@ -1,0 +1,92 @@
+# kindly-load
+
+kindly-load is a reference buffer for SKY130 power-management chips. It copies a 0.8 to 1.2 V reference onto a pin and stays stable with any decoupling capacitor from none to 100 nF, with no series resistance. It is a three-stage class-AB unity-gain follower with hybrid cascode compensation: a folded-cascode first stage, a non-inverting current-mirror second stage and a push-pull output stage with a feedforward transconductor. The supply is 1.62 to 1.98 V over -40 to 85 C.
+
+## Block diagram
+
+```
+                 +--------------------------------- Cc_miller 9.8 pF ---------------------+
+                 v                                                                        |
+ vref ---> (+) input_stage --- vo1 --+--> mirror_stage --- vo2 --> output_stage (Mp) --+--+--> vout
+ vsense -> (-)  fold_out             |    M5, M6a:M6b = 1:2         ^                  |
+                fold_mirror <--------|---------- Cc_q 98 fF --------+                  |
+                                     +--> output_stage (Mn, feedforward) --------------+
+                                     +--> RD 330 k + CD 29 pF to vss   (heavy load)
+                                     +--> RL 8.4 k + CL 0.7 pF to vss  (light load)
+
+ bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas
+ vsense is tied to vout at the pin.
+```
+
+The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. Near the operating point the clamp's 1/gm load holds the stage-2 gain near 1.5, so the heavy-load loop is a single integrator through RD. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 3% between a 0.8 V and a 1.2 V reference.
+
+## Results
+
+Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` (2026-12-24), on the schematic with estimated wire loads. Each row is held at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low) unless its corner is named. Worst is the worst figure over every corner and load.
+
+| Row | Limit | Typical | Worst | Where | Status |
+|---|---|---|---|---|---|
+| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.073 mV | 0.073 mV | typical, 100 pF | met |
+| Follower error, 0 to 100 nF | at most 2 mV | 0.073 mV | 0.141 mV | fast_hot, 1 nF | met |
+| Start-up to 4 mV, 1 nF, 1 us and 1 ms ramps | at most 50 us | 21.9 us | 29.7 us | slow_cold, 1 us ramp | met |
+| Open-loop DC gain | at least 85 dB | 100.9 dB | 95.4 dB | fast_hot | met |
+| Phase margin, 0 to 100 nF | at least 45 deg | 54.8 deg | 54.8 deg | typical, 10 nF | met |
+| Gain margin, 0 to 100 nF | at least 8 dB | 12.8 dB | 11.9 dB | slow_cold, 100 pF | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.70 mV | 0.74 mV | fast_hot | met |
+| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 75.0 nV/rtHz | | | met |
+| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 14.6 us | 22.5 us | slow_cold | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 28.5 us | 31.4 us | slow_cold | met |
+| Quiescent current (typical only) | at most 70 uA | 65.8 uA | | | met |
+| Model against transistors, 500 pF | at most 15% | | | | open, no model yet |
+| Settling, 100 pF (stretch) | at most 1 us | 1.04 us | 1.50 us | slow_cold | missed |
+| Open-loop DC gain (stretch) | at least 100 dB | 100.9 dB | 95.4 dB | fast_hot | missed |
+
+The project's own rows hold what the design review asked for:
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.11 mV | slow_cold, 100 pF | met |
+| Peak output current into 100 nF, source and sink | at least 2 mA | 4.6 mA | slow_cold, sink | met |
+| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 66.7 uA | 0.8 V | met |
+| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 19.3 dB | typical, 10 pF | met |
+| Cc_miller inner loop, outer loop opened, gain margin | at least 8 dB | 15.1 dB | fast_hot, 0 pF | met |
+| Cc_miller inner loop, outer loop opened, phase margin | at least 45 deg | 16.6 deg | typical, 10 pF | open |
+| Phase margin that Cc_q adds at 10 and 100 pF | at least 10 deg | -4.2 deg | slow_cold, 10 pF | open |
+
+Every open item, with its reason, is listed in `signoff/pending`, which CI prints. The last line of a run is SIGNOFF OPEN while that list is not empty. Only a last line of SIGNOFF PASS is signed off.
+
+## Ports
+
+| Port | Direction | Range | Notes |
+|---|---|---|---|
+| vdd | supply | 1.62 to 1.98 V | |
+| vss | ground | 0 V | substrate |
+| vref | input | 0.8 to 1.2 V | gate of the input pair only |
+| vout | output | 0.8 to 1.2 V | 0 to 100 nF to vss, no series resistance needed |
+| vsense | input | equal to vout | feedback sense, tied to vout at the pin |
+
+## Use
+
+| Command | What it does |
+|---|---|
+| `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
+| `make test` | the tests that CI runs: the pytest tests, then `signoff run signoff/kindly_load.toml` whole |
+| `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
+
+`.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
+
+Tools needed:
+- `signoff`, the project's sign-off command. It is required, and only its last line of SIGNOFF PASS means signed off.
+- ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`, models from libs.tech/combined).
+- Python 3.11 with venv, GNU make and patch.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit a block, and the top level kindly_load |
+| benches/ | the ngspice testbenches and the Cc_q command bench |
+| kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules) |
+| signoff/ | the configuration, the locked limits and the open-item list |
+| tests/ | pytest tests, their cases and the planted fault |
+| doc/ | datasheet, design notes, design review and the plot script |
