@@ -11,6 +11,14 @@ The plan asked for a stage-2 gain below 1, but a linear load that gives that gai
 - Fix: vo2 is loaded by Mc, a PMOS whose source is vo2 and whose gate is set by a replica stack (Mr1, Mr2). Near the operating point Mc's 1/gm sets the gain near 1.5. On a large negative swing M6b and Mc turn off together and M7 pulls vo2 to vss.
 - The translinear loop Vsg(Mp) + Vsg(Mc) = Vsg(Mr1) + Vsg(Mr2) sets the quiescent current. The CI run gives 8.3 mA of source current into 100 nF at typical and 4.6 mA of sink current at slow_cold, the worst of either.
 
+Small-signal sketch against transistors
+---------------------------------------
+
+The compensation values were first chosen on a small-signal sketch of every node (ideal gm, R and C) at the six loads. It predicted 66 deg and 12 dB or more at every load, but the first transistor cut rang at 0 and 10 pF (next note).
+
+- Cause: the sketch took 0.2 pF on vout and 0.15 pF on each folding node. The transistors put the input pair's gate on vsense and wide cascodes on the folding nodes, near 0.8 pF and 0.25 pF, and gmC came out at 132 uS instead of 200 to 400 uS.
+- Fix: the values were tuned on loop-gain runs of the transistors from then on, and the sketch is left for the model, which must carry those capacitances.
+
 Light-load ringing
 ------------------
 

@@ -18,12 +18,12 @@ First review
    * - R1
      - 1 to 100 nF. Cc_q multiplied by the stage-2 gain puts a pole of a few kHz on vo1, so the loop is a double integrator with 3 to 15 deg of margin and slow ringing.
      - serious
-     - RD 330 kOhm with CD 29 pF from vo1 to vss makes vo1 resistive above about 17 kHz. The soft clamp holds the stage-2 gain near 1.5, so Cc_q's Miller capacitance stays near 0.25 pF. The heavy-load loop crosses at 30 kHz (slow_cold) to 46 kHz (fast_hot) with 100 nF.
+     - RD 330 kOhm with CD 29 pF from vo1 to vss makes vo1 resistive above about 17 kHz. The soft clamp holds the stage-2 gain near 1.5 in the typical operating point, so Cc_q's Miller capacitance stays near 0.25 pF. The heavy-load loop crosses at 30 kHz (slow_cold) to 46 kHz (fast_hot) with 100 nF.
      - phase_margin and gain_margin at 1, 10 and 100 nF; settle_100n_rise and settle_100n_fall; function at 100 nF
    * - R2
      - 10 pF to 10 nF. At the -180 deg crossing the loop gain tends to gm1/gmC, so a low gmC leaves no gain margin.
      - serious
-     - gmC is 188 uS against gm1 of 59 uS at typical (3.2 times), from 9.5 Iu in each cascode branch and wide M3 devices in weak inversion.
+     - gmC is 188 uS against gm1 of 59 uS in the typical operating point (3.2 times), from 9.5 Iu in each cascode branch and wide M3 devices in weak inversion.
      - gain_margin at every load and corner (worst 11.9 dB)
    * - R3
      - 0 and 10 pF. The loop vout, Cc_miller, fold_out, vo1, Mn, vout rings near 25 to 70 MHz.
@@ -53,7 +53,7 @@ First review
    * - R8
      - M4 at typical. Its flicker noise dominates and its mirror pole sits near the light-load pair.
      - moderate
-     - M4 cannot be degenerated without pushing the vo1 floor above Mn's gate voltage at fast_hot. We gave it 392 um2 instead, which brings the noise to 75 nV/rtHz. This lowers the mirror pole to about 3 MHz, which is the opposite of the fix proposed. The loop rows still hold at 10 pF (gain margin 16.9 dB at typical).
+     - M4 cannot be degenerated without pushing the vo1 floor above Mn's gate voltage at fast_hot. We gave it 392 um2 instead, which brings the noise to 75 nV/rtHz. This lowers the mirror pole to about 3 MHz (gm and gate capacitance of the typical operating point), which is the opposite of the fix proposed. The loop rows still hold at 10 pF (gain margin 16.9 dB at typical).
      - noise_10k; offset_sigma; phase_margin and gain_margin at 10 pF
    * - R9
      - A model of stage gm, R and C alone has no fold-node or mirror poles, so it agrees at 500 pF and misses the 10 pF dip.
