@@ -43,6 +43,7 @@ The first sizing gave 111 nV/rtHz at 10 kHz in a .noise design run, and 102 nV/r
 
 - Cause: the flicker noise of the M4 mirror, whose gm is 1.7 times gm1. M4 cannot be degenerated without raising the vo1 floor above Mn's gate voltage at fast_hot.
 - Fix: M4 at 392 um2 (W/L 28/14), the input pair at W/L 40/8, and 12 kOhm of degeneration on M2. The CI run gives 75.0 nV/rtHz. The larger M4 moves the mirror pole to about 3 MHz, and the loop rows still hold.
+- A .noise run of two res_high_po resistors in a divider gave 28.9 nV/rtHz, equal to 4kTR/2 for their 100.7 kOhm, so the kit's poly resistors do make noise in these runs.
 
 Width bins
 ----------

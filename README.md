@@ -18,7 +18,7 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
  vsense is tied to vout at the pin.
 ```
 
-The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. Near the operating point the clamp's 1/gm load holds the stage-2 gain near 1.5 (typical operating point), so the heavy-load loop is a single integrator through RD. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 3% between a 0.8 V and a 1.2 V reference.
+The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. In the typical operating point the clamp's 1/gm load holds the stage-2 gain near 1.5, so the heavy-load loop is a single integrator through RD. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 4% between a 0.8 V and a 1.2 V reference at every corner (design notes).
 
 ## Results
 
