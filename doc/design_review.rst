@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who worked concrete cases through it by hand. A second review of the plan followed. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the schematic.
+Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by hand, and a second set of cases followed later. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the schematic.
 
 First review
 ------------
