@@ -25,11 +25,11 @@ Rtick3 tick3 0 1meg
 Rtick4 tick4 0 1meg
 
 .control
-save v(vout) v(ref) v(xdut.vo1) v(xdut.vo2)
+save v(vout) v(ref) v(xdut.xbuf.vo1) v(xdut.xbuf.vo2)
 tran 50n 600u
 let error = abs(v(vout) - v(ref))
-let vo1 = v(xdut.vo1)
-let vo2 = v(xdut.vo2)
+let vo1 = v(xdut.xbuf.vo1)
+let vo2 = v(xdut.xbuf.vo2)
 
 * PLATEAU WINDOWS
 * Measures go to /dev/null so that only figures reach the log. A measure that fails leaves

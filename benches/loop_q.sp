@@ -1,5 +1,7 @@
 kindly_load Cc_q inner loop by two-run Tian injection
 
+.include ../spice/kindly_load.spice
+
 * SUPPLY AND REFERENCE
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
@@ -7,27 +9,9 @@ Vref refsrc 0 1.0
 Rref refsrc ref 5k
 
 * BUFFER, BROKEN BETWEEN CC_Q AND FOLD_MIRROR
-* The blocks are wired as in kindly_load, except that vsense follows vout only at DC.
-* Above a few mHz vsense is held at AC ground, so the outer loop is open and the inner loop is seen alone.
-Xcore vdd 0 vbcore bias_core
-Xcas vdd 0 vbcore vbn vbn_cas vbp vbp_cas cascode_bias
-Xin vdd 0 ref vsense vbn vbn_cas vbp vbp_cas fold_out fold_mirror vo1 input_stage
-Xmir vdd 0 vo1 vo2 vbn mirror_stage
-Xout vdd 0 vo1 vo2 vout output_stage
-Xcomp 0 vout fold_out vo2 fold_mirror_cap vo1 compensation
-
-* ESTIMATED WIRE LOADS
-* These copy the top level's.
-Cw_vo1 vo1 0 30f
-Cw_vo2 vo2 0 20f
-Cw_fold_out fold_out 0 20f
-Cw_fold_mirror fold_mirror 0 20f
-Cw_vout vout 0 30f
-Cw_vsense vsense 0 10f
-Cw_vbn vbn 0 20f
-Cw_vbn_cas vbn_cas 0 10f
-Cw_vbp vbp 0 20f
-Cw_vbp_cas vbp_cas 0 10f
+* vsense follows vout only at DC. Above a few mHz it is held at AC ground, so the outer
+* loop is open and the inner loop is seen alone.
+xdut vdd 0 ref vout vsense fold_out fold_out fold_mirror fold_mirror_cap kindly_load_core
 
 * OUTER LOOP OPEN ABOVE DC
 Lsense vout vsense 1e9

@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
 
 DECK = ROOT / "benches" / "loop_miller.sp"
+TOP = ROOT / "spice" / "kindly_load.spice"
 CQ_LINE = re.compile(r"^(XCq\s+vo2\s+fold_mirror\s+sky130_fd_pr__cap_mim_m3_1\s+)w=\S+\s+l=\S+", re.MULTILINE | re.IGNORECASE)
 CQ_CUT = "w=0.7 l=0.7"  # 1 fF, the smallest square the kit's model takes
 
@@ -51,7 +52,7 @@ def cut_cq(netlist):
 def inner_phase_margin(folder, header, netlist, body):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(netlist)
-    deck = f"* Cc_miller inner loop, {folder.name}\n.include {header}\n.include cells.spice\n{body}\n"
+    deck = f"* Cc_miller inner loop, {folder.name}\n.include {header}\n.include cells.spice\n.include {TOP}\n{body}\n"
     (folder / "run.sp").write_text(deck)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)

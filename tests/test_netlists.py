@@ -6,6 +6,7 @@ import pytest
 SPICE = Path(__file__).resolve().parent.parent / "spice"
 LEAF_CELLS = ["bias_core", "cascode_bias", "input_stage", "mirror_stage", "output_stage", "compensation"]
 TOP_CELL = "kindly_load"
+CORE_CELL = "kindly_load_core"
 
 MOS_MODELS = {
     "sky130_fd_pr__nfet_01v8",
@@ -90,6 +91,11 @@ def test_sizes_have_no_unit_suffix():
 
 # TOP LEVEL
 
+def subckt_headers(path):
+    return {line.split()[1]: line.split()[2:] for line in path.read_text().splitlines()
+            if line.lower().startswith(".subckt")}
+
+
 def test_top_level_ports():
     name, ports = subckt_header(SPICE / f"{TOP_CELL}.spice")
     assert name == TOP_CELL
@@ -105,11 +111,24 @@ def test_top_level_is_wires_and_wire_loads():
         else:
             assert tokens[0].startswith("Cw_"), f"{where}: only estimated wire loads may be plain elements"
             assert tokens[2] == "vss" and tokens[3].endswith("f"), f"{where}: a wire load is a few fF to vss"
-    assert sorted(instances) == sorted(LEAF_CELLS)
+    assert sorted(instances) == sorted(LEAF_CELLS + [CORE_CELL])
+
+
+def test_top_level_closes_both_folding_nodes():
+    ports = subckt_headers(SPICE / f"{TOP_CELL}.spice")[CORE_CELL]
+    for _, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
+        nodes, cell, _ = split_instance(tokens)
+        if cell == CORE_CELL:
+            net = dict(zip(ports, nodes))
+            assert net["fold_out_comp"] == net["fold_out"]
+            assert net["fold_mirror_comp"] == net["fold_mirror"]
+            return
+    raise AssertionError(f"{TOP_CELL} does not instantiate {CORE_CELL}")
 
 
 def test_leaf_ports_match_top_level_use():
     ports = {cell: subckt_header(SPICE / f"{cell}.spice")[1] for cell in LEAF_CELLS}
+    ports.update(subckt_headers(SPICE / f"{TOP_CELL}.spice"))
     for number, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
         if tokens[0][0] in "Xx":
             nodes, cell, _ = split_instance(tokens)
