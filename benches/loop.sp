@@ -9,8 +9,11 @@ Vref refsrc 0 1.0
 Rref refsrc ref 5k
 
 * BUFFER AND LOAD
+* A positive iload is sourced by the buffer, a negative one sunk.
+.param iload=0
 xdut vdd 0 ref vout vsense kindly_load
 Cload vout 0 {cload}
+Iload vout 0 dc {iload}
 
 * PROBE
 Vinj vsense vout dc 0 ac 1

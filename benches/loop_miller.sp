@@ -18,7 +18,10 @@ Lsense vout vsense 1e9
 Csense vsense 0 1
 
 * LOAD
+* A positive iload is sourced by the buffer, a negative one sunk.
+.param iload=0
 Cload vout 0 {cload}
+Iload vout 0 dc {iload}
 
 * PROBE
 Vinj fold_out fold_out_cap dc 0 ac 1
