@@ -45,9 +45,9 @@ class Crossing:
 
 @dataclass(frozen=True)
 class Margins:
-    pm_deg: float
-    gm_db: float
-    ugf_hz: float
+    pm_deg: float | None  # None, as are gm_db and ugf_hz, where failures says why
+    gm_db: float | None
+    ugf_hz: float | None
     failures: tuple = ()
     notes: tuple = ()
     unity_crossings: tuple = ()
@@ -249,12 +249,13 @@ def margins(frequency, loop_gain, mode="outer"):
             failures.append(f"|T| is {gain_db[0]:.1f} dB at {_hz(frequency[0])}, "
                             f"under {MIN_DC_GAIN_DB:.0f} dB")
         if not unity:
-            failures.append(f"no 0 dB crossing between {_hz(frequency[0])} and {_hz(frequency[-1])}")
+            failures.append(f"no 0 dB crossing between {_hz(frequency[0])} and {_hz(frequency[-1])}, "
+                            f"where |T| runs from {gain_db[0]:.1f} dB to {gain_db[-1]:.1f} dB")
         elif len(unity) > 1:
             places = ", ".join(_hz(crossing.frequency) for crossing in unity)
             failures.append(f"{len(unity)} 0 dB crossings, at {places}")
     if failures:
-        return Margins(0.0, 0.0, 0.0, failures=tuple(failures), **crossings)
+        return Margins(None, None, None, failures=tuple(failures), **crossings)
 
     # FIGURES
     notes = []
@@ -291,8 +292,7 @@ def _number(value):
 
 
 def report(result):
-    lines = [f"loop: failing figure: {reason}" for reason in result.failures]
-    lines += [f"loop: {note}" for note in result.notes]
+    lines = [f"loop: {note}" for note in result.notes]
     lines.append(f"pm_deg = {_number(result.pm_deg)}")
     lines.append(f"gm_db = {_number(result.gm_db)}")
     lines.append(f"ugf_hz = {_number(result.ugf_hz)}")
@@ -318,7 +318,13 @@ def main(argv=None):
         print(f"loopgain: {error}", file=sys.stderr)
         return 2
 
-    for line in report(margins(gain.frequency, gain.loop_gain, args.mode)):
+    result = margins(gain.frequency, gain.loop_gain, args.mode)
+    if result.failures:
+        for reason in result.failures:
+            print(f"loop: no figure for the {args.mode} loop, {reason}", file=sys.stderr)
+        return 1
+
+    for line in report(result):
         print(line)
     return 0
 

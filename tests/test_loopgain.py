@@ -61,6 +61,10 @@ def piecewise(frequency, gain_points, phase_points):
     return 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase_deg))
 
 
+def three_crossings(frequency):
+    return piecewise(frequency, [(0, 100), (4.5, -10), (5, 10), (6, -30), (8, -70)], [(0, 0), (8, -160)])
+
+
 # HAND SOLUTIONS
 # Frequencies are in Hz throughout, so s = j f and the 2 pi cancels in every ratio.
 
@@ -123,6 +127,12 @@ THREE_POLE = (78.792620, 8.9433126, 10.541178e6)
 CONDITIONAL = (86.426413, -99.955966, 11118.500)
 BAND_PASS = (18.972536, 5.6083232, 4.7337915e6)
 WEAK_BAND_PASS = (180.0, 6.0292815, 0.0)
+
+# Unmeasurable loops. 20 log 300 is 49.5 dB, the two-pole loop falls from 80 dB to 20 dB by 1 MHz,
+# and the piecewise gain crosses 0 dB at 10^(4.5 * 10/11), 10^4.75 and 10^5.25 Hz.
+NO_CROSSING = "no 0 dB crossing between 10 Hz and 1e+06 Hz, where |T| runs from 80.0 dB to 20.0 dB"
+THREE_CROSSINGS = "3 0 dB crossings, at 1.233e+04 Hz, 5.623e+04 Hz, 1.778e+05 Hz"
+LOW_GAIN = "|T| is 49.5 dB at 10 Hz, under 60 dB"
 
 KNOWN = {
     "two_pole": (two_pole, sweep(1, 9), "outer", two_pole_hand, TWO_POLE),
@@ -356,15 +366,27 @@ def test_cli_inner_mode_with_named_runs(tmp_path):
     assert values["ugf_hz"] == pytest.approx(BAND_PASS[2], rel=UGF_TOLERANCE)
 
 
-def test_cli_prints_failing_figure(tmp_path):
-    synthesise_runs(tmp_path, low_gain, sweep(1, 9))
+UNMEASURABLE = {
+    "no crossing": (two_pole, sweep(1, 6), [NO_CROSSING]),
+    "three crossings": (three_crossings, sweep(0, 8), [THREE_CROSSINGS]),
+    "low gain": (low_gain, sweep(1, 9), [LOW_GAIN]),
+    "low gain and no crossing": (low_gain, sweep(7, 9), [
+        "|T| is -10.6 dB at 1e+07 Hz, under 60 dB",
+        "no 0 dB crossing between 1e+07 Hz and 1e+09 Hz, where |T| runs from -10.6 dB to -76.5 dB",
+    ]),
+}
+
+
+@pytest.mark.parametrize("name", UNMEASURABLE)
+def test_cli_gives_no_figure_for_unmeasurable_loop(tmp_path, name):
+    loop, frequency, reasons = UNMEASURABLE[name]
+    synthesise_runs(tmp_path, loop, frequency)
     completed = run_cli("--dir", str(tmp_path))
-    assert completed.returncode == 0, completed.stderr
-    lines = completed.stdout.splitlines()
-    assert lines[0].startswith("loop: failing figure: ")
-    assert "under 60 dB" in lines[0]
-    assert lines[-3:] == ["pm_deg = 0", "gm_db = 0", "ugf_hz = 0"]
-    figures(completed.stdout)
+    assert completed.returncode == 1
+    assert completed.stdout == ""
+    for figure in ("pm_deg =", "gm_db =", "ugf_hz ="):
+        assert figure not in completed.stderr
+    assert completed.stderr.splitlines() == [f"loop: no figure for the outer loop, {reason}" for reason in reasons]
 
 
 def test_cli_states_lower_bound(tmp_path):
@@ -453,26 +475,31 @@ def test_cli_rejects_swapped_runs(tmp_path):
 
 # FAILING FIGURES
 
-def assert_failing(result, reason):
-    assert (result.pm_deg, result.gm_db, result.ugf_hz) == (0, 0, 0)
-    assert any(reason in failure for failure in result.failures)
+def assert_failing(result, *reasons):
+    assert (result.pm_deg, result.gm_db, result.ugf_hz) == (None, None, None)
+    assert result.failures == reasons
+    assert result.notes == ()
 
 
 def test_three_crossings_fail():
     frequency = sweep(0, 8)
-    loop = piecewise(frequency, [(0, 100), (4.5, -10), (5, 10), (6, -30), (8, -70)], [(0, 0), (8, -160)])
-    result = margins(frequency, loop)
+    result = margins(frequency, three_crossings(frequency))
     decades = [round(math.log10(crossing.frequency), 4) for crossing in result.unity_crossings]
     assert decades == [4.0909, 4.75, 5.25]
-    assert_failing(result, "3 0 dB crossings")
+    assert_failing(result, THREE_CROSSINGS)
 
 
 def test_no_crossing_fails():
-    assert_failing(margins(sweep(1, 6), two_pole(sweep(1, 6))), "no 0 dB crossing between 10 Hz and 1e+06 Hz")
+    assert_failing(margins(sweep(1, 6), two_pole(sweep(1, 6))), NO_CROSSING)
 
 
 def test_low_gain_fails():
-    assert_failing(margins(sweep(1, 9), low_gain(sweep(1, 9))), "|T| is 49.5 dB at 10 Hz, under 60 dB")
+    assert_failing(margins(sweep(1, 9), low_gain(sweep(1, 9))), LOW_GAIN)
+
+
+def test_low_gain_without_crossing_gives_both_reasons():
+    _, frequency, reasons = UNMEASURABLE["low gain and no crossing"]
+    assert_failing(margins(frequency, low_gain(frequency)), *reasons)
 
 
 def test_conditionally_stable_gain_margin_fails():
