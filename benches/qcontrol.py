@@ -62,7 +62,10 @@ def inner_phase_margin(folder, header, netlist, body):
         loop = tian_loop_gain(read_run(folder / "tian_v.dat"), read_run(folder / "tian_i.dat"))
     except RunError as error:
         fail(str(error))
-    return margins(loop.frequency, loop.loop_gain, mode="inner").pm_deg
+    result = margins(loop.frequency, loop.loop_gain, mode="inner")
+    if result.failures:
+        fail(f"no inner-loop phase margin in {folder}, {'; '.join(result.failures)}")
+    return result.pm_deg
 
 
 if __name__ == "__main__":
