@@ -38,7 +38,7 @@ First review
    * - R5
      - The loop bench passes a follower that oscillates (three crossings) or a dead one (no crossing).
      - serious
-     - The measurement takes the worst of every 0 dB and every -180 deg crossing, with the phase taken modulo 360. No crossing, more than one, or under 60 dB at the lowest frequency prints a failing figure. The function rows run at all six loads.
+     - The measurement takes the worst of every 0 dB and every -180 deg crossing, with the phase taken modulo 360. No crossing, more than one, or under 60 dB at the lowest frequency prints no figure, only the reason with its frequencies, and the post-processing exits non-zero so that the run fails. The function rows run at all six loads.
      - tests/test_loopgain.py (three-crossing, no-crossing, conditionally stable and low-gain cases); the swapped_folding_nodes fault, caught by phase_margin
    * - R6
      - Settling and start-up taken against the output's own final value read 0 us when the output never moves.
