@@ -2,8 +2,9 @@ CONFIG := signoff/kindly_load.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+JOBS ?= 4
 
-.PHONY: all venv unit sim signoff test plots clean
+.PHONY: all venv unit sim signoff test crossings plots clean
 
 all: test
 
@@ -25,6 +26,10 @@ signoff: venv
 	signoff run $(CONFIG)
 
 test: unit signoff
+
+# Each block bench once at the crossing corners, outside CI
+crossings: venv
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 plots: venv
 	$(PYTHON) doc/plots.py

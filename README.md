@@ -72,6 +72,7 @@ Every open item, with its reason, is listed in `signoff/pending`, which CI print
 | `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
 | `make test` | the tests that CI runs: the pytest tests, then `signoff run signoff/kindly_load.toml` whole |
 | `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
+| `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI. The table goes to build/crossings/table.rst, and `JOBS=2` runs two benches at a time (four at most). |
 
 `.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
 
@@ -86,6 +87,7 @@ Tools needed:
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level kindly_load |
 | benches/ | the ngspice testbenches and the Cc_q command bench |
+| tools/ | the crossing-corner runner |
 | kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules) |
 | signoff/ | the configuration, the locked limits and the open-item list |
 | tests/ | pytest tests, their cases and the planted fault |
