@@ -1,9 +1,11 @@
 CONFIG := signoff/kindly_load.toml
+DRAWN := signoff/kindly_load_drawn.toml
 VENV := build/venv
+PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv unit sim signoff test plots clean
+.PHONY: all venv unit sim layout signoff drawn test plots clean
 
 all: test
 
@@ -21,10 +23,17 @@ unit: venv
 sim: venv
 	signoff sim $(CONFIG) follow --corner typical
 
-signoff: venv
+# The core's GDS, drawn by a klayout.db script
+layout:
+	$(PYTHON_EXE) layout/kindly_load.py
+
+signoff: venv layout
 	signoff run $(CONFIG)
 
-test: unit signoff
+drawn: venv layout
+	signoff run $(DRAWN)
+
+test: unit signoff drawn
 
 plots: venv
 	$(PYTHON) doc/plots.py

@@ -1,7 +1,7 @@
 .subckt compensation vss vout fold_out vo2 fold_mirror vo1
 
 * MILLER AND Q CAPACITORS
-XCm vout fold_out sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.8 pF, gm1 / Cc sets the light-load crossing
+XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.8 pF, gm1 / Cc sets the light-load crossing; bottom plate on vout
 XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 98 fF
 
 * HEAVY-LOAD DAMPING

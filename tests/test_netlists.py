@@ -102,15 +102,13 @@ def test_top_level_ports():
     assert ports == ["vdd", "vss", "vref", "vout", "vsense"]
 
 
-def test_top_level_is_wires_and_wire_loads():
+def test_top_level_is_wires():
+    # The core is drawn, so its extraction gives the wiring and LVS refuses ideal elements.
     instances = []
     for number, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
         where = f"{TOP_CELL}.spice:{number}"
-        if tokens[0][0] in "Xx":
-            instances.append(split_instance(tokens)[1])
-        else:
-            assert tokens[0].startswith("Cw_"), f"{where}: only estimated wire loads may be plain elements"
-            assert tokens[2] == "vss" and tokens[3].endswith("f"), f"{where}: a wire load is a few fF to vss"
+        assert tokens[0][0] in "Xx", f"{where}: {tokens[0]} is an ideal element"
+        instances.append(split_instance(tokens)[1])
     assert sorted(instances) == sorted(LEAF_CELLS + [CORE_CELL])
 
 
