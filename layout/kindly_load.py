@@ -19,26 +19,21 @@ TOP = "kindly_load"
 # A device named in no group is appended to the last row of its block on its own.
 PLACEMENT = {
     "bias_core": [
-        ["XMp1 XMp2: dABd", "XMs1"],
-        ["XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XR: 10"],
+        ["XMp1 XMp2: dABd", "XMs1", "XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XR: 10"],
     ],
     "cascode_bias": [
-        ["XMpn XMpc: dABd", "XMpb", "XMpk XMpcs: dABd"],
-        ["XMnb XMsp XMsc: dBACd", "XMnc", "XRnc: 18", "XRpb: 10", "XRpc: 28"],
+        ["XMpn XMpc: dABd", "XMpb", "XMpk XMpcs: dABd", "XMnb XMsp XMsc: dBACd", "XMnc",
+         "XRnc: 18", "XRpb: 10", "XRpc: 28"],
     ],
     "input_stage": [
-        ["XM2a XM2b: dABBAd", "XM3a XM3b: dABBAABBAABBAd"],
-        ["XR2a XR2b: 6"],
-        ["XM0a XM0b XM0c XM0d XM0e: dABCDEd", "XM1a XM1b: dABBAd"],
-        ["XM4ca XM4cb: dABBAd", "XM4a XM4b: dABBAd"],
+        ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
+        ["XM0a XM0b XM0c XM0d XM0e: dABCDEd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABBAd", "XM4a XM4b: dABBAd"],
     ],
     "mirror_stage": [
-        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2"],
-        ["XM5", "XM7", "XMr3"],
+        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3"],
     ],
     "output_stage": [
-        ["XMp"],
-        ["XMn"],
+        ["XMp", "XMn"],
     ],
     "compensation": [
         ["XRd: 40", "XRl: 2"],
@@ -48,13 +43,14 @@ PLACEMENT = {
 # Blocks with a substrate guard ring of their own around all their rows
 GUARDED = ["bias_core"]
 
-# The capacitors are stacked beside the spine channel from the top of the core down. A MIM's
+# The capacitors are stacked over the rows from the top of the core down. A strip is as wide as
+# the rows and keeps the netlist's area, and a square keeps the netlist's w and l. A MIM's
 # bottom plate (metal3) is its second terminal in the netlist.
 CAPACITORS = [
-    "XCm",   # bottom plate on vout, which the output stage drives; over the bias rows
-    "XCd",   # bottom plate on vss, so it shields the signal rows under it
-    "XCl",   # bottom plate on vss
-    "XCq",   # bottom plate on fold_mirror, a low-impedance node with far more junction capacitance
+    ("XCq", "square"),   # bottom plate on fold_mirror, which has far more junction capacitance; over the bias core
+    ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
+    ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
+    ("XCl", "square"),   # bottom plate on vss
 ]
 
 # Spine order from the left, each folding node beside its compensation twin
@@ -425,10 +421,9 @@ def resistor_group(devices, fingers):
     return frag
 
 
-def capacitor(device):
+def capacitor(device, w, l):
     """A MIM with its bottom plate widened on the left for the via3s of its strap; origin at the capm's top-left."""
     frag = Fragment()
-    w, l = device.w, device.l
     frag.top_net, frag.bottom_net = device.nets
     frag.add("capm", 0, -l, w, 0)
     frag.add("met3", -CAP_LEDGE, -l - 1000, w + 1000, 1000)
@@ -595,22 +590,21 @@ def cut_array(frag, layer, x1, y1, x2, y2, size, space, inset):
 def wire(ports, devices):
     core, channels, rows_top = assemble(devices)
 
-    caps = []
-    named = [name for name in CAPACITORS]
     everything = {name: device for block in devices.values() for name, device in block.items()
                   if device.kind == "cap"}
-    for name in named:
+    shapes = dict(CAPACITORS)
+    for name in shapes:
         if name not in everything:
             fail(f"the capacitor list names {name}, which the netlist does not have")
-    for name in named + sorted(set(everything) - set(named)):
-        caps.append(capacitor(everything[name]))
+    caps = [(everything[name], shapes.get(name, "square")) for name in
+            list(shapes) + sorted(set(everything) - set(shapes))]
+    cap_nets = {net for device, _ in caps for net in device.nets}
 
     # SPINES
     where = {}
     for index, (channel, _) in enumerate(channels):
         for net in channel.tracks:
             where.setdefault(net, []).append(index)
-    cap_nets = {net for frag in caps for net in (frag.top_net, frag.bottom_net)}
     for net in ports:
         if net not in where and net not in cap_nets:
             fail(f"port {net} reaches no device")
@@ -649,11 +643,18 @@ def wire(ports, devices):
                 core.add("via", x - 75, y1 + vy, x + 75, y1 + vy + 150)
 
     # CAPACITORS
+    capm_left = x0 + CAP_LEDGE
+    strip = core.extent()[2] - capm_left
     y = rows_top
-    for frag in caps:
-        frag.move(x0 + CAP_LEDGE, y - 1000)
+    for device, shape in caps:
+        w, l = device.w, device.l
+        if shape == "strip":
+            w, l = strip, snap(w * l // strip)
+        elif shape != "square":
+            fail(f"{device.name}: a capacitor is a strip or a square, not {shape}")
+        frag = capacitor(device, w, l)
+        frag.move(capm_left, y - 1000)
         core.boxes += frag.boxes
-        capm_left = x0 + CAP_LEDGE
         for net, (y1, y2), reach_x in ((frag.top_net, frag.top_band, capm_left + 400),
                                         (frag.bottom_net, frag.bottom_band, capm_left - CAP_LEDGE + 600)):
             y1, y2 = y1 + y - 1000, y2 + y - 1000
@@ -661,7 +662,7 @@ def wire(ports, devices):
             core.add("met4", sx1, y1, reach_x, y2)
             cut_array(core, "via3", sx1, y1, sx2, y2, 200, 200, 100)
             reach(net, y1, y2)
-        y = frag.extent(["met3"])[1] - CAP_SPACE + 1000 - 1000
+        y = frag.extent(["met3"])[1] - CAP_SPACE
 
     # PORTS
     extent = core.extent()
