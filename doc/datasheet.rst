@@ -1,7 +1,7 @@
 kindly-load datasheet
 =====================
 
-kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the schematic with estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout.
+kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the schematic with estimated wire loads. The core is drawn and passes DRC and LVS, but only its quiescent current is simulated from the extracted layout (signoff/kindly_load_drawn.toml), so no figure here is from an extracted layout.
 
 Conditions
 ----------

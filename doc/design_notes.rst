@@ -58,7 +58,7 @@ One variant showed vout 27 mV above vref in its operating point. A scripted edit
 Inner-loop benches
 ------------------
 
-The first inner-loop benches broke the Cc_miller branch with vsense tied to vout. With the Cc_miller branch open the rest of the circuit is the uncompensated follower, which is unstable, so the measured loop gain had right-half-plane poles and its margins meant nothing. The benches now hold vsense at AC ground above DC (1 GH to vout, 1 F to ground), so each inner loop is measured with the outer loop open. They instantiate kindly_load_core, which is the top level's own wiring and wire loads with the compensation block's folding-node ports brought out, so that no bench repeats the top level.
+The first inner-loop benches broke the Cc_miller branch with vsense tied to vout. With the Cc_miller branch open the rest of the circuit is the uncompensated follower, which is unstable, so the measured loop gain had right-half-plane poles and its margins meant nothing. The benches now hold vsense at AC ground above DC (1 GH to vout, 1 F to ground), so each inner loop is measured with the outer loop open. They instantiate kindly_load_core, which is the top level's own wiring with the compensation block's folding-node ports brought out, so that no bench repeats the top level.
 
 Open rows and their attempts
 ----------------------------

@@ -88,7 +88,7 @@ Every case of the second review held for the plan.
    * - S2
      - Every row is judged on the schematic, so a layout that adds capacitance at vo1 or the M4 mirror is never held to the limits.
      - serious
-     - Not built yet. The drawn core gets a configuration of kind analog that holds the same limits on the extracted netlist for every row but offset and noise. It stays open until the layout passes.
+     - Built in part. The drawn core passes DRC and LVS in its configuration of kind analog, signoff/kindly_load_drawn.toml, which so far holds only the quiescent current on the extracted netlist. It stays open until that configuration holds the same limits for every row but offset and noise.
      - signoff/pending ``layout``
    * - S3
      - Cc_q does not set the Q of the non-dominant pair, and no row would show it.

@@ -1,5 +1,8 @@
 import argparse
+import os
+import struct
 import sys
+import zlib
 from pathlib import Path
 
 import klayout.db as db
@@ -13,7 +16,7 @@ TOP = "kindly_load"
 # PLACEMENT
 # Rows run from the top of the core down, and each row lists its groups from left to right.
 # A MOS group names its devices and, after the colon, its fingers: one letter a finger, A for
-# the first device named, B for the second and so on, and d for a dummy tied to its rail.
+# the first device named, B for the second and so on, and d for a dummy tied to the body.
 # A device has as many fingers as its nf in the netlist, because the models depend on finger width.
 # A resistor group gives the finger count of each of its devices after the colon.
 # A device named in no group is appended to the last row of its block on its own.
@@ -27,7 +30,7 @@ PLACEMENT = {
     ],
     "input_stage": [
         ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
-        ["XM0a XM0b XM0c XM0d XM0e: dABCDEd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABBAd", "XM4a XM4b: dABBAd"],
+        ["XM0a XM0b XM0c XM0d XM0e: dABCDEd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
     "mirror_stage": [
         ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3"],
@@ -47,7 +50,7 @@ GUARDED = ["bias_core"]
 # the rows and keeps the netlist's area, and a square keeps the netlist's w and l. A MIM's
 # bottom plate (metal3) is its second terminal in the netlist.
 CAPACITORS = [
-    ("XCq", "square"),   # bottom plate on fold_mirror, which has far more junction capacitance; over the bias core
+    ("XCq", "square"),   # bottom plate on fold_mirror, whose junctions dwarf its few fF; over the bias core
     ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
     ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
     ("XCl", "square"),   # bottom plate on vss
@@ -76,7 +79,7 @@ LAYERS = {
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "npc": (95, 20),
     "rpm": (86, 20),
 }
-PIN_LAYERS = {"met3": (70, 16), "met4": (71, 16)}
+PIN = (70, 16)       # metal3 pin
 
 # RULES (nm)
 SD = 360             # source and drain strip between gates
@@ -190,7 +193,21 @@ def read_core():
             inner, model, params = split_instance(element)
             nets = [ports.get(net, f"{tokens[0]}.{net}") for net in inner]
             devices[block][element[0]] = Device(block, element[0], model, nets, params)
-    return subckts[CORE]["ports"], devices
+
+    # core ports that the top level ties to one net
+    if TOP not in subckts:
+        fail(f"no subcircuit {TOP} in {SPICE}")
+    joined = {}
+    for tokens in subckts[TOP]["elements"]:
+        nodes, cell, _ = split_instance(tokens)
+        if cell == CORE:
+            for port, net in zip(subckts[CORE]["ports"], nodes):
+                joined.setdefault(net, []).append(port)
+    if not joined:
+        fail(f"{TOP} does not place {CORE}")
+    top = {net: ports for net, ports in joined.items() if net in subckts[TOP]["ports"]}
+    twins = [ports for ports in joined.values() if len(ports) > 1]
+    return subckts[CORE]["ports"], devices, top, twins
 
 
 # SHAPES
@@ -235,9 +252,9 @@ def spread(length, size, space, margin):
 
 def contact_column(frag, x, y1, y2, net):
     """Diffusion contacts, local interconnect and mcons on a strip from y1 to y2, centred on x."""
-    for y in spread(y2 - y1, 170, 170, 60):
-        frag.add("licon", x - 85, y1 + y, x + 85, y1 + y + 170)
     cuts = spread(y2 - y1, 170, 170, 60)
+    for y in cuts:
+        frag.add("licon", x - 85, y1 + y, x + 85, y1 + y + 170)
     bottom, top = y1 + cuts[0] - 80, y1 + cuts[-1] + 250
     frag.add("li", x - 85, bottom, x + 85, top)
     mcons = spread(top - bottom, 170, 190, 0)
@@ -291,7 +308,6 @@ def orient(fingers):
 def mos_group(devices, pattern):
     first = devices[0]
     polarity, lvt = first.polarity, first.lvt
-    rail = "vss" if polarity == "n" else "vdd"
     letters = {chr(ord("A") + k): device for k, device in enumerate(devices)}
     for letter in pattern:
         if letter != "d" and letter not in letters:
@@ -319,7 +335,7 @@ def mos_group(devices, pattern):
     fingers, lengths = [], []
     for letter in pattern:
         if letter == "d":
-            fingers.append((rail, rail, rail))
+            fingers.append((body, body, body))
             lengths.append(min(length, DUMMY_MAX_L))
         else:
             d, g, s, _ = letters[letter].nets
@@ -428,14 +444,16 @@ def capacitor(device, w, l):
     frag.add("capm", 0, -l, w, 0)
     frag.add("met3", -CAP_LEDGE, -l - 1000, w + 1000, 1000)
     frag.add("met4", 200, -l + 200, w - 200, -200)
-    for cx in range(400, w - 900, 8000):
-        for cy in range(-l + 400, -900, 8000):
+    for cx in range(400, w - 1400 + 1, 8000):
+        for cy in range(-l + 400, -1400 + 1, 8000):
             for i in range(3):
                 for j in range(3):
                     frag.add("via3", cx + 400 * i, cy + 400 * j, cx + 400 * i + 200, cy + 400 * j + 200)
 
     # straps: the top plate's in the upper half, the bottom plate's in the lower half
     band = snap(min(2000, l // 2 - 700))
+    if band < 600 or w < 1800:
+        fail(f"{device.name}: a {w / 1000} x {l / 1000} um MIM is too small for its straps and via3s")
     middle = snap(-l // 2)
     frag.top_band = (middle + 350, middle + 350 + band)
     frag.bottom_band = (middle - 350 - band, middle - 350)
@@ -679,11 +697,11 @@ def wire(ports, devices):
 
 # OUTPUT
 
-def write_cells(core, labels, spines, y_top):
+def write_cells(core, labels, spines, y_top, top_ports, twins):
     layout = db.Layout()
     layout.dbu = 0.001
     index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-    pin = {name: layout.layer(*number) for name, number in PIN_LAYERS.items()}
+    pin = layout.layer(*PIN)
     cell = layout.create_cell(CORE)
     for layer, x1, y1, x2, y2 in core.boxes:
         for value in (x1, y1, x2, y2):
@@ -691,23 +709,27 @@ def write_cells(core, labels, spines, y_top):
                 fail(f"a {layer} box at ({x1} {y1} {x2} {y2}) nm is off the 5 nm grid")
         cell.shapes(index[layer]).insert(db.Box(x1, y1, x2, y2))
     for net, x1, y1, x2, y2 in labels:
-        cell.shapes(pin["met3"]).insert(db.Box(x1, y1, x2, y2))
-        cell.shapes(pin["met3"]).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2))))
+        cell.shapes(pin).insert(db.Box(x1, y1, x2, y2))
+        cell.shapes(pin).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2))))
     OUT.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUT / f"{CORE}.gds"))
 
-    # the top level closes each folding node on its compensation twin
+    # the top level joins each folding node to its compensation twin with a strap over their pins
     top = layout.create_cell(TOP)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
-    for net, twin in (("fold_out", "fold_out_comp"), ("fold_mirror", "fold_mirror_comp")):
-        x1 = min(spines[net][0], spines[twin][0])
-        x2 = max(spines[net][1], spines[twin][1])
+    order = sorted(spines, key=lambda net: spines[net][0])
+    for group in twins:
+        places = sorted(order.index(net) for net in group)
+        if places[-1] - places[0] != len(group) - 1:
+            fail(f"the pins of {' '.join(group)} must sit side by side for the top level's strap")
+        x1 = min(spines[net][0] for net in group)
+        x2 = max(spines[net][1] for net in group)
         top.shapes(index["met3"]).insert(db.Box(x1, y_top - 1000, x2, y_top))
-    for net, x1, y1, x2, y2 in labels:
-        if "fold" in net:
-            continue
-        top.shapes(pin["met3"]).insert(db.Box(x1, y1, x2, y2))
-        top.shapes(pin["met3"]).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2))))
+    boxes = {net: (x1, y1, x2, y2) for net, x1, y1, x2, y2 in labels}
+    for net, ports in top_ports.items():
+        x1, y1, x2, y2 = boxes[ports[0]]
+        top.shapes(pin).insert(db.Box(x1, y1, x2, y2))
+        top.shapes(pin).insert(db.Text(net, db.Trans(db.Vector((x1 + x2) // 2, (y1 + y2) // 2))))
     layout.write(str(OUT / f"{TOP}.gds"))
     return layout
 
@@ -718,23 +740,30 @@ def render(gds, png):
     view = lay.LayoutView()
     view.load_layout(str(gds), 0)
     view.max_hier()
-    properties = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
-    if properties.exists():
-        view.load_layer_props(str(properties))
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not properties.exists():
+        fail(f"no layer properties at {properties}")
+    view.load_layer_props(str(properties))
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.zoom_fit()
     view.save_image(str(png), 1200, 1200)
 
+    # a text chunk after the header names the generator
+    data = png.read_bytes()
+    text = b"Comment\0Rendered from build/layout/kindly_load_core.gds by layout/kindly_load.py --png"
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    png.write_bytes(data[:33] + chunk + data[33:])
+
 
 def main():
     parser = argparse.ArgumentParser(description="Draws kindly_load_core and kindly_load into build/layout.")
     parser.add_argument("--png", type=Path, help="also render the core to this PNG file")
     args = parser.parse_args()
-    ports, devices = read_core()
+    ports, devices, top_ports, twins = read_core()
     core, labels, spines, y_top = wire(ports, devices)
-    layout = write_cells(core, labels, spines, y_top)
+    layout = write_cells(core, labels, spines, y_top, top_ports, twins)
     box = layout.cell(CORE).dbbox()
     print(f"layout: {CORE} is {box.width():.1f} x {box.height():.1f} um, written to {OUT}")
     if args.png:

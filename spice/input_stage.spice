@@ -22,8 +22,8 @@ XM3a md vbp_cas fold_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8
 XM3b vo1 vbp_cas fold_out vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * NMOS CASCODE MIRROR
-XM4ca md vbn_cas m4a vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
-XM4cb vo1 vbn_cas m4b vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=1.16 pd=17.16 ps=8.58
+XM4ca md vbn_cas m4a vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4cb vo1 vbn_cas m4b vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4a m4a md vss vss sky130_fd_pr__nfet_01v8 w=28 l=14 nf=2 ad=8.12 as=4.06 pd=57.16 ps=28.58   $ 392 um2, its flicker noise dominates the input noise
 XM4b m4b md vss vss sky130_fd_pr__nfet_01v8 w=28 l=14 nf=2 ad=8.12 as=4.06 pd=57.16 ps=28.58
 

@@ -65,12 +65,38 @@ Every open item, with its reason, is listed in `signoff/pending`, which CI print
 | vout | output | 0.8 to 1.2 V | 0 to 100 nF to vss, no series resistance needed |
 | vsense | input | equal to vout | feedback sense, tied to vout at the pin |
 
+## Layout
+
+The core is drawn by one klayout.db script, layout/kindly_load.py, which reads every device of the six blocks from spice/ and wires them by the netlist's nets. `make layout` writes build/layout/kindly_load_core.gds, and build/layout/kindly_load.gds with the top cell that joins each folding node to its compensation twin with a short metal3 strap.
+
+![kindly_load_core](doc/layout.png)
+
+- Each block sits in one or two rows, from the bias core at the top to the damping resistors at the bottom. Every MOS group has its own tap ring, and a guard ring runs around the whole bias core.
+- The input pair, M2 and M4 are ABBA, the M6 mirror is BAB and the five tail units are interdigitated, each group with dummies at both ends that are tied to its body. The M4 cascodes sit side by side between dummies, one finger each. R2a and R2b are snakes side by side.
+- A device has exactly as many fingers as its nf in the netlist, because the kit's models depend on finger width. M1, M2, M3 and M4 carry the finger counts that this layout uses (2, 2, 6 and 2). Splitting the M4 cascodes as well would cost 1.3 dB of DC gain at fast_hot.
+- Every res_high_po is one snake, so the extracted netlist has one head pair per resistor, as the schematic does. Its fingers are sized so that Magic extracts exactly the netlist's length.
+- A metal1 stub runs from every terminal up to a metal2 track over its row, and metal3 spines left of the rows join a net's tracks across rows. The ports are labelled on the spines at the top edge, each folding node beside its twin.
+- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q and CL keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD and CL have theirs on vss and Cc_q on fold_mirror.
+
+`signoff run signoff/kindly_load_drawn.toml` signs off the drawn core:
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS, Magic and netgen | 56 devices and 9 ports match |
+| Quiescent current on the extracted core, typical | 65.9 uA (at most 70) |
+| Planted fault, a missing gate via on diode fingers | caught by LVS |
+| Core size | 180.7 x 173.1 um |
+
+The main configuration still simulates the schematic, and the other rows are not yet run on the extracted core (signoff/pending `layout`).
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
-| `make test` | the tests that CI runs: the pytest tests, then `signoff run signoff/kindly_load.toml` whole |
+| `make layout` | the core's GDS in build/layout, from layout/kindly_load.py |
+| `make test` | the tests that CI runs: the pytest tests, `signoff run signoff/kindly_load.toml` whole, then the drawn core's `signoff run signoff/kindly_load_drawn.toml` |
 | `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
 
 `.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
@@ -79,6 +105,7 @@ Tools needed:
 - `signoff`, the project's sign-off command. It is required, and only its last line of SIGNOFF PASS means signed off.
 - ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`, models from libs.tech/combined).
 - Python 3.11 with venv, GNU make and patch.
+- KLayout's Python module in the Python that `$PYTHON_EXE` names (default /opt/eda/bin/python3), for the layout script. signoff runs KLayout, Magic and netgen on the layout.
 
 ## Layout of the repository
 
@@ -87,6 +114,7 @@ Tools needed:
 | spice/ | one hand-written subcircuit a block, and the top level kindly_load |
 | benches/ | the ngspice testbenches and the Cc_q command bench |
 | kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules) |
-| signoff/ | the configuration, the locked limits and the open-item list |
-| tests/ | pytest tests, their cases and the planted fault |
-| doc/ | datasheet, design notes, design review and the plot script |
+| layout/ | the klayout.db script that draws the core and renders doc/layout.png |
+| signoff/ | the configurations of the schematic and the drawn core, the locked limits and the open-item list |
+| tests/ | pytest tests, their cases and the planted faults |
+| doc/ | datasheet, design notes, design review, the plot script and the layout picture |
