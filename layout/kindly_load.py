@@ -50,7 +50,7 @@ GUARDED = ["bias_core"]
 # the rows and keeps the netlist's area, and a square keeps the netlist's w and l. A MIM's
 # bottom plate (metal3) is its second terminal in the netlist.
 CAPACITORS = [
-    ("XCq", "square"),   # bottom plate on fold_mirror, whose junctions dwarf its few fF; over the bias core
+    ("XCq", "square"),   # bottom plate on fold_mirror, whose junctions dwarf the plate's few fF; over the bias core
     ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
     ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
     ("XCl", "square"),   # bottom plate on vss
@@ -343,33 +343,35 @@ def mos_group(devices, pattern):
             lengths.append(length)
     sides = orient(fingers)
 
+    # short gates get wider strips, so that the stubs of a gate and its strips keep metal1 spacing
+    strip = max(SD, -(-(800 - length) // 10) * 10)
     frag = Fragment()
     x = 0
     islands = []
     start = 0
     for k, ((left, right), (_, gate, _), gate_length) in enumerate(zip(sides, fingers, lengths)):
         if k == 0:
-            contact_column(frag, x + SD // 2, 0, width, left)
-            x += SD
+            contact_column(frag, x + strip // 2, 0, width, left)
+            x += strip
         elif sides[k - 1][1] != left:
-            islands.append((start, x + SD))
-            contact_column(frag, x + SD // 2, 0, width, sides[k - 1][1])
-            x += SD + BREAK
+            islands.append((start, x + strip))
+            contact_column(frag, x + strip // 2, 0, width, sides[k - 1][1])
+            x += strip + BREAK
             start = x
-            contact_column(frag, x + SD // 2, 0, width, left)
-            x += SD
+            contact_column(frag, x + strip // 2, 0, width, left)
+            x += strip
         else:
-            contact_column(frag, x + SD // 2, 0, width, left)
-            x += SD
-        centre = x + gate_length // 2
+            contact_column(frag, x + strip // 2, 0, width, left)
+            x += strip
+        centre = x + snap(gate_length // 2)
         frag.add("poly", x, -POLY_END, x + gate_length, width + HEAD)
         frag.add("licon", centre - 85, width + 350, centre + 85, width + 520)
         frag.add("li", centre - 165, width + 270, centre + 165, width + 600)
         frag.add("mcon", centre - 85, width + 350, centre + 85, width + 520)
         frag.stub(centre, width + 290, gate)
         x += gate_length
-    contact_column(frag, x + SD // 2, 0, width, sides[-1][1])
-    x += SD
+    contact_column(frag, x + strip // 2, 0, width, sides[-1][1])
+    x += strip
     islands.append((start, x))
     for x1, x2 in islands:
         frag.add("diff", x1, 0, x2, width)
