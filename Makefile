@@ -33,7 +33,7 @@ signoff: venv layout
 drawn: venv layout
 	signoff run $(DRAWN)
 
-test: unit signoff drawn
+test: unit drawn signoff
 
 plots: venv
 	$(PYTHON) doc/plots.py

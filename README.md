@@ -96,7 +96,7 @@ The main configuration still simulates the schematic, and the other rows are not
 |---|---|
 | `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
 | `make layout` | the core's GDS in build/layout, from layout/kindly_load.py |
-| `make test` | the tests that CI runs: the pytest tests, `signoff run signoff/kindly_load.toml` whole, then the drawn core's `signoff run signoff/kindly_load_drawn.toml` |
+| `make test` | the tests that CI runs: the pytest tests, the drawn core's `signoff run signoff/kindly_load_drawn.toml`, then `signoff run signoff/kindly_load.toml` whole |
 | `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
 
 `.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
