@@ -218,6 +218,8 @@ class Fragment:
     def __init__(self):
         self.boxes = []
         self.stubs = []
+        self.well = None     # (body net, box) of a group in an n-well
+        self.kind = None
 
     def add(self, layer, x1, y1, x2, y2):
         self.boxes.append((layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
@@ -233,7 +235,7 @@ class Fragment:
     def move(self, dx, dy):
         self.boxes = [(layer, x1 + dx, y1 + dy, x2 + dx, y2 + dy) for layer, x1, y1, x2, y2 in self.boxes]
         self.stubs = [(x + dx, y + dy, net, width) for x, y, net, width in self.stubs]
-        if getattr(self, "well", None):
+        if self.well:
             net, (x1, y1, x2, y2) = self.well
             self.well = (net, (x1 + dx, y1 + dy, x2 + dx, y2 + dy))
 
@@ -383,7 +385,6 @@ def mos_group(devices, pattern):
     if lvt:
         frag.add("lvtn", cx1 - 180, cy1 - 180, cx2 + 180, cy2 + 180)
     outer = tap_ring(frag, cx1 - RING_GAP, cy1 - RING_GAP, cx2 + RING_GAP, cy2 + RING_GAP, polarity, body)
-    frag.well = None
     frag.kind = "mos"
     if polarity == "p":
         frag.well = (body, (outer[0] - 180, outer[1] - 180, outer[2] + 180, outer[3] + 180))
@@ -434,7 +435,6 @@ def resistor_group(devices, fingers):
     frag.add("rpm", x1 - 460, y1 - 200, x2 + 460, y2 + 200)
     frag.add("psdm", x1 - 110, y1 - 110, x2 + 110, y2 + 110)
     frag.add("npc", x1 - 95, y1 - 95, x2 + 95, y2 + 95)
-    frag.well = None
     frag.kind = "res"
     return frag
 
@@ -464,7 +464,6 @@ def capacitor(device, w, l):
     for vx in range(-CAP_LEDGE + 400, -1000 - 200 + 1, 400):
         for vy in range(y1 + 100, y2 - 300 + 1, 400):
             frag.add("via3", vx, vy, vx + 200, vy + 200)
-    frag.well = None
     return frag
 
 
