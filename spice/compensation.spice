@@ -1,15 +1,15 @@
 .subckt compensation vss vout fold_out vo2 fold_mirror vo1
 
 * MILLER AND Q CAPACITORS
-XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=70 l=70   $ 9.8 pF, gm1 / Cc sets the light-load crossing; bottom plate on vout
-XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=7 l=7   $ 98 fF
+XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=100 l=100   $ 20 pF, gm1 / Cc_miller sets the light-load crossing near 0.65 MHz; bottom plate on vout
+XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF, with the M4 mirror near 7 MHz it damps the light-load pair
 
 * HEAVY-LOAD DAMPING
-XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=355   $ 330 kOhm, vo1 resistive above 1 / (RD CD)
-XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=120 l=120   $ 29 pF, doublet near 17 kHz
+XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=301.2   $ 280 kOhm, vo1 resistive above 1 / (RD CD)
+XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=150 l=150   $ 45 pF, doublet near 13 kHz, a third of the 100 nF crossing
 
 * LIGHT-LOAD DAMPING
-XRl vo1 nl vss sky130_fd_pr__res_high_po w=0.35 l=8   $ 8.4 kOhm, damps the Cc_miller inner loop at 10 to 100 MHz
-XCl nl vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7   $ 0.7 pF, small against vo1 at the 10 nF crossing
+XRl vo1 nl vss sky130_fd_pr__res_high_po w=0.35 l=13.33   $ 14 kOhm, damps vo1 at 30 to 60 MHz, above what Cc_q reaches through M4
+XCl nl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22   $ 1 pF, small against vo1 at the 10 nF crossing
 
 .ends compensation
