@@ -1,10 +1,84 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix. Loop figures named "design run" come from the loop and loop_miller decks run by hand at the typical corner (plain tt, 1.8 V, 27 C, nominal resistors and capacitors) on a variant of the netlists. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24.
+These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``).
+
+Second circuit: Cc_q sets the light-load Q
+------------------------------------------
+
+The first circuit met every locked row, but it had three faults that a user would meet.
+
+- Sourcing a DC load current of 30 to 100 uA made the follower oscillate near 16 MHz at 0 to 100 pF, at every corner (load bench, design runs: 222 mV peak-to-peak at typical with 0 pF and 100 uA sourced).
+- The Cc_miller inner loop had 16.6 deg at 10 pF, and the output impedance with 10 pF peaked at 2.87 times the capacitor's own (zout bench, typical).
+- Cc_q did not set the Q. cq_damping read -4.2 to +2.6 deg.
+
+Cause, from the sketch and from .op runs at typical:
+
+- Sourcing 100 uA raises gm3 from 325 to 1140 uS and lowers gmf from 436 to 203 uS. The soft clamp's current falls from 2.4 to 0.4 uA as the Mp current rises, because the replica loop holds the product of the two currents. Its conductance falls with it, so the stage-2 gain rises from 2.5 to about 5 and the vo2 pole falls from about 33 to 6 MHz. The Cc_miller loop then loses 55 deg near 10 MHz.
+- Cc_q's current reaches vo1 only through fold_mirror, M3a and the M4 mirror. M4 was nfet_01v8 W/L 28/14 (2.3 pF of gate each, sized for flicker noise), so that mirror's pole sat near 3.5 MHz, far below the 20 MHz light-load pair.
+
+The kit's nfet_01v8_lvt has much lower flicker noise than nfet_01v8. .noise design runs of a single device at 11.6 uA and 10 kHz gave these output current noises:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device, W/L in um
+     - Gate capacitance
+     - Current noise at 10 kHz
+   * - nfet_01v8, 28/14
+     - 2.16 pF
+     - 2.79 pA/rtHz
+   * - nfet_01v8, 10/5
+     - 0.28 pF
+     - 6.04 pA/rtHz
+   * - nfet_01v8_lvt, 20/10
+     - about 1.1 pF
+     - about 2.0 pA/rtHz
+   * - nfet_01v8_lvt, 14/7
+     - 0.54 pF
+     - 2.28 pA/rtHz
+   * - nfet_01v8_lvt, 10/5
+     - 0.28 pF
+     - 2.70 pA/rtHz
+
+Its mismatch coefficient is higher (5.5 against 3.4 mV um), so the size is set by the offset. With the other changes held, lvt 14/7 gave 1.37 mV of offset sigma at typical, 16/8 gave 1.25 mV, 20/10 gave 1.08 mV and 12/6 gave 1.55 mV (30 samples each). 20/10 was kept. Its mirror pole is near 7 MHz.
+
+The changes, each kept for the reason given:
+
+- M4a/M4b: nfet_01v8_lvt W/L 20/10. This moves the mirror pole from 3.5 to about 7 MHz, and the input noise falls from 75 to 53 nV/rtHz (CI run).
+- Cc_q: 2.9 pF (was 98 fF). With the faster mirror, stage 2 and Cc_q act on vo1 above a few MHz like a series R-C branch, with R near (1 + C2/Cc_q)/gm2 and C near A2 Cc_q.
+- M5: nfet_01v8_lvt W/L 4/0.5, with a 50 kOhm res_high_po source degeneration bypassed by 1 pF. Below about 1 MHz this cuts gm5 about three times, so Cc_q's Miller capacitance on vo1 stays near 1 pF at the 1 and 10 nF crossings. Above a few MHz the gain comes back for Cc_q. The lvt device's lower Vgs makes up the 0.1 V across the resistor, so vo1 and the class-AB current stay where they were (63.6 uA at typical, CI run).
+- Mp: W 56 um (was 80). It sits in stronger inversion, so gm3 grows less when sourcing, and vo2 carries less gate capacitance. It still sources 3.9 mA into 100 nF at slow_cold (CI run).
+- Tail: seven sink units (was five), so gm1 RD is larger and the CD tail of start-up and settling is smaller at the input (next note).
+- Cc_miller 20 pF (was 9.8), RD 280 kOhm (was 330), CD 45 pF (was 29), RL 14 kOhm with CL 1 pF (was 8.4 kOhm with 0.7 pF). The light-load crossing moves to about 0.65 MHz.
+
+The result, CI run, extracted core:
+
+- The Cc_miller inner loop has 53.9 deg or more at every load and corner.
+- The output impedance peaks at 1.24 times the capacitor's own or less at 10 and 100 pF with no load current.
+- Cc_q adds 24 to 28 deg to that loop at 10 pF.
+- The follower no longer oscillates at any load or corner with 100 uA sourced or sunk (load bench, ripple 0.67 mV or less).
+- Every locked row is still met, the tightest being start-up (43.1 us at slow_cold against 50) and the 1.2 to 0.8 V step into 100 nF (44.1 us at slow_cold against 50).
+
+A design run with the same 2.9 pF from vo2 to vss instead of fold_mirror checks that the mirror path, not the capacitance on vo2, does the work. At typical with 10 pF the Cc_miller loop has 71.4 deg with Cc_q into fold_mirror, 54.9 deg into vss and 37.8 deg without it. At 100 pF the figures are 68.7, 45.6 and 63.7 deg, and the output impedance peaks at 1.21 against 1.91 times the capacitor's.
+
+What this costs and what is still open is in the attempts below and in signoff/pending: sourcing 100 uA still leaves the outer loop with 16.5 deg at 10 nF and 2.2 dB at 100 pF at slow_cold.
+
+Start-up and settling tail
+--------------------------
+
+An intermediate point with Cc_q at 4.2 pF, RD 250 kOhm and CD 65 pF needed 53.3 us to start up at slow_cold with a 1 us supply ramp, against 50 us (design run). Its falling step into 100 nF took 46.4 us.
+
+- Cause: after vo1 settles, CD still charges through RD with a time constant near 20 us at slow_cold. The input must carry the RD current, so vout stays off by (vo1 - v(nd)) / (gm1 RD), about 15 mV at 20 us (design run waveform of nd).
+- Fix: CD back to 45 pF, and gm1 raised with two more tail units, so the same RD current needs a smaller input error. Start-up is 43.1 us and the falling step 44.1 us at slow_cold (CI run). Both remain the tightest locked margins.
+
+First circuit
+-------------
+
+The notes below were met while sizing the first circuit. Its figures are those of that circuit.
 
 Stage-2 load
-------------
+~~~~~~~~~~~~
 
 The plan asked for a stage-2 gain below 1, but a linear load that gives that gain lets vo2 move only by I7 times 1/gm, about 50 mV, so Mp could not rise much above its quiescent current. A high-impedance vo2 gives the swing but a gain of 50 or more, and the heavy-load loop becomes a double integrator.
 
@@ -12,7 +86,7 @@ The plan asked for a stage-2 gain below 1, but a linear load that gives that gai
 - The translinear loop Vsg(Mp) + Vsg(Mc) = Vsg(Mr1) + Vsg(Mr2) sets the quiescent current. The CI run gives 8.3 mA of source current into 100 nF at typical and 4.6 mA of sink current at slow_cold, the worst of either.
 
 Small-signal sketch against transistors
----------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The compensation values were first chosen on a small-signal sketch of every node (ideal gm, R and C) at the six loads. It predicted 66 deg and 12 dB or more at every load, but the first transistor cut rang at 0 and 10 pF (next note).
 
@@ -20,7 +94,7 @@ The compensation values were first chosen on a small-signal sketch of every node
 - Fix: the values were tuned on loop-gain runs of the transistors from then on, and the sketch is left for the model, which must carry those capacitances.
 
 Light-load ringing
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The first sizing (light-load branch 20 kOhm with 0.26 pF, Mn W/L 60/1, gmC 132 uS) gave three 0 dB crossings at 0 pF (0.92, 58 and 79 MHz) and at 10 pF (0.92, 24 and 29 MHz) in the design run.
 
@@ -29,7 +103,7 @@ The first sizing (light-load branch 20 kOhm with 0.26 pF, Mn W/L 60/1, gmC 132 u
 - Fix: a light-load branch of 8.4 kOhm, Mn with a quarter of the gate area (W/L 30/0.5), and gmC raised to 3.2 times gm1. The CI run has no extra crossing at any load.
 
 Phase margin at 10 nF
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
 With the light-load branch at 5 kOhm and 2 pF, the design run gave 32 to 40 deg at 10 nF.
 
@@ -37,7 +111,7 @@ With the light-load branch at 5 kOhm and 2 pF, the design run gave 32 to 40 deg 
 - Fix: Mn's gate cut to a quarter, RD from 600 kOhm to 330 kOhm and the light-load capacitor to 0.7 pF. The CI run gives 54.8 deg at 10 nF, the worst phase margin of the table.
 
 Input noise
------------
+~~~~~~~~~~~
 
 The first sizing gave 111 nV/rtHz at 10 kHz in a .noise design run, and 102 nV/rtHz once the ideal stand-in bias was replaced by the beta multiplier, which lowered gm1.
 
@@ -46,55 +120,71 @@ The first sizing gave 111 nV/rtHz at 10 kHz in a .noise design run, and 102 nV/r
 - A .noise run of two res_high_po resistors in a divider gave 28.9 nV/rtHz, equal to 4kTR/2 for their 100.7 kOhm, so the kit's poly resistors do make noise in these runs.
 
 Width bins
-----------
+~~~~~~~~~~
 
 The bias block's runs showed that a tail of one w=8 device carried 4.6 unit currents instead of 4, because w=8 falls in another model bin than the w=2 unit. The tail and every multiple of a unit device are now separate unit instances.
 
 Systematic offset
------------------
+~~~~~~~~~~~~~~~~~
 
 One variant showed vout 27 mV above vref in its operating point. A scripted edit had changed only one of the two M2 degeneration resistors. Both are now equal, and tests/test_netlists.py checks that the matched devices of the input stage are identical.
 
 Inner-loop benches
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The first inner-loop benches broke the Cc_miller branch with vsense tied to vout. With the Cc_miller branch open the rest of the circuit is the uncompensated follower, which is unstable, so the measured loop gain had right-half-plane poles and its margins meant nothing. The benches now hold vsense at AC ground above DC (1 GH to vout, 1 F to ground), so each inner loop is measured with the outer loop open. They instantiate kindly_load_core, which is the top level's own wiring with the compensation block's folding-node ports brought out, so that no bench repeats the top level.
 
-Open rows and their attempts
-----------------------------
+Attempts for the second circuit
+-------------------------------
 
-Two project rows are open, and both come from the same light-load pair near 25 MHz at 10 pF. Three attempts are recorded here (design runs, typical).
+Each attempt below is a design run at typical unless a corner is named. Figures are the Cc_miller inner loop at 10 pF ("inner"), the follower's phase margin at 1 to 100 nF ("heavy") and the 100 uA sourcing case.
 
 .. list-table::
    :header-rows: 1
+   :widths: 5 35 60
 
-   * - Attempt
-     - Inner loop at 10 pF
-     - Outer phase margin at 10 nF
-     - Outer phase margin at 100 nF
-   * - As built (RL 8.4 kOhm, CL 0.7 pF, Cc_q 98 fF, RD 330 kOhm)
-     - 16.6 deg
-     - 55.1 deg
-     - 61.9 deg
-   * - Light-load branch 8 to 16 kOhm with 1.25 pF
-     - 27.7 to 32.1 deg
-     - 49.0 to 49.2 deg
-     - not run
-   * - Cc_q 1 pF, 2 pF, 4 pF
-     - 33.6, 39.4, 42.7 deg
-     - 39.3, 32.1, 25.4 deg
-     - 52.9, 45.6, 36.0 deg
-   * - Cc_q 1 pF with RD 200 kOhm
-     - 34.7 deg
-     - 50.1 deg
-     - 41.7 deg
+   * - No.
+     - Change on the first circuit
+     - Result
+   * - 1
+     - Soft clamp Mc three times wider (stage-2 gain near 1)
+     - Worse. The replica loop moved the quiescent current to 81 uA, and the inner loop fell to 9 deg.
+   * - 2
+     - M4 nfet_01v8_lvt 14/7, Cc_q 0.8 to 1.6 pF
+     - Inner 60 deg and output impedance peak 1.09 at 10 pF. Heavy 35 deg at 10 nF, and offset sigma 1.37 mV.
+   * - 3
+     - As 2, with the RL-CL branch removed
+     - Three 0 dB crossings at 10 pF (2 deg). The branch still damps 30 to 60 MHz, above what Cc_q reaches through M4.
+   * - 4
+     - As 2, with a 5 or 15 kOhm nulling resistor in series with Cc_q
+     - Sourcing at 0 pF fell from 76 to 42 and 12 deg, and at 10 pF to 37 and 23 deg.
+   * - 5
+     - As 2, with M5 (nfet_01v8) degenerated by 50 kOhm bypassed by 3 pF
+     - Heavy 46 to 51 deg, inner 59 deg. vo1 rose 50 mV, and the quiescent current went to 97 uA.
+   * - 6
+     - As 5, with M5 as nfet_01v8_lvt
+     - Quiescent current back to 67 uA. Heavy 48 to 60 deg, inner 69 deg, sourcing at 10 pF 31 deg.
+   * - 7
+     - Cc_q split in two 3.2 pF halves with a 20 or 40 kOhm res_high_po from their midpoint to vss, to make its admittance second order below 1 MHz
+     - Heavy 18 deg at 1 nF. The first half loads vo2 at every frequency and puts a pole near 1.5 MHz in the Mp path.
+   * - 8
+     - As 6 with Cc_q 4.2 pF, RD 250 kOhm, CD 65 pF, Mp 48 um
+     - Every inner and light-load figure met, cq_damping 14 to 29 deg at both loads. Start-up 53 us at slow_cold (previous note), and the load step still 2.6 mV off 20 us after it.
+   * - 9
+     - As 8 with RD 350 to 450 kOhm and CD 18 to 29 pF
+     - Start-up and settling 17 to 34 us, load-step error at or under 1.6 mV. Heavy 40 to 45 deg.
+   * - 10
+     - The kept circuit with M7 at half its current, so the clamp's current falls less when sourcing
+     - Sourcing at slow_cold gave three 0 dB crossings at 10 and 100 pF.
 
-The pair's damping can be bought only with capacitance on vo1, and that capacitance sets the vo1 pole that limits the 10 nF and 100 nF margins. A larger gm1 RD G, at more current, or a larger CD would widen the window. The closed follower is not affected at these loads: the CI run gives 16.9 dB of gain margin at 10 pF and 0.11 mV or less of ripple on vo1 and vo2.
+The trade that the attempts show is this. The heavy-load crossing must lie between the RD-CD doublet and the vo1 pole, 1/(RD CD) and 1/(RD C1eff), over a decade of load. Cc_q's Miller capacitance is part of C1eff, and the damping that Cc_q gives grows with that capacitance. So Cc_q trades against CD, and CD against the start-up and load-step tails. The source case adds the soft clamp, whose conductance falls when Mp's current rises. A clamp that kept its conductance, or an M7 that rose with the source current, would remove the largest part of it. Both need more current than the 70 uA limit leaves. We keep them as the next step for the rows in signoff/pending.
+
+cq_damping at 100 pF (5.3 to 8.9 deg, CI run) is open for a plainer reason. At 100 pF the RL-CL branch already holds the Cc_miller loop near 65 deg without Cc_q, so Cc_q adds little there. The same row at 10 pF, where the pair needs it, reads 24 to 28 deg.
 
 Quiescent current over the reference range
 ------------------------------------------
 
-Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vref=0.8,1.0,1.2``:
+Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vref=0.8,1.0,1.2`` on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -104,16 +194,16 @@ Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vre
      - 1.0 V
      - 1.2 V
    * - typical
-     - 66.7 uA
-     - 65.8 uA
-     - 64.8 uA
+     - 65.2 uA
+     - 63.6 uA
+     - 62.0 uA
    * - slow_cold
-     - 44.4 uA
-     - 43.7 uA
-     - 42.8 uA
+     - 40.3 uA
+     - 39.2 uA
+     - 38.0 uA
    * - fast_hot
-     - 96.9 uA
-     - 95.8 uA
-     - 94.6 uA
+     - 101.3 uA
+     - 99.1 uA
+     - 96.8 uA
 
 The spread over corners follows the beta multiplier's current, which scales with 1/R of the res_high_po resistor and with temperature. The specification's quiescent-current limit holds at typical only.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by hand, and a second set of cases followed later. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the schematic.
+Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, and a fresh review of the changed compensation before it was sized. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
 
 First review
 ------------
@@ -28,8 +28,8 @@ First review
    * - R3
      - 0 and 10 pF. The loop vout, Cc_miller, fold_out, vo1, Mn, vout rings near 25 to 70 MHz.
      - serious
-     - The light-load branch is 8.4 kOhm with 0.7 pF, and Mn's gate was cut to a quarter to lower the vo1 capacitance. The closed follower keeps 14.5 dB of gain margin at 10 pF. The inner loop on its own, with the outer loop opened, still has only 16.6 deg at 10 pF, so this finding is open.
-     - function at 0 and 10 pF; inner_ripple; miller_loop_phase_margin (open) and miller_loop_gain_margin
+     - Fixed in the second circuit. Cc_q (2.9 pF through a faster lvt M4 mirror) and a 14 kOhm, 1 pF branch damp vo1. The inner loop on its own, with the outer loop opened, has 53.9 deg or more at every load and corner. With 100 uA sourced it still falls to 31.8 deg at slow_cold with 100 pF (signoff/pending).
+     - function at 0 and 10 pF; inner_ripple; miller_loop_phase_margin and miller_loop_gain_margin; load_miller_loop_phase_margin (open)
    * - R4
      - 0 and 10 pF. The Cc_q loop crosses next to the poles inside it, and the follower grows at 0 pF.
      - serious
@@ -88,15 +88,103 @@ Every case of the second review held for the plan.
    * - S2
      - Every row is judged on the schematic, so a layout that adds capacitance at vo1 or the M4 mirror is never held to the limits.
      - serious
-     - Built in part. The drawn core passes DRC and LVS in its configuration of kind analog, signoff/kindly_load_drawn.toml, which so far holds only the quiescent current on the extracted netlist. It stays open until that configuration holds the same limits for every row but offset and noise.
-     - signoff/pending ``layout``
+     - Fixed. The whole core is drawn by layout/kindly_load.py. It passes DRC (KLayout and Magic) and LVS in signoff/kindly_load_drawn.toml, and signoff/kindly_load.toml runs every row but offset and noise on its extracted netlist.
+     - signoff/kindly_load_drawn.toml (drc, lvs, iq); every row of signoff/kindly_load.toml; the diode_gate_via layout fault
    * - S3
      - Cc_q does not set the Q of the non-dominant pair, and no row would show it.
      - moderate
-     - Still open. At 98 fF, Cc_q takes 3.5 deg from the Cc_miller inner loop at 10 pF. In the design runs recorded in the design notes, values of 1 to 4 pF do damp that loop (42.7 deg at 4 pF), but their Miller capacitance on vo1 cuts the 10 nF phase margin to 25 to 39 deg.
-     - cq_damping (open)
+     - Met at 10 pF, open at 100 pF. In the second circuit Cc_q adds 24 to 28 deg to the Cc_miller inner loop at 10 pF, and 5.3 to 8.9 deg at 100 pF, where the RL-CL branch already holds that loop near 65 deg. A design run with the same capacitor to vss instead of fold_mirror gives 17 deg less at 10 pF, so the mirror path does the work.
+     - cq_damping (open at 100 pF)
    * - S4
      - At heavy load vout is an AC ground, so the follow bench cannot see an inner loop that oscillates at vo1.
      - serious
      - Fixed. The follow bench also reads the peak-to-peak of vo1 and vo2 over the last 2 us of each plateau, with the time step held near 1 ns there. Both inner-loop benches run at all six loads.
      - inner_ripple; miller_loop and q_loop rows at all six loads
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11
+     - kindly_load/loopgain.py printed pm_deg = 0 and gm_db = 0 for an outer loop with no 0 dB crossing, with several, or with under 60 dB at its lowest frequency, and a zero reads as a measurement.
+     - moderate
+     - Fixed. Such a loop prints no figure, gives one line for each reason and exits non-zero, so the row has no value and fails. With 100 uA sourced at slow_cold and 0 pF the loop crosses 0 dB three times, and the row shows it as unmeasured (signoff/pending).
+     - tests/test_loopgain.py (no crossing, three crossings, low gain, through the function and the command line); load_phase_margin
+   * - R12
+     - signoff/pending did not list every part not built, and the locked limits had gained rows (wakeup, logic and flow) that had no bench.
+     - moderate
+     - Fixed. The lock is copied again, and the pending list holds each of those rows and the keys model, fault_model, trim, power_down, logic, flow and fault_logic.
+     - signoff/pending, printed by CI
+   * - R13
+     - Headroom. The folding nodes sit at 1.24 V at slow_cold against the plan's 1.30 V, and vo1 is 0.1 V above its floor at fast_hot.
+     - moderate
+     - A project row now holds the smallest vds - vdsat of the conducting signal-path devices at 50 mV or more at every corner. It reads 90.8 mV at fast_hot (M4b) on the extracted core. The plan's 1.30 V folding-node budget is not restored, because that row holds the margin it was for.
+     - headroom_signal_path; make crossings
+   * - R14
+     - The review and the notes said some checks were done by hand.
+     - minor
+     - Reworded to say what was run or computed.
+     - this file and the design notes
+
+Review of the changed compensation
+----------------------------------
+
+Before the second circuit was sized, a fresh review worked the changed plan (fast lvt M4, Cc_q of 1.2 to 1.6 pF, a degenerated lvt M5, RD 220 kOhm with CD 45 to 65 pF) through a small-signal sketch of every node and a large-signal sketch of the 100 nF paths. It ran no circuit simulation and guessed the parasitics the plan did not give. Its findings, and what the sized circuit shows for each, are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - 100 uA sourced, 0 and 10 pF. The M4 pole and the M5 lead-lag leave Cc_q only a few uS of damping at 20 MHz. The sketch gave 17 and 11.5 deg for the inner loop and an unstable follower at 0 pF.
+     - serious
+     - Partly fixed. Cc_q grew to 2.9 pF and Mp shrank. The follower does not oscillate with 100 uA sourced at any load or corner. The inner loop and the outer loop's gain margin with 100 uA sourced are still under their limits at slow_cold. The soft clamp's falling conductance is the cause, as the review said (design notes, attempts 1 and 10).
+     - load_ripple (met); load_miller_loop_phase_margin, load_gain_margin, zout_peaking (open)
+   * - C2
+     - No load current, 0 and 10 pF, inner loop 39 to 44 deg in the sketch, and 34 deg at 0 pF with 100 uA sunk.
+     - serious in the sketch
+     - Not seen on the transistors with no load current: the inner loop has 53.9 deg or more. With 100 uA sunk it has 41.5 deg at 0 pF.
+     - miller_loop_phase_margin (met); load_miller_loop_phase_margin (open)
+   * - C3
+     - 100 nF, the plan's crossing (35 kHz) does not follow from its numbers. The sketch gave 38 to 45 deg with the RD-CD zero near the crossing.
+     - serious
+     - The crossing is restated from runs (13 kHz at slow_cold, 100 nF). RD went to 280 kOhm and gm1 up with seven tail units. The follower has 48.2 deg at slow_cold with 100 nF, 48.0 deg at fast_hot with 10 nF, the worst of the row.
+     - phase_margin at 100 nF
+   * - C4
+     - Falling step into 100 nF. CD charges through RD during the slew, so the input carries a decaying error after it. The sketch gave 44 to 70 us at slow_cold.
+     - serious
+     - CD held at 45 pF and gm1 raised. 44.1 us at slow_cold, the tightest locked margin.
+     - settle_100n_fall
+   * - C5
+     - Load-current step into 100 nF: the same RD-CD tail leaves 2.1 to 3.7 mV at 20 to 25 us.
+     - serious at 65 pF
+     - Open. 2.43 mV at slow_cold with 100 uA sourced, met at every other load and corner. Reading later would hide it, so the bench keeps the 25 us hold.
+     - load_error (open)
+   * - C6
+     - The plan's stage-2 gain above 3 MHz (about 3) does not add up with the RS5-CS5 lead-lag and Cc_q loading vo2.
+     - moderate
+     - Restated. CS5 is 1 pF and RS5 50 kOhm, so the gain returns above about 3 MHz. The design notes give what the sized circuit does instead of the plan's figure.
+     - design notes; cq_damping at 10 pF
+   * - C7
+     - 100 pF step, Miller slew limit makes 1 us out of reach.
+     - minor
+     - None. It is a stretch row, and Cc_miller at 20 pF makes it slower: 2.4 us at slow_cold.
+     - settle_100p_rise and settle_100p_fall (stretch, printed)
+   * - C8
+     - Text faults in the plan (noise area, vout node capacitance, stage-2 gain quoted twice), and cq_damping does not test the mirror path: the same capacitor to ground would also add damping.
+     - minor
+     - The text is corrected in the design notes. A design run with Cc_q to vss instead of fold_mirror gives 54.9 deg at 10 pF against 71.4 deg through the mirror, and 45.6 against 68.7 deg at 100 pF, so the mirror path does the work.
+     - design notes (second circuit); cq_damping

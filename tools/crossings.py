@@ -42,6 +42,9 @@ BENCHES = {
     "loop_q": {"cload": LOADS},
     "follow": {"cload": LOADS},
     "settle": {"cload": [1e-7]},
+    "qcontrol": {"cload": [1e-11, 1e-10]},
+    "zout": {"cload": [1e-11, 1e-10], "iload": [0]},
+    "headroom": {},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"

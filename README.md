@@ -5,20 +5,22 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
 ## Block diagram
 
 ```
-                 +--------------------------------- Cc_miller 9.8 pF ---------------------+
-                 v                                                                        |
- vref ---> (+) input_stage --- vo1 --+--> mirror_stage --- vo2 --> output_stage (Mp) --+--+--> vout
- vsense -> (-)  fold_out             |    M5, M6a:M6b = 1:2         ^                  |
-                fold_mirror <--------|---------- Cc_q 98 fF --------+                  |
-                                     +--> output_stage (Mn, feedforward) --------------+
-                                     +--> RD 330 k + CD 29 pF to vss   (heavy load)
-                                     +--> RL 8.4 k + CL 0.7 pF to vss  (light load)
+                 +------------------------------- Cc_miller 20 pF ----------------------+
+                 v                                                                       |
+ vref ---> (+) input_stage --- vo1 --+--> mirror_stage --- vo2 --> output_stage (Mp) -+--+--> vout
+ vsense -> (-)  fold_out             |    M5 (RS5 || CS5)            |                |
+                fold_mirror <--------|--- M6a:M6b = 1:2  --- Cc_q 2.9 pF              |
+                   M4 mirror         +--> output_stage (Mn, feedforward) -------------+
+                   (lvt, ~7 MHz)     +--> RD 280 k + CD 45 pF to vss  (heavy load)
+                                     +--> RL 14 k + CL 1 pF to vss    (light load)
 
  bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas
  vsense is tied to vout at the pin.
 ```
 
-The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. In the typical operating point the clamp's 1/gm load holds the stage-2 gain near 1.5, so the heavy-load loop is a single integrator through RD. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 4% between a 0.8 V and a 1.2 V reference at every corner (design notes).
+Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. Stage 2 and Cc_q then act on vo1 like a series R-C branch above a few MHz. M5's source degeneration (RS5 bypassed by CS5) cuts the stage-2 gain below about 1 MHz, so Cc_q's Miller capacitance stays small at the 1 to 10 nF crossings, where RD makes vo1 resistive. RL-CL damps vo1 at 30 to 60 MHz, above what the mirror lets Cc_q reach.
+
+The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 5% between a 0.8 V and a 1.2 V reference at every corner (design notes). The same product makes the clamp's conductance fall when the buffer sources current, which is why the rows with 100 uA sourced are still open.
 
 ## Results
 
