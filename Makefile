@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 
-.PHONY: all venv unit sim layout signoff drawn test crossings plots clean
+.PHONY: all venv unit sim layout signoff drawn test crossings sketch plots clean
 
 all: test
 
@@ -39,6 +39,10 @@ test: unit drawn signoff
 # Each block bench once at the crossing corners, outside CI
 crossings: venv
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+# The nodal small-signal sketch's margins at each corner, from transistor operating points
+sketch: venv
+	$(PYTHON) tools/sketch_params.py
 
 plots: venv
 	$(PYTHON) doc/plots.py

@@ -1,0 +1,272 @@
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.linalg import eig
+
+from kindly_load.loopgain import margins
+
+NODES = ("vsense", "tail", "fold_out", "fold_mirror", "vbp_cas", "md", "m4a", "m4b", "vbn_cas",
+         "vo1", "nd", "nl", "s5", "m6", "vo2", "vout")
+
+# Nodes without capacitance give eigenvalues near infinity rather than at it.
+POLE_CEILING_HZ = 1e13
+
+SWEEP_HZ = 10.0 ** (np.arange(-100, 901) / 100)  # 0.1 Hz to 1 GHz
+
+
+@dataclass(frozen=True)
+class Sketch:
+    # INPUT PAIR, each device
+    gm1: float
+    gmb1: float
+    gds1: float
+    Cm1: float  # transcapacitance cdg - cgd
+    Cgs1: float
+    Cgd1: float
+    Cgb1: float
+    g_tail: float
+    C_tail: float
+
+    # FOLDING NODES
+    g2: float  # M2 with its degeneration
+    gmC: float  # M3 cascode
+    gmbC: float
+    gdsC: float
+    CgsC: float
+    CgdC: float
+    C_fold_out: float
+    C_fold_mirror: float
+
+    # M4 MIRROR
+    gm4: float
+    gds4: float
+    Cm4: float
+    gm4c: float  # M4 cascode
+    gmb4c: float
+    gds4c: float
+    Cgs4c: float
+    Cgd4c: float
+    C_md: float
+    C_m4: float  # each cascode source
+
+    # CASCODE BIAS NETS
+    g_vbp_cas: float
+    C_vbp_cas: float
+    g_vbn_cas: float
+    C_vbn_cas: float
+
+    # VO1 AND ITS BRANCHES
+    C_vo1: float
+    RD: float
+    CD: float
+    RL: float
+    CL: float
+
+    # STAGE 2
+    gm5: float
+    gmb5: float
+    gds5: float
+    RS5: float
+    CS5: float
+    gm6: float  # M6a diode
+    gds6: float
+    gm6b: float
+    gds6b: float
+    C_m6: float
+    g_vo2: float  # M7 and the Mc clamp
+    C_vo2: float
+
+    # OUTPUT STAGE
+    gm3: float  # Mp
+    gds3: float
+    gmf: float  # Mn
+    gdsf: float
+    Cgd3: float
+    Cgdf: float
+    C_vout: float
+
+    # COMPENSATION
+    Cc_miller: float
+    Cc_q: float
+
+
+@dataclass(frozen=True)
+class Pole:
+    q: float  # inf on or right of the imaginary axis
+    frequency_hz: float
+
+
+# NETWORK
+# None is AC ground.
+
+class Network:
+    def __init__(self, nodes=NODES):
+        self.index = {name: number for number, name in enumerate(nodes)}
+        self.G = np.zeros((len(nodes), len(nodes)))
+        self.C = np.zeros((len(nodes), len(nodes)))
+
+    def _add(self, matrix, row, column, value):
+        if row is not None and column is not None:
+            matrix[self.index[row], self.index[column]] += value
+
+    def _branch(self, matrix, a, b, value):
+        for row, column, sign in ((a, a, 1.0), (b, b, 1.0), (a, b, -1.0), (b, a, -1.0)):
+            self._add(matrix, row, column, sign * value)
+
+    def _controlled(self, matrix, out, into, plus, minus, value):
+        for row, sign in ((out, 1.0), (into, -1.0)):
+            self._add(matrix, row, plus, sign * value)
+            self._add(matrix, row, minus, -sign * value)
+
+    def conductance(self, a, b, value):
+        self._branch(self.G, a, b, value)
+
+    def capacitance(self, a, b, value):
+        self._branch(self.C, a, b, value)
+
+    def transconductance(self, out, into, plus, minus, value):
+        """Current value (v(plus) - v(minus)) leaves node out and enters node into."""
+        self._controlled(self.G, out, into, plus, minus, value)
+
+    def transcapacitance(self, out, into, plus, minus, value):
+        """Current s value (v(plus) - v(minus)) leaves node out and enters node into."""
+        self._controlled(self.C, out, into, plus, minus, value)
+
+    def mosfet(self, drain, gate, source, gm, gmb=0.0, gds=0.0, cm=0.0):
+        # Drain current (gm + s cm) vgs + gmb vbs + gds vds for either polarity, body on AC ground
+        self.transconductance(drain, source, gate, source, gm)
+        self.transconductance(drain, source, None, source, gmb)
+        self.conductance(drain, source, gds)
+        self.transcapacitance(drain, source, gate, source, cm)
+
+
+# SMALL-SIGNAL SKETCH
+# vdd, vss, vref, vbp and vbn are AC ground.
+
+def stamp(p, cload):
+    net = Network()
+
+    # INPUT PAIR
+    # The long pair's drain current lags its gate by about -Cm1 / gm1, 7 ns at typical.
+    net.mosfet("fold_mirror", "vsense", "tail", p.gm1, p.gmb1, p.gds1, p.Cm1)  # M1a
+    net.mosfet("fold_out", None, "tail", p.gm1, p.gmb1, p.gds1, p.Cm1)  # M1b, gate on vref
+    net.capacitance("vsense", "tail", p.Cgs1)
+    net.capacitance("vsense", "fold_mirror", p.Cgd1)
+    net.capacitance("vsense", None, p.Cgb1)
+    net.capacitance("tail", None, p.Cgs1)
+    net.capacitance("fold_out", None, p.Cgd1)
+    net.conductance("tail", None, p.g_tail)
+    net.capacitance("tail", None, p.C_tail)
+
+    # FOLDING NODES
+    for fold, drain in (("fold_out", "vo1"), ("fold_mirror", "md")):  # M3b, M3a
+        net.conductance(fold, None, p.g2)
+        net.mosfet(drain, "vbp_cas", fold, p.gmC, p.gmbC, p.gdsC)
+        net.capacitance("vbp_cas", fold, p.CgsC)
+        net.capacitance("vbp_cas", drain, p.CgdC)
+    net.capacitance("fold_out", None, p.C_fold_out)
+    net.capacitance("fold_mirror", None, p.C_fold_mirror)
+
+    # M4 MIRROR
+    for drain, source in (("md", "m4a"), ("vo1", "m4b")):
+        net.mosfet(source, "md", None, p.gm4, gds=p.gds4, cm=p.Cm4)
+        net.mosfet(drain, "vbn_cas", source, p.gm4c, p.gmb4c, p.gds4c)
+        net.capacitance("vbn_cas", source, p.Cgs4c)
+        net.capacitance("vbn_cas", drain, p.Cgd4c)
+        net.capacitance(source, None, p.C_m4)
+    net.capacitance("md", None, p.C_md)
+
+    # CASCODE BIAS NETS
+    # Each net hangs on a degenerated diode of a few uS, so above a few MHz the cascode gates follow
+    # their sources.
+    net.conductance("vbp_cas", None, p.g_vbp_cas)
+    net.capacitance("vbp_cas", None, p.C_vbp_cas)
+    net.conductance("vbn_cas", None, p.g_vbn_cas)
+    net.capacitance("vbn_cas", None, p.C_vbn_cas)
+
+    # VO1 AND ITS BRANCHES
+    net.capacitance("vo1", None, p.C_vo1)
+    net.conductance("vo1", "nd", 1.0 / p.RD)
+    net.capacitance("nd", None, p.CD)
+    net.conductance("vo1", "nl", 1.0 / p.RL)
+    net.capacitance("nl", None, p.CL)
+
+    # STAGE 2
+    # M5's source node gives the transconductance gm5 / (1 + gm5 Zs), with Zs = RS5 || 1/(s CS5).
+    net.mosfet("m6", "vo1", "s5", p.gm5, p.gmb5, p.gds5)
+    net.conductance("s5", None, 1.0 / p.RS5)
+    net.capacitance("s5", None, p.CS5)
+    net.mosfet("m6", "m6", None, p.gm6, gds=p.gds6)
+    net.capacitance("m6", None, p.C_m6)
+    net.mosfet("vo2", "m6", None, p.gm6b, gds=p.gds6b)
+    net.conductance("vo2", None, p.g_vo2)
+    net.capacitance("vo2", None, p.C_vo2)
+
+    # OUTPUT STAGE
+    net.mosfet("vout", "vo2", None, p.gm3, gds=p.gds3)  # Mp
+    net.mosfet("vout", "vo1", None, p.gmf, gds=p.gdsf)  # Mn
+    net.capacitance("vo2", "vout", p.Cgd3)
+    net.capacitance("vo1", "vout", p.Cgdf)
+    net.capacitance("vout", None, p.C_vout + cload)
+
+    # COMPENSATION
+    net.capacitance("vout", "fold_out", p.Cc_miller)
+    net.capacitance("vo2", "fold_mirror", p.Cc_q)
+    return net
+
+
+# LOOP GAIN AND POLES
+
+def loop_gain(net, frequency, x="vout", y="vsense"):
+    """Tian's T of the loop broken between x and y, as the loop bench measures it.
+
+    With I_x = Y11 V_x + Y12 V_y and I_y = Y21 V_x + Y22 V_y drawn by the rest of the network,
+    T = (Y12 - Y21) / (Y11 + Y22 + 2 Y21), positive at DC for negative feedback.
+    """
+    ports = [net.index[x], net.index[y]]
+    inner = [number for number in range(len(net.index)) if number not in ports]
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)[:, None, None]
+    admittance = net.G + s * net.C
+    port_rows = admittance[:, ports]
+    inner_rows = admittance[:, inner]
+    reduced = port_rows[:, :, ports] - port_rows[:, :, inner] @ np.linalg.solve(inner_rows[:, :, inner],
+                                                                               inner_rows[:, :, ports])
+    y11, y12, y21, y22 = reduced[:, 0, 0], reduced[:, 0, 1], reduced[:, 1, 0], reduced[:, 1, 1]
+    return (y12 - y21) / (y11 + y22 + 2 * y21)
+
+
+def closed_loop_poles(net, x="vout", y="vsense"):
+    """Poles in rad/s with y tied to x, from det(G + s C) = 0."""
+    kept = [number for number in range(len(net.index)) if number != net.index[y]]
+    tied = []
+    for matrix in (net.G, net.C):
+        merged = matrix.copy()
+        merged[net.index[x], :] += merged[net.index[y], :]
+        merged[:, net.index[x]] += merged[:, net.index[y]]
+        tied.append(merged[np.ix_(kept, kept)])
+    poles = eig(-tied[0], tied[1], right=False)
+    return poles[np.isfinite(poles) & (np.abs(poles) < 2 * np.pi * POLE_CEILING_HZ)]
+
+
+def worst_pole(poles):
+    """The complex pair of highest Q, or a pole on or right of the imaginary axis; None if all are real."""
+    worst = None
+    for pole in poles:
+        if pole.real >= 0:
+            q = np.inf
+        elif pole.imag > 0:
+            q = abs(pole) / (-2.0 * pole.real)
+        else:
+            continue
+        candidate = Pole(float(q), float(abs(pole) / (2 * np.pi)))
+        if worst is None or candidate.q > worst.q:
+            worst = candidate
+    return worst
+
+
+# FIGURES
+
+def figures(p, cload, frequency=SWEEP_HZ):
+    """Outer-loop margins by the loop bench's rules, and the worst closed-loop pole."""
+    net = stamp(p, cload)
+    return margins(frequency, loop_gain(net, frequency), "outer"), worst_pole(closed_loop_poles(net))

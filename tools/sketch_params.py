@@ -1,0 +1,402 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kindly_load.sketch import Sketch, figures  # noqa: E402
+
+LIMITS = ROOT / "signoff" / "kindly_load.limits.toml"
+SPICE = ROOT / "spice"
+OUT = ROOT / "build" / "sketch"
+CORNERS = ("typical", "slow_cold", "fast_hot")
+LOADS = (0.0, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
+LOAD_CURRENTS = (0.0, 1e-4, -1e-4)  # A drawn from vout, so negative is sunk
+VREF = 1.0
+MAX_OFFSET = 5e-3  # V, as in the loop bench
+TIMEOUT = 120  # s for one .op
+
+MOS_VALUES = ("gm", "gmbs", "gds", "id", "cgg", "cgs", "cgd", "cgb", "cdg", "cgso", "cgdo", "cgbo", "capbd", "capbs")
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+VALUE_LINE = re.compile(r"(\w+) = (\S+)")
+
+# DEVICES
+# Blocks are found by cell in kindly_load_core and devices by name in their own cell.
+TRANSISTORS = {
+    "input_stage": ["XM0a", "XM0b", "XM0c", "XM0d", "XM0e", "XM0f", "XM0g", "XM1a", "XM1b", "XM2a", "XM2b",
+                    "XM3a", "XM3b", "XM4ca", "XM4cb", "XM4a", "XM4b"],
+    "mirror_stage": ["XM5", "XM6a", "XM6b", "XM7", "XMc"],
+    "output_stage": ["XMp", "XMn"],
+    "cascode_bias": ["XMpc", "XMnc", "XMsc", "XMpk", "XMpcs"],
+}
+CAPACITORS = {"mirror_stage": ["XCs5"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
+RESISTORS = {"input_stage": ["XR2b"], "mirror_stage": ["XRs5"], "compensation": ["XRd", "XRl"],
+             "cascode_bias": ["XRnc", "XRpc"]}
+
+
+class OperatingPointError(RuntimeError):
+    pass
+
+
+# KIT HEADER
+
+def read_corners(path=LIMITS):
+    with open(path, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    return {corner["name"]: corner for corner in corners}
+
+
+def header(corner, library=None):
+    """The kit's section for the corner's process, with the corner's resistor and capacitor files."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = Path(library or kit)
+    process = corner["process"]
+    try:
+        text = library.read_text()
+    except OSError as error:
+        raise OperatingPointError(f"{library}: cannot be read ({error.strerror})") from None
+    section = re.search(rf"^\.lib {process}\n(.*?)^\.endl {process}$", text, re.DOTALL | re.MULTILINE)
+    if not section:
+        raise OperatingPointError(f"{library}: no section .lib {process}")
+    text = section.group(1)
+
+    res, cap = corner.get("res"), corner.get("cap")
+    swaps = {"parameters_res_nom": f"parameters_res_{res or 'nom'}",
+             "parameters_cap_nom": f"parameters_cap_{cap or 'nom'}",
+             "res_typical__cap_typical.": f"res_{res or 'typical'}__cap_{cap or 'typical'}.",
+             "res_typical__cap_typical__lin": f"res_{res or 'typical'}__cap_{cap or 'typical'}__lin"}
+    for old, new in swaps.items():
+        count = text.count(old)
+        if count != 1:
+            raise OperatingPointError(f"{library}: section {process} holds {old} {count} times, expected once")
+        text = text.replace(old, new)
+
+    text = re.sub(r"^\.include (\S+)", lambda match: f".include {library.parent / match.group(1)}", text,
+                  flags=re.MULTILINE)
+    return f"{text}.temp {corner['temp']}\n"
+
+
+# NETLIST
+
+def read_netlist(folder=SPICE):
+    """cell -> {instance: (model, parameters)}, continuations joined and comments dropped."""
+    lines = []
+    for path in sorted(folder.glob("*.spice")):
+        for line in path.read_text().splitlines():
+            line = line.split("$", 1)[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+
+    cells, cell = {}, None
+    for line in lines:
+        tokens = line.split()
+        if tokens[0].lower() == ".subckt":
+            cell = tokens[1]
+            cells[cell] = {}
+        elif tokens[0].lower() == ".ends":
+            cell = None
+        elif cell and tokens[0][0] in "Xx":
+            positional = [token for token in tokens[1:] if "=" not in token]
+            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
+            cells[cell][tokens[0]] = (positional[-1], parameters)
+    return cells
+
+
+def instance(cells, cell, name):
+    try:
+        return cells[cell][name]
+    except KeyError:
+        raise OperatingPointError(f"no {name} in cell {cell} of {SPICE}") from None
+
+
+def block_paths(cells):
+    if "kindly_load_core" not in cells:
+        raise OperatingPointError(f"no cell kindly_load_core in {SPICE}")
+    return {model: f"xdut.xbuf.{name.lower()}" for name, (model, _) in cells["kindly_load_core"].items()}
+
+
+# DECK
+
+def block(blocks, cell):
+    if cell not in blocks:
+        raise OperatingPointError(f"kindly_load_core has no instance of {cell}")
+    return blocks[cell]
+
+
+def deck(corner, load_current, cells):
+    blocks = block_paths(cells)
+    lines = [f"* kindly_load operating point, {corner['name']}, {load_current:g} A drawn from vout",
+             header(corner)]
+    lines += [f".include {path}" for path in sorted(SPICE.glob("*.spice"))]
+    lines += [f"Vsupply supply 0 {corner['vdd']}", "Rsupply supply vdd 1", f"Vref ref 0 {VREF}",
+              "xdut vdd 0 ref vout vout kindly_load", f"Iload vout 0 dc {load_current}"]
+
+    # ngspice reports a resistor's value before its temperature coefficients, so a copy of each is
+    # measured alone at the corner's temperature.
+    for cell, names in RESISTORS.items():
+        for name in names:
+            model, parameters = instance(cells, cell, name)
+            lines.append(f"{name}_probe probe_{name} 0 0 {model} w={parameters['w']} l={parameters['l']}")
+            lines.append(f"Vprobe_{name} probe_{name} 0 1")
+
+    values = {"op_vout": "v(vout)", "op_vref": "v(ref)"}
+    for cell, names in TRANSISTORS.items():
+        for name in names:
+            model = instance(cells, cell, name)[0]
+            if not MOS_MODEL.fullmatch(model):
+                raise OperatingPointError(f"{cell} {name} is a {model}, not a kit MOS")
+            device = f"@m.{block(blocks, cell)}.{name}.m{model}".lower()
+            values |= {f"{name}_{value}".lower(): f"{device}[{value}]" for value in MOS_VALUES}
+    for cell, names in CAPACITORS.items():
+        for name in names:
+            instance(cells, cell, name)
+            values[f"{name}_c".lower()] = f"@c.{block(blocks, cell)}.{name}.c1[capacitance]".lower()
+    for cell, names in RESISTORS.items():
+        for name in names:
+            values[f"{name}_r".lower()] = f"-1/i(vprobe_{name})".lower()
+            for end in ("c0", "c1"):
+                parasitic = f"@c.{block(blocks, cell)}.{name}.x{end}.c0[capacitance]"
+                values[f"{name}_{end}".lower()] = parasitic.lower()
+
+    lines += [".control", "op"]
+    lines += [f"let {name} = {expression}" for name, expression in values.items()]
+    lines += [f"print {name}" for name in values]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", list(values)
+
+
+# RUN AND READ
+
+def run(text, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "op.sp").write_text(text)
+    try:
+        result = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True,
+                                timeout=TIMEOUT)
+    except FileNotFoundError:
+        raise OperatingPointError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise OperatingPointError(f"ngspice ran over {TIMEOUT} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / "op.log").write_text(log)
+    if result.returncode != 0:
+        raise OperatingPointError(f"ngspice exited with {result.returncode}, see {folder / 'op.log'}")
+    return log
+
+
+def read_values(log, names, source="the .op output"):
+    values = {}
+    for number, line in enumerate(log.splitlines(), 1):
+        if "error" in line.lower():
+            raise OperatingPointError(f"{source}, line {number}: {line.strip()}")
+        found = VALUE_LINE.fullmatch(line.strip())
+        if not found or found.group(1) not in names:
+            continue
+        try:
+            value = float(found.group(2))
+        except ValueError:
+            raise OperatingPointError(f"{source}, line {number}: {found.group(1)} is {found.group(2)!r}, "
+                                      "not a number") from None
+        if not math.isfinite(value):
+            raise OperatingPointError(f"{source}, line {number}: {found.group(1)} is not finite")
+        if found.group(1) in values:
+            raise OperatingPointError(f"{source}, line {number}: {found.group(1)} printed twice")
+        values[found.group(1)] = value
+
+    missing = [name for name in names if name not in values]
+    if missing:
+        listed = ", ".join(missing[:5]) + (f" and {len(missing) - 5} more" if len(missing) > 5 else "")
+        raise OperatingPointError(f"{source}: no value for {listed}")
+    return values
+
+
+def check_follower(values, source):
+    if abs(values["op_vout"] - values["op_vref"]) > MAX_OFFSET:
+        raise OperatingPointError(f"{source}: the follower is off its operating point, vout is "
+                                  f"{values['op_vout']:.4f} V against {values['op_vref']:.4f} V")
+    return values
+
+
+# MAPPING
+
+class Device:
+    def __init__(self, values, name):
+        self.__dict__.update({key: values[f"{name.lower()}_{key}"] for key in MOS_VALUES})
+
+    # BSIM4 reports dQ/dV of each terminal's intrinsic charge and leaves the overlap capacitances out.
+    @property
+    def Cgd(self):
+        return self.cgdo - self.cgd
+
+    @property
+    def Cgs(self):
+        return self.cgso - self.cgs
+
+    @property
+    def Cm(self):
+        return self.cdg - self.cgd
+
+    @property
+    def Cgb(self):
+        return self.cgbo - self.cgb
+
+    @property
+    def gate(self):
+        return self.cgg + self.cgdo + self.cgso + self.cgbo
+
+    @property
+    def drain(self):
+        return self.capbd + self.Cgd
+
+
+def degenerated(device, rs):
+    """Output conductance of a device with rs in its source."""
+    return 1.0 / (rs + (1.0 + (device.gm + device.gmbs) * rs) / device.gds)
+
+
+def degenerated_diode(device, rs):
+    return (device.gm + device.gds) / (1.0 + (device.gm + device.gmbs + device.gds) * rs)
+
+
+def sketch_parameters(values):
+    m = {name: Device(values, name) for names in TRANSISTORS.values() for name in names}
+    tail = [m[f"XM0{letter}"] for letter in "abcdefg"]
+
+    def near(name):
+        return values[f"{name.lower()}_c0"]
+
+    # Estimated rather than read: a gate outside M1 is counted whole on one node, vdd, vss, vbp and
+    # vbn are AC ground, M5's gate-source part sits on vo1 though s5 moves below a few MHz, and only
+    # the long M1 and M4 keep their transcapacitance. Wells and wiring are left out because the
+    # schematic that the loop bench runs has neither.
+    return Sketch(
+        gm1=m["XM1b"].gm, gmb1=m["XM1b"].gmbs, gds1=m["XM1b"].gds, Cm1=m["XM1b"].Cm,
+        Cgs1=m["XM1a"].Cgs, Cgd1=m["XM1a"].Cgd, Cgb1=m["XM1a"].Cgb,
+        g_tail=sum(device.gds for device in tail),
+        C_tail=sum(device.drain for device in tail) + m["XM1a"].capbs + m["XM1b"].capbs,
+
+        gmC=m["XM3b"].gm, gmbC=m["XM3b"].gmbs, gdsC=m["XM3b"].gds, CgsC=m["XM3b"].Cgs, CgdC=m["XM3b"].Cgd,
+        g2=degenerated(m["XM2b"], values["xr2b_r"]),
+        C_fold_out=m["XM1b"].capbd + m["XM2b"].drain + m["XM3b"].capbs,
+        C_fold_mirror=m["XM1a"].capbd + m["XM2a"].drain + m["XM3a"].capbs,
+
+        gm4=m["XM4b"].gm, gds4=m["XM4b"].gds, Cm4=m["XM4b"].Cm,
+        gm4c=m["XM4cb"].gm, gmb4c=m["XM4cb"].gmbs, gds4c=m["XM4cb"].gds,
+        Cgs4c=m["XM4cb"].Cgs, Cgd4c=m["XM4cb"].Cgd,
+        C_md=m["XM3a"].capbd + m["XM4ca"].capbd + m["XM4a"].gate + m["XM4b"].gate,
+        C_m4=m["XM4b"].capbd + m["XM4cb"].capbs,
+
+        g_vbp_cas=degenerated_diode(m["XMpcs"], values["xrpc_r"]) + m["XMsc"].gds,
+        C_vbp_cas=(m["XM3a"].Cgb + m["XM3b"].Cgb + m["XMpk"].gate + m["XMpcs"].gate + m["XMpcs"].capbd
+                   + m["XMsc"].drain),
+        g_vbn_cas=degenerated_diode(m["XMnc"], values["xrnc_r"]) + m["XMpc"].gds,
+        C_vbn_cas=m["XM4ca"].Cgb + m["XM4cb"].Cgb + m["XMnc"].gate + m["XMnc"].capbd + m["XMpc"].drain,
+
+        C_vo1=(m["XM3b"].capbd + m["XM4cb"].capbd + m["XM5"].gate + m["XMn"].gate - m["XMn"].Cgd
+               + near("XRd") + near("XRl")),
+        RD=values["xrd_r"], CD=values["xcd_c"] + values["xrd_c1"],
+        RL=values["xrl_r"], CL=values["xcl_c"] + values["xrl_c1"],
+
+        gm5=m["XM5"].gm, gmb5=m["XM5"].gmbs, gds5=m["XM5"].gds,
+        RS5=values["xrs5_r"], CS5=values["xcs5_c"] + m["XM5"].capbs + near("XRs5"),
+        gm6=m["XM6a"].gm, gds6=m["XM6a"].gds, gm6b=m["XM6b"].gm, gds6b=m["XM6b"].gds,
+        C_m6=m["XM5"].drain + m["XM6a"].gate + m["XM6a"].capbd + m["XM6b"].gate,
+        # Mc's source and body are both vo2, so its body effect does not act.
+        g_vo2=m["XM7"].gds + m["XMc"].gm + m["XMc"].gds,
+        C_vo2=(m["XM6b"].drain + m["XM7"].drain + m["XMc"].gate + m["XMc"].capbs
+               + m["XMp"].gate - m["XMp"].Cgd),
+
+        gm3=m["XMp"].gm, gds3=m["XMp"].gds, gmf=m["XMn"].gm, gdsf=m["XMn"].gds,
+        Cgd3=m["XMp"].Cgd, Cgdf=m["XMn"].Cgd,
+        C_vout=m["XMp"].capbd + m["XMn"].capbd,
+
+        Cc_miller=values["xcm_c"], Cc_q=values["xcq_c"],
+    )
+
+
+def operating_point(corner, load_current, folder, cells=None):
+    text, names = deck(corner, load_current, cells or read_netlist())
+    source = str(folder / "op.log")
+    return check_follower(read_values(run(text, folder), names, source), source)
+
+
+# TABLE
+
+def _format(value, digits=3):
+    return f"{value:.{digits}g}"
+
+
+def farads(value):
+    for scale, prefix in ((1e-9, "n"), (1e-12, "p")):
+        if value >= scale:
+            return f"{value / scale:g}{prefix}"
+    return f"{value:g}"
+
+
+def table_rows(corner_name, load_current, parameters):
+    rows = []
+    for cload in LOADS:
+        result, pole = figures(parameters, cload)
+        if result.failures:
+            loop = ["-", "-", "-", "no figure: " + "; ".join(result.failures)]
+        else:
+            loop = [f"{result.pm_deg:.1f}", f"{result.gm_db:.1f}", _format(result.ugf_hz), ""]
+        if pole is None:
+            q = ["real", "-"]
+        elif math.isinf(pole.q):
+            q = ["unstable", _format(pole.frequency_hz)]
+        else:
+            q = [f"{pole.q:.2f}", _format(pole.frequency_hz)]
+        rows.append([corner_name, f"{load_current * 1e6:+.0f}", farads(cload), *loop[:3], *q, loop[3]])
+    return rows
+
+
+def render(rows):
+    head = ["corner", "iload_ua", "cload", "pm_deg", "gm_db", "ugf_hz", "worst_q", "q_freq_hz", "note"]
+    widths = [max(len(str(row[column])) for row in [head, *rows]) for column in range(len(head) - 1)]
+    lines = []
+    for row in [head, *rows]:
+        cells = [str(cell).ljust(width) for cell, width in zip(row, widths)]
+        lines.append("  ".join(cells + [row[-1]]).rstrip())
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="tools/sketch_params.py",
+                                     description="The nodal sketch's margins from transistor operating points.")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (default all three)")
+    args = parser.parse_args(argv)
+
+    corners = read_corners()
+    cells = read_netlist()
+    rows, parameters = [], []
+    try:
+        for name in args.corner or CORNERS:
+            for load_current in LOAD_CURRENTS:
+                folder = OUT / "op" / f"{name}_{load_current * 1e6:+.0f}ua"
+                sketch = sketch_parameters(operating_point(corners[name], load_current, folder, cells))
+                parameters.append(f"{name} {load_current * 1e6:+.0f} uA: {sketch}")
+                rows += table_rows(name, load_current, sketch)
+    except OperatingPointError as error:
+        print(f"sketch: {error}", file=sys.stderr)
+        return 2
+
+    text = render(rows)
+    OUT.mkdir(parents=True, exist_ok=True)
+    (OUT / "table.txt").write_text(text)
+    (OUT / "parameters.txt").write_text("\n".join(parameters) + "\n")
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -98,6 +98,7 @@ The main configuration still simulates the schematic, and the other rows are not
 | `make layout` | the core's GDS in build/layout, from layout/kindly_load.py |
 | `make test` | the tests that CI runs: the pytest tests, the drawn core's `signoff run signoff/kindly_load_drawn.toml`, then `signoff run signoff/kindly_load.toml` whole |
 | `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
+| `make sketch` | the nodal small-signal sketch (kindly_load/sketch.py) at typical, slow_cold and fast_hot, with no load current and with 100 uA sourced or sunk. Its parameters come from an ngspice operating point of the schematic, and the table of margins, crossing frequency and worst closed-loop pole Q at the six loads goes to build/sketch/table.txt. |
 | `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI. The table goes to build/crossings/table.rst, and `JOBS=2` runs two benches at a time (four at most). |
 
 `.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
@@ -114,8 +115,8 @@ Tools needed:
 |---|---|
 | spice/ | one hand-written subcircuit a block, and the top level kindly_load |
 | benches/ | the ngspice testbenches and the Cc_q command bench |
-| tools/ | the crossing-corner runner |
-| kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules) |
+| tools/ | the crossing-corner runner, and the sketch's operating-point script |
+| kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules), and the nodal small-signal sketch |
 | layout/ | the klayout.db script that draws the core and renders doc/layout.png |
 | signoff/ | the configurations of the schematic and the drawn core, the locked limits and the open-item list |
 | tests/ | pytest tests, their cases and the planted faults |
