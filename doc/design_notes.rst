@@ -64,6 +64,61 @@ A design run with the same 2.9 pF from vo2 to vss instead of fold_mirror checks 
 
 What this costs and what is still open is in the attempts below and in signoff/pending: sourcing 100 uA still leaves the outer loop with 16.5 deg at 10 nF and 2.2 dB at 100 pF at slow_cold.
 
+Nodal sketch
+------------
+
+The compensation was first worked on a nodal small-signal sketch of every node (fold_out, fold_mirror, the M4 gate, the M4 cascode sources, vo1, the M6 gate, the M5 source, vo2, vout, the RD-CD and RL-CL branches and both cascode bias nets). kindly_load/sketch.py holds it, and ``make sketch`` fills its parameters from an ngspice operating point of the schematic at each corner, with and without a DC load current. It will be the structure of the Verilog-A model.
+
+Two elements had to be added before its gain margin matched the transistors. The first is the transcapacitance of the long devices: the L = 8 um pair's drain current lags its gate by about 7 ns, and M4 (L = 10 um) by about 4 ns. The second is the cascode bias nets, which sit on 2 to 3 uS diodes and follow the folding nodes above a few MHz. Without them the sketch's gain margin came out 2 to 40 dB high.
+
+At typical, against the loop bench on the schematic (``signoff sim signoff/kindly_load.toml loop --corner typical --schematic``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current
+     - Load
+     - Phase margin, transistors / sketch
+     - Gain margin, transistors / sketch
+     - Crossing, transistors / sketch
+   * - none
+     - 0
+     - 92.2 / 92.9 deg
+     - 17.5 / 16.5 dB
+     - 608 / 610 kHz
+   * - none
+     - 1 nF
+     - 54.2 / 54.6 deg
+     - 22.8 / 23.2 dB
+     - 401 / 402 kHz
+   * - none
+     - 10 nF
+     - 50.8 / 51.0 deg
+     - 32.2 / 32.9 dB
+     - 125 / 125 kHz
+   * - none
+     - 100 nF
+     - 54.0 / 54.1 deg
+     - 49.8 / 50.6 dB
+     - 21.5 / 21.5 kHz
+   * - 100 uA sourced
+     - 10 pF
+     - 91.8 / 92.5 deg
+     - 6.3 / 6.5 dB
+     - 625 / 627 kHz
+   * - 100 uA sourced
+     - 10 nF
+     - 24.0 / 24.1 deg
+     - 11.9 / 12.0 dB
+     - 202 / 203 kHz
+   * - 100 uA sunk
+     - 10 nF
+     - 49.7 / 49.9 deg
+     - 26.6 / 27.5 dB
+     - 234 / 235 kHz
+
+Every other load and load current agrees as closely (build/sketch/table.txt). The sketch's worst closed-loop pole Q with no load current is 0.98 or less at every load and corner. With 100 uA sourced it rises to 3.0 at 10 pF and 5.8 at 100 pF at slow_cold, where sourcing turns Mn almost off (gmf 394 to 36 uS at typical) and triples gm3 (279 to 974 uS). That is the source case that stays open.
+
 Start-up and settling tail
 --------------------------
 
