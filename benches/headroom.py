@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -6,6 +5,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.headroom import (  # noqa: E402
     QUANTITIES, HeadroomError, describe, margins, read_devices, read_values, signal_devices, worst,
 )
@@ -21,16 +21,9 @@ VALUES = "operating_point.txt"
 TIMEOUT = 600  # s, one run takes a few seconds
 
 
-def fail(message):
-    print(f"headroom: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
+BENCH = CommandBench("headroom")
+fail = BENCH.fail
+environment = BENCH.environment
 
 
 # DECK

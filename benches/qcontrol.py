@@ -5,7 +5,6 @@ netlist as given and one with the Cc_q capacitor shrunk, and prints the inner-lo
 each and their difference.
 """
 
-import os
 import re
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
 
 DECK = ROOT / "benches" / "loop_miller.sp"
@@ -22,16 +22,9 @@ CQ_LINE = re.compile(r"^(X\S+\s+vo2\s+fold_mirror(?:_comp)?\s+sky130_fd_pr__cap_
 CQ_CUT = "w=0.7 l=0.7"  # 1 fF, the smallest square the kit's model takes
 
 
-def fail(message):
-    print(f"qcontrol: {message}", file=sys.stderr)
-    sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set; run this through signoff")
-    return value
+BENCH = CommandBench("qcontrol")
+fail = BENCH.fail
+environment = BENCH.environment
 
 
 # DECKS
