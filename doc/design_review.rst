@@ -129,7 +129,7 @@ Review of the first circuit
      - A project row now holds the smallest vds - vdsat of the conducting signal-path devices at 50 mV or more at every corner. It reads 90.8 mV at fast_hot (M4b) on the extracted core. The plan's 1.30 V folding-node budget is not restored, because that row holds the margin it was for.
      - headroom_signal_path; make crossings
    * - R14
-     - The review and the notes said some checks were done by hand.
+     - The review and the notes credited some checks to a person instead of saying what was run or computed.
      - minor
      - Reworded to say what was run or computed.
      - this file and the design notes

@@ -74,23 +74,24 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 ![kindly_load_core](doc/layout.png)
 
 - Each block sits in one or two rows, from the bias core at the top to the damping resistors at the bottom. Every MOS group has its own tap ring, and a guard ring runs around the whole bias core.
-- The input pair, M2 and M4 are ABBA, the M6 mirror is BAB and the five tail units are interdigitated, each group with dummies at both ends that are tied to its body. The M4 cascodes sit side by side between dummies, one finger each. R2a and R2b are snakes side by side.
+- The input pair, M2 and M4 are ABBA, the M6 mirror is BAB and the seven tail units are interdigitated, each group with dummies at both ends that are tied to its body. The M4 cascodes sit side by side between dummies, one finger each. R2a and R2b are snakes side by side.
 - A device has exactly as many fingers as its nf in the netlist, because the kit's models depend on finger width. M1, M2, M3 and M4 carry the finger counts that this layout uses (2, 2, 6 and 2). Splitting the M4 cascodes as well would cost 1.3 dB of DC gain at fast_hot.
 - Every res_high_po is one snake, so the extracted netlist has one head pair per resistor, as the schematic does. Its fingers are sized so that Magic extracts exactly the netlist's length.
 - A metal1 stub runs from every terminal up to a metal2 track over its row, and metal3 spines left of the rows join a net's tracks across rows. The ports are labelled on the spines at the top edge, each folding node beside its twin.
-- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q and CL keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD and CL have theirs on vss and Cc_q on fold_mirror.
+- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL and CS5 keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD and CL have theirs on vss and Cc_q on fold_mirror.
 
 `signoff run signoff/kindly_load_drawn.toml` signs off the drawn core:
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | 56 devices and 9 ports match |
-| Quiescent current on the extracted core, typical | 65.9 uA (at most 70) |
+| LVS, Magic and netgen | 60 devices and 9 ports match |
+| Extracted wiring capacitance | 4.8 pF in all |
+| Quiescent current on the extracted core, typical | 63.6 uA (at most 70) |
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
-| Core size | 180.7 x 173.1 um |
+| Core size | 180.4 x 323.8 um (0.058 mm2) |
 
-The main configuration still simulates the schematic, and the other rows are not yet run on the extracted core (signoff/pending `layout`).
+The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (20 pF) and CD (45 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height. A squarer core would stack them side by side over the rows.
 
 ## Use
 
