@@ -189,6 +189,115 @@ Inner-loop benches
 
 The first inner-loop benches broke the Cc_miller branch with vsense tied to vout. With the Cc_miller branch open the rest of the circuit is the uncompensated follower, which is unstable, so the measured loop gain had right-half-plane poles and its margins meant nothing. The benches now hold vsense at AC ground above DC (1 GH to vout, 1 F to ground), so each inner loop is measured with the outer loop open. They instantiate kindly_load_core, which is the top level's own wiring with the compensation block's folding-node ports brought out, so that no bench repeats the top level.
 
+Crossings
+---------
+
+Each block's benches ran once at the crossings of the specification's ranges with ``make crossings JOBS=4`` (tools/crossings.py, a scratch configuration under build/crossings that includes signoff/kindly_load.toml and adds the six corners), on the extracted core, in 7 minutes. The corners are ss at 1.62 V and -40 C with nominal passives (ss cold), ff at 1.62 V and 85 C (ff hot, low supply), ss at 1.62 V and -40 C with resistors and capacitors low (ss, passives low), ff at 1.98 V and 85 C with them high (ff, passives high), and sf and fs at 1.8 V and 27 C. Worst figures over the loads (the full table is build/crossings/table.rst):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss cold
+     - ff hot, low supply
+     - ss, passives low
+     - ff, passives high
+     - sf
+     - fs
+   * - Start-up, 1 us ramp
+     - 35.9 us
+     - 29.9 us
+     - 29.3 us
+     - 35.8 us
+     - 28.6 us
+     - 30.1 us
+   * - DC gain
+     - 97.5 dB
+     - 94.9 dB
+     - 98.1 dB
+     - 97.8 dB
+     - 97.8 dB
+     - 99.3 dB
+   * - Phase margin, no load current
+     - 47.5 deg
+     - 48.7 deg
+     - 46.2 deg
+     - 48.6 deg
+     - 50.3 deg
+     - 48.3 deg
+   * - Gain margin, no load current
+     - 14.4 dB
+     - 15.3 dB
+     - 13.9 dB
+     - 16.0 dB
+     - 15.5 dB
+     - 15.1 dB
+   * - Cc_miller inner loop, no load current
+     - 62.9 deg
+     - 57.6 deg
+     - 61.5 deg
+     - 54.9 deg
+     - 59.1 deg
+     - 57.1 deg
+   * - Settling, 0.8 to 1.2 V, 100 nF
+     - 30.3 us
+     - 23.4 us
+     - 26.8 us
+     - 15.6 us
+     - 23.0 us
+     - 17.7 us
+   * - Settling, 1.2 to 0.8 V, 100 nF
+     - 37.2 us
+     - 40.3 us
+     - 30.7 us
+     - 42.9 us
+     - 37.2 us
+     - 36.9 us
+   * - Follower error
+     - 0.11 mV
+     - 0.02 mV
+     - 0.05 mV
+     - 0.04 mV
+     - 0.02 mV
+     - 0.01 mV
+   * - Output impedance peak, no load current
+     - 1.31
+     - 1.28
+     - 1.32
+     - 1.28
+     - 1.28
+     - 1.29
+   * - Cc_q's phase margin gain, 10 / 100 pF
+     - 24.9 / 6.2 deg
+     - 26.0 / 7.4 deg
+     - 23.8 / 7.3 deg
+     - 26.0 / 6.5 deg
+     - 27.6 / 6.5 deg
+     - 27.0 / 8.4 deg
+   * - Headroom, smallest vds - vdsat
+     - 111 mV
+     - 87 mV
+     - 118 mV
+     - 78 mV
+     - 97 mV
+     - 106 mV
+   * - Quiescent current, vref 1.0 V
+     - 46.9 uA
+     - 70.7 uA
+     - 58.6 uA
+     - 66.3 uA
+     - 61.2 uA
+     - 66.9 uA
+   * - Phase margin / gain margin, 100 uA sourced
+     - 17.0 deg / 2.4 dB
+     - 24.6 deg / 5.4 dB
+     - 18.9 deg / 2.8 dB
+     - 26.1 deg / 5.9 dB
+     - 22.1 deg / 4.7 dB
+     - 23.8 deg / 5.2 dB
+
+No block stopped working at a crossing, and every row of the specification that applies there holds. What misses is what signoff/pending already lists at the three corners: the rows with 100 uA sourced, the Cc_miller inner loop with 100 uA sunk at 0 pF (40.9 to 42.8 deg), the Cc_q loop's gain margin with 100 uA sourced at 0 pF (7.8 dB at ss cold), and cq_damping at 100 pF. The quiescent current reaches 70.7 uA at ff hot with a 1.62 V supply, and 72.5 uA there with a 0.8 V reference. The specification's quiescent-current limit holds at typical only (1.8 V, 27 C), so this is recorded here and not kept as a row.
+
 Attempts for the second circuit
 -------------------------------
 
