@@ -48,7 +48,7 @@ def loop_gain_plot(corner, target):
     phase.set_ylim(-300, 30)
     phase.set_xlabel("frequency (Hz)")
     magnitude.legend(fontsize=8, ncol=3)
-    magnitude.set_title(f"Follower loop gain by Tian injection, {corner}, schematic")
+    magnitude.set_title(f"Follower loop gain by Tian injection, {corner}, extracted core")
     for axis in (magnitude, phase):
         axis.grid(True, which="both", linewidth=0.3)
     figure.tight_layout()
@@ -69,7 +69,7 @@ def settle_plot(corner, target):
     output.set_ylim(0.7, 1.3)
     output.set_ylabel("V")
     output.legend(fontsize=8)
-    output.set_title(f"0.4 V reference steps into 100 nF, {corner}, schematic")
+    output.set_title(f"0.4 V reference steps into 100 nF, {corner}, extracted core")
     error.plot(time_us, error_mv)
     error.axhspan(-4, 4, color="green", alpha=0.15)
     error.set_ylim(-20, 20)
