@@ -1,7 +1,7 @@
 kindly-load datasheet
 =====================
 
-kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the schematic with estimated wire loads. The core is drawn and passes DRC and LVS, but only its quiescent current is simulated from the extracted layout (signoff/kindly_load_drawn.toml), so no figure here is from an extracted layout.
+kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24. Figures marked (x) are from the extracted netlist of the drawn core (capacitance only), and those marked (s) from the schematic, as the specification gives offset and noise.
 
 Conditions
 ----------
@@ -44,97 +44,117 @@ Electrical characteristics
      - typical
      - fast_hot
      - Limit
-   * - Open-loop DC gain
+   * - Open-loop DC gain (x)
      - vout 1.0 V, no load
-     - 100.5 dB
-     - 100.9 dB
-     - 95.4 dB
+     - 97.4 dB
+     - 98.6 dB
+     - 96.1 dB
      - 85 dB min
-   * - Phase margin, worst load
+   * - Phase margin, worst load (x)
      - 0 to 100 nF
-     - 56.3 deg
-     - 54.8 deg
-     - 54.9 deg
+     - 48.5 deg
+     - 49.2 deg
+     - 48.0 deg
      - 45 deg min
-   * - Gain margin, worst load
+   * - Gain margin, worst load (x)
      - 0 to 100 nF
-     - 11.9 dB
-     - 12.8 dB
-     - 13.3 dB
+     - 14.3 dB
+     - 15.3 dB
+     - 15.7 dB
      - 8 dB min
-   * - Unity-gain frequency
+   * - Unity-gain frequency (x)
      - 0 pF
-     - 0.76 MHz
-     - 0.95 MHz
-     - 1.20 MHz
+     - 0.47 MHz
+     - 0.57 MHz
+     - 0.72 MHz
      -
-   * - Unity-gain frequency
+   * - Unity-gain frequency (x)
      - 100 nF
-     - 29.6 kHz
-     - 38.9 kHz
-     - 46.5 kHz
+     - 13.0 kHz
+     - 21.2 kHz
+     - 31.2 kHz
      -
-   * - Offset sigma, 30 samples
+   * - Output impedance peak over the load capacitor's (x)
+     - 10 and 100 pF, no load current
+     - 1.30
+     - 1.28
+     - 1.28
+     - 1.41 max (project)
+   * - Offset sigma, 30 samples (s)
      - vref 1.0 V
-     - 0.66 mV
-     - 0.70 mV
-     - 0.74 mV
+     - 0.75 mV
+     - 0.73 mV
+     - 0.71 mV
      - 1.5 mV max
-   * - Input noise
+   * - Input noise (s)
      - 10 kHz
      -
-     - 75.0 nV/rtHz
+     - 52.8 nV/rtHz
      -
      - 100 nV/rtHz max
-   * - Settling to 4 mV, rising 0.4 V
+   * - Settling to 4 mV, rising 0.4 V (x)
      - 100 nF
-     - 22.5 us
-     - 14.6 us
-     - 10.6 us
+     - 33.8 us
+     - 19.6 us
+     - 13.8 us
      - 50 us max
-   * - Settling to 4 mV, falling 0.4 V
+   * - Settling to 4 mV, falling 0.4 V (x)
      - 100 nF
-     - 31.4 us
-     - 28.5 us
-     - 25.2 us
+     - 44.1 us
+     - 37.2 us
+     - 30.1 us
      - 50 us max
-   * - Peak source current
+   * - Settling to 4 mV, rising / falling 0.4 V (x)
+     - 100 pF
+     - 2.27 / 2.42 us
+     - 1.64 / 1.73 us
+     - 1.20 / 1.24 us
+     - 1 us (stretch, not met)
+   * - Peak source current (x)
      - 100 nF, rising step
-     - 5.7 mA
-     - 8.3 mA
-     - 10.9 mA
+     - 3.9 mA
+     - 5.6 mA
+     - 7.4 mA
      -
-   * - Peak sink current
+   * - Peak sink current (x)
      - 100 nF, falling step
-     - 4.6 mA
-     - 5.1 mA
-     - 5.7 mA
+     - 4.7 mA
+     - 5.3 mA
+     - 6.0 mA
      -
-   * - Start-up to 4 mV
+   * - Start-up to 4 mV (x)
      - 1 nF, 1 us ramp
-     - 29.7 us
-     - 21.9 us
-     - 16.2 us
+     - 43.1 us
+     - 29.4 us
+     - 22.3 us
      - 50 us max
-   * - Quiescent current
+   * - Quiescent current (x)
      - vref 1.0 V, no load
-     - 43.7 uA (a)
-     - 65.8 uA
-     - 95.8 uA (a)
+     - 39.2 uA (a)
+     - 63.6 uA
+     - 99.1 uA (a)
      - 70 uA max at typical
+   * - Load step error, 20 to 25 us after 100 uA (x)
+     - 100 nF, sourced / sunk
+     - 2.43 / 2.28 mV
+     - 1.51 / 1.35 mV
+     - 1.32 / 0.71 mV
+     - 2 mV max (project, open at slow_cold)
 
 Input noise is simulated at typical only. The unity-gain frequencies are the ugf_hz figures of the loop bench. (a) The quiescent-current row runs at typical only; the other two corners come from ``signoff sim signoff/kindly_load.toml iq --corner CORNER``, recorded in the design notes.
+
+With a DC load current of 100 uA sunk the follower keeps 47.2 deg or more at every load and corner. With 100 uA sourced it stays stable in the load-step transients at every load and corner, but its loop margins fall to 16.5 deg (slow_cold, 10 nF) and 2.2 dB (slow_cold, 100 pF), and the output impedance peaks at 8.4 times the capacitor's with 100 pF. These rows are open in signoff/pending.
 
 Curves
 ------
 
 .. figure:: loop_gain_typical.png
 
-   Loop gain of the follower at the six loads, typical corner, from Tian's two-run injection.
+   Loop gain of the follower at the six loads, typical corner, extracted core, from Tian's two-run injection.
 
 .. figure:: settle_100n_typical.png
 
-   0.4 V reference steps into 100 nF, typical corner. The band is 4 mV.
+   0.4 V reference steps into 100 nF, typical corner, extracted core. The band is 4 mV.
 
 Both are written by ``make plots`` (doc/plots.py) from the run folders of the last ``make test``.
 
@@ -149,14 +169,14 @@ The DC error of vout against vref is the sum of the terms below. Noise, load reg
    * - Term
      - Figure
      - Source
-   * - Random offset, 3 sigma
+   * - Random offset, 3 sigma (s)
      - 2.2 mV
-     - offset_sigma, fast_hot (0.74 mV sigma)
-   * - Systematic offset and finite gain
-     - 0.14 mV
-     - function, worst plateau error over loads and corners (fast_hot, 1 nF)
+     - offset_sigma, slow_cold (0.75 mV sigma)
+   * - Systematic offset and finite gain (x)
+     - 0.31 mV
+     - function, worst plateau error over loads and corners (slow_cold, 100 nF)
    * - Total, worst case
-     - 2.4 mV
+     - 2.5 mV
      -
 
-A DC gain of 95.4 dB alone gives 17 uV at 1.0 V, which is inside the second term.
+A DC gain of 96.1 dB alone gives 16 uV at 1.0 V, which is inside the second term. The 100 nF plateau error at slow_cold also holds the last of the RD-CD tail.

@@ -55,7 +55,7 @@ The changes, each kept for the reason given:
 The result, CI run, extracted core:
 
 - The Cc_miller inner loop has 53.9 deg or more at every load and corner.
-- The output impedance peaks at 1.24 times the capacitor's own or less at 10 and 100 pF with no load current.
+- The output impedance peaks at 1.30 times the capacitor's own or less at 10 and 100 pF with no load current.
 - Cc_q adds 24 to 28 deg to that loop at 10 pF.
 - The follower no longer oscillates at any load or corner with 100 uA sourced or sunk (load bench, ripple 0.67 mV or less).
 - Every locked row is still met, the tightest being start-up (43.1 us at slow_cold against 50) and the 1.2 to 0.8 V step into 100 nF (44.1 us at slow_cold against 50).
@@ -340,8 +340,11 @@ Each attempt below is a design run at typical unless a corner is named. Figures 
    * - 10
      - The kept circuit with M7 at half its current, so the clamp's current falls less when sourcing
      - Sourcing at slow_cold gave three 0 dB crossings at 10 and 100 pF.
+   * - 11
+     - The kept circuit with M7 at two or three units, with the replica's Mr1 widened to 9 to 16 um
+     - Sourcing improved (1 nF 50 to 62 deg, inner loop 45 deg or more, output impedance peak 1.2 to 1.5 at slow_cold with three units). M7 sets a floor on the M5 and Mn currents, so the quiescent current rose to 70 to 84 uA, and the 10 nF phase margin fell to 35 to 44 deg.
 
-The trade that the attempts show is this. The heavy-load crossing must lie between the RD-CD doublet and the vo1 pole, 1/(RD CD) and 1/(RD C1eff), over a decade of load. Cc_q's Miller capacitance is part of C1eff, and the damping that Cc_q gives grows with that capacitance. So Cc_q trades against CD, and CD against the start-up and load-step tails. The source case adds the soft clamp, whose conductance falls when Mp's current rises. A clamp that kept its conductance, or an M7 that rose with the source current, would remove the largest part of it. Both need more current than the 70 uA limit leaves. We keep them as the next step for the rows in signoff/pending.
+The trade that the attempts show is this. The heavy-load crossing must lie between the RD-CD doublet and the vo1 pole, 1/(RD CD) and 1/(RD C1eff), over a decade of load. Cc_q's Miller capacitance is part of C1eff, and the damping that Cc_q gives grows with that capacitance. So Cc_q trades against CD, and CD against the start-up and load-step tails. The source case adds the soft clamp, whose conductance falls when Mp's current rises. A clamp that kept its conductance, or an M7 that rose with the source current, would remove the largest part of it. Attempt 11 shows the second at a fixed M7: it needs more current than the 70 uA limit leaves, so M7 has to rise only while the buffer sources. We keep them as the next step for the rows in signoff/pending.
 
 cq_damping at 100 pF (5.3 to 8.9 deg, CI run) is open for a plainer reason. At 100 pF the RL-CL branch already holds the Cc_miller loop near 65 deg without Cc_q, so Cc_q adds little there. The same row at 10 pF, where the pair needs it, reads 24 to 28 deg.
 

@@ -24,38 +24,50 @@ The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a repli
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` (2026-12-24), on the schematic with estimated wire loads. Each row is held at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low) unless its corner is named. Worst is the worst figure over every corner and load.
+Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` (2026-12-24). Every row runs on the extracted netlist of the drawn core (capacitance only) except offset and noise, which the specification gives on the schematic. Each row is held at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low) unless its corner is named. Worst is the worst figure over every corner and load.
 
-| Row | Limit | Typical | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.073 mV | 0.073 mV | typical, 100 pF | met |
-| Follower error, 0 to 100 nF | at most 2 mV | 0.073 mV | 0.141 mV | fast_hot, 1 nF | met |
-| Start-up to 4 mV, 1 nF, 1 us and 1 ms ramps | at most 50 us | 21.9 us | 29.7 us | slow_cold, 1 us ramp | met |
-| Open-loop DC gain | at least 85 dB | 100.9 dB | 95.4 dB | fast_hot | met |
-| Phase margin, 0 to 100 nF | at least 45 deg | 54.8 deg | 54.8 deg | typical, 10 nF | met |
-| Gain margin, 0 to 100 nF | at least 8 dB | 12.8 dB | 11.9 dB | slow_cold, 100 pF | met |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.70 mV | 0.74 mV | fast_hot | met |
-| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 75.0 nV/rtHz | | | met |
-| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 14.6 us | 22.5 us | slow_cold | met |
-| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 28.5 us | 31.4 us | slow_cold | met |
-| Quiescent current (typical only) | at most 70 uA | 65.8 uA | | | met |
-| Model against transistors, 500 pF | at most 15% | | | | open, no model yet |
-| Settling, 100 pF (stretch) | at most 1 us | 1.04 us | 1.50 us | slow_cold | missed |
-| Open-loop DC gain (stretch) | at least 100 dB | 100.9 dB | 95.4 dB | fast_hot | missed |
+| Row | Limit | Typical | Worst | Where | From | Status |
+|---|---|---|---|---|---|---|
+| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.014 mV | 0.014 mV | typical, 100 nF | extracted | met |
+| Follower error, 0 to 100 nF | at most 2 mV | 0.014 mV | 0.31 mV | slow_cold, 100 nF | extracted | met |
+| Start-up to 4 mV, 1 nF, 1 us and 1 ms ramps | at most 50 us | 29.4 us | 43.1 us | slow_cold, 1 us ramp | extracted | met |
+| Open-loop DC gain | at least 85 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | met |
+| Phase margin, 0 to 100 nF | at least 45 deg | 49.2 deg | 48.0 deg | fast_hot, 10 nF | extracted | met |
+| Gain margin, 0 to 100 nF | at least 8 dB | 15.3 dB | 14.3 dB | slow_cold, 0 pF | extracted | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.73 mV | 0.75 mV | slow_cold | schematic | met |
+| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 52.8 nV/rtHz | | | schematic | met |
+| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 19.6 us | 33.8 us | slow_cold | extracted | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 37.2 us | 44.1 us | slow_cold | extracted | met |
+| Quiescent current (typical only) | at most 70 uA | 63.6 uA | | | extracted | met |
+| Model against transistors, 500 pF | at most 15% | | | | | open, no model yet |
+| Wake-up, logic and flow rows | | | | | | open, not built yet |
+| Settling, 100 pF (stretch) | at most 1 us | 1.64 / 1.73 us | 2.42 us | slow_cold, falling | extracted | missed |
+| Open-loop DC gain (stretch) | at least 100 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | missed |
 
-The project's own rows hold what the design review asked for:
+The project's own rows, all on the extracted core:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.11 mV | slow_cold, 100 pF | met |
-| Peak output current into 100 nF, source and sink | at least 2 mA | 4.6 mA | slow_cold, sink | met |
-| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 66.7 uA | 0.8 V | met |
-| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 19.3 dB | typical, 10 pF | met |
-| Cc_miller inner loop, outer loop opened, gain margin | at least 8 dB | 15.1 dB | fast_hot, 0 pF | met |
-| Cc_miller inner loop, outer loop opened, phase margin | at least 45 deg | 16.6 deg | typical, 10 pF | open |
-| Phase margin that Cc_q adds at 10 and 100 pF | at least 10 deg | -4.2 deg | slow_cold, 10 pF | open |
+| vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.45 mV | slow_cold, 100 nF | met |
+| Cc_miller inner loop, outer loop opened, phase and gain margin | 45 deg, 8 dB | 53.9 deg, 28.1 dB | fast_hot, 0 pF | met |
+| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 17.9 dB | slow_cold, 10 pF | met |
+| Phase margin that Cc_q adds to the Cc_miller loop, 10 pF | at least 10 deg | 24.4 deg | fast_hot | met |
+| Phase margin that Cc_q adds to the Cc_miller loop, 100 pF | at least 10 deg | 5.3 deg | slow_cold | open |
+| Output impedance over the load capacitor's, 10 and 100 pF, no load current | at most 1.41 | 1.30 | slow_cold, 100 pF | met |
+| The same with 100 uA sunk / sourced | at most 1.41 | met / 8.4 | slow_cold, 100 pF, sourced | open |
+| Error from vref, 100 uA stepped on and held 25 us | at most 2 mV | 2.43 mV | slow_cold, 100 nF, sourced | open |
+| vout peak-to-peak over the last 5 us of that hold | at most 1 mV | 0.67 mV | slow_cold, 100 nF, sunk | met |
+| Follower, 100 uA sunk / sourced, phase margin | at least 45 deg | 47.2 deg / 16.5 deg | 10 nF | open (sourced) |
+| Follower, 100 uA sunk / sourced, gain margin | at least 8 dB | met / 2.2 dB | slow_cold, 100 pF | open (sourced) |
+| Cc_miller loop, 100 uA sunk / sourced, phase margin | at least 45 deg | 41.5 deg / 31.8 deg | 0 pF sunk / 100 pF sourced | open |
+| Cc_q loop, 100 uA sourced, gain margin | at least 8 dB | 7.6 dB | slow_cold, 0 pF | open |
+| Smallest vds - vdsat of the signal path | at least 50 mV | 90.8 mV | fast_hot, M4b | met |
+| Peak output current into 100 nF, source and sink | at least 2 mA | 3.9 mA | slow_cold, source | met |
+| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 65.2 uA | 0.8 V | met |
 
-Every open item, with its reason, is listed in `signoff/pending`, which CI prints. The last line of a run is SIGNOFF OPEN while that list is not empty. Only a last line of SIGNOFF PASS is signed off.
+Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints. The last line of a run is SIGNOFF OPEN while that list is not empty. Only a last line of SIGNOFF PASS is signed off. The design notes give the attempts behind each open row and the crossing runs.
+
+`.ci/run` takes about 6 minutes on 8 cores, of which the main configuration's run on the extracted core takes about 5 (CI aims at 30).
 
 ## Ports
 
