@@ -30,10 +30,10 @@ PLACEMENT = {
     ],
     "input_stage": [
         ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
-        ["XM0a XM0b XM0c XM0d XM0e: dABCDEd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
+        ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g: dABCDEFGd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
     "mirror_stage": [
-        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3"],
+        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3", "XRs5: 2"],
     ],
     "output_stage": [
         ["XMp", "XMn"],
@@ -54,6 +54,7 @@ CAPACITORS = [
     ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
     ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
     ("XCl", "square"),   # bottom plate on vss
+    ("XCs5", "square"),  # bottom plate on vss; M5's source is the top plate
 ]
 
 # Spine order from the left, each folding node beside its compensation twin

@@ -101,7 +101,7 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 | Extracted wiring capacitance | 4.8 pF in all |
 | Quiescent current on the extracted core, typical | 63.6 uA (at most 70) |
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
-| Core size | 180.4 x 323.8 um (0.058 mm2) |
+| Core size | 174.6 x 333.2 um (0.058 mm2) |
 
 The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (20 pF) and CD (45 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height. A squarer core would stack them side by side over the rows.
 
