@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 
-.PHONY: all venv unit sim layout signoff drawn test crossings sketch plots clean
+.PHONY: all venv unit sim layout signoff drawn schematic-rows test crossings sketch plots clean
 
 all: test
 
@@ -34,7 +34,13 @@ signoff: venv layout
 drawn: venv layout
 	signoff run $(DRAWN)
 
-test: unit drawn signoff
+# The specification gives offset and noise on the schematic, but signoff run takes every row of a
+# configuration on its configured (extracted) netlist, so both also run here on the schematic.
+schematic-rows: venv
+	signoff sim $(CONFIG) offset --schematic --corner typical,slow_cold,fast_hot --out build/schematic_rows/offset
+	signoff sim $(CONFIG) noise --schematic --corner typical --out build/schematic_rows/noise
+
+test: unit drawn signoff schematic-rows
 
 # Each block bench once at the crossing corners, outside CI
 crossings: venv

@@ -1,7 +1,7 @@
 kindly-load datasheet
 =====================
 
-kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24. Figures marked (x) are from the extracted netlist of the drawn core (capacitance only), and those marked (s) from the schematic, as the specification gives offset and noise.
+kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. Every figure here comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24. Figures marked (x) are from the extracted netlist of the drawn core (capacitance only). Offset and noise are given for both: signoff runs every row on the extracted core, and ``make schematic-rows`` runs those two on the schematic, as the specification gives them (s).
 
 Conditions
 ----------
@@ -60,12 +60,12 @@ Electrical characteristics
      - 0 to 100 nF
      - 14.3 dB
      - 15.3 dB
-     - 15.7 dB
+     - 15.6 dB
      - 8 dB min
    * - Unity-gain frequency (x)
      - 0 pF
      - 0.47 MHz
-     - 0.57 MHz
+     - 0.58 MHz
      - 0.72 MHz
      -
    * - Unity-gain frequency (x)
@@ -76,20 +76,26 @@ Electrical characteristics
      -
    * - Output impedance peak over the load capacitor's (x)
      - 10 and 100 pF, no load current
-     - 1.30
+     - 1.32
      - 1.28
-     - 1.28
+     - 1.27
      - 1.41 max (project)
+   * - Offset sigma, 30 samples (x)
+     - vref 1.0 V
+     - 0.99 mV
+     - 0.98 mV
+     - 0.98 mV
+     - 1.5 mV max
    * - Offset sigma, 30 samples (s)
      - vref 1.0 V
-     - 0.75 mV
-     - 0.73 mV
-     - 0.71 mV
+     - 0.84 mV
+     - 0.83 mV
+     - 0.83 mV
      - 1.5 mV max
-   * - Input noise (s)
+   * - Input noise (x / s)
      - 10 kHz
      -
-     - 52.8 nV/rtHz
+     - 52.8 / 52.4 nV/rtHz
      -
      - 100 nV/rtHz max
    * - Settling to 4 mV, rising 0.4 V (x)
@@ -100,15 +106,15 @@ Electrical characteristics
      - 50 us max
    * - Settling to 4 mV, falling 0.4 V (x)
      - 100 nF
-     - 44.1 us
+     - 44.2 us
      - 37.2 us
      - 30.1 us
      - 50 us max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 pF
-     - 2.27 / 2.42 us
-     - 1.64 / 1.73 us
-     - 1.20 / 1.24 us
+     - 2.29 / 2.43 us
+     - 1.66 / 1.74 us
+     - 1.22 / 1.26 us
      - 1 us (stretch, not met)
    * - Peak source current (x)
      - 100 nF, rising step
@@ -143,7 +149,7 @@ Electrical characteristics
 
 Input noise is simulated at typical only. The unity-gain frequencies are the ugf_hz figures of the loop bench. (a) The quiescent-current row runs at typical only; the other two corners come from ``signoff sim signoff/kindly_load.toml iq --corner CORNER``, recorded in the design notes.
 
-With a DC load current of 100 uA sunk the follower keeps 47.2 deg or more at every load and corner. With 100 uA sourced it stays stable in the load-step transients at every load and corner, but its loop margins fall to 16.5 deg (slow_cold, 10 nF) and 2.2 dB (slow_cold, 100 pF), and the output impedance peaks at 8.4 times the capacitor's with 100 pF. These rows are open in signoff/pending.
+With a DC load current of 100 uA sunk the follower keeps 47.2 deg or more at every load and corner. With 100 uA sourced it stays stable in the load-step transients at every load and corner, but its loop margins fall to 16.4 deg (slow_cold, 10 nF) and 1.9 dB (slow_cold, 10 pF), and the output impedance peaks at 10.6 times the capacitor's with 100 pF. These rows are open in signoff/pending.
 
 Curves
 ------
@@ -169,14 +175,14 @@ The DC error of vout against vref is the sum of the terms below. Noise, load reg
    * - Term
      - Figure
      - Source
-   * - Random offset, 3 sigma (s)
-     - 2.2 mV
-     - offset_sigma, slow_cold (0.75 mV sigma)
+   * - Random offset, 3 sigma (x)
+     - 3.0 mV
+     - offset_sigma, slow_cold (0.99 mV sigma; 0.84 mV on the schematic)
    * - Systematic offset and finite gain (x)
      - 0.31 mV
      - function, worst plateau error over loads and corners (slow_cold, 100 nF)
    * - Total, worst case
-     - 2.5 mV
+     - 3.3 mV
      -
 
 A DC gain of 96.1 dB alone gives 16 uV at 1.0 V, which is inside the second term. The 100 nF plateau error at slow_cold also holds the last of the RD-CD tail.

@@ -54,15 +54,15 @@ The changes, each kept for the reason given:
 
 The result, CI run, extracted core:
 
-- The Cc_miller inner loop has 53.9 deg or more at every load and corner.
-- The output impedance peaks at 1.30 times the capacitor's own or less at 10 and 100 pF with no load current.
+- The Cc_miller inner loop has 55.0 deg or more at every load and corner.
+- The output impedance peaks at 1.32 times the capacitor's own or less at 10 and 100 pF with no load current.
 - Cc_q adds 24 to 28 deg to that loop at 10 pF.
 - The follower no longer oscillates at any load or corner with 100 uA sourced or sunk (load bench, ripple 0.67 mV or less).
-- Every locked row is still met, the tightest being start-up (43.1 us at slow_cold against 50) and the 1.2 to 0.8 V step into 100 nF (44.1 us at slow_cold against 50).
+- Every locked row is still met, the tightest being start-up (43.1 us at slow_cold against 50) and the 1.2 to 0.8 V step into 100 nF (44.2 us at slow_cold against 50).
 
 A design run with the same 2.9 pF from vo2 to vss instead of fold_mirror checks that the mirror path, not the capacitance on vo2, does the work. At typical with 10 pF the Cc_miller loop has 71.4 deg with Cc_q into fold_mirror, 54.9 deg into vss and 37.8 deg without it. At 100 pF the figures are 68.7, 45.6 and 63.7 deg, and the output impedance peaks at 1.21 against 1.91 times the capacitor's.
 
-What this costs and what is still open is in the attempts below and in signoff/pending: sourcing 100 uA still leaves the outer loop with 16.5 deg at 10 nF and 2.2 dB at 100 pF at slow_cold.
+What this costs and what is still open is in the attempts below and in signoff/pending: sourcing 100 uA still leaves the outer loop with 16.4 deg at 10 nF and 1.9 dB at 10 pF at slow_cold.
 
 Nodal sketch
 ------------
@@ -125,7 +125,7 @@ Start-up and settling tail
 An intermediate point with Cc_q at 4.2 pF, RD 250 kOhm and CD 65 pF needed 53.3 us to start up at slow_cold with a 1 us supply ramp, against 50 us (design run). Its falling step into 100 nF took 46.4 us.
 
 - Cause: after vo1 settles, CD still charges through RD with a time constant near 20 us at slow_cold. The input must carry the RD current, so vout stays off by (vo1 - v(nd)) / (gm1 RD), about 15 mV at 20 us (design run waveform of nd).
-- Fix: CD back to 45 pF, and gm1 raised with two more tail units, so the same RD current needs a smaller input error. Start-up is 43.1 us and the falling step 44.1 us at slow_cold (CI run). Both remain the tightest locked margins.
+- Fix: CD back to 45 pF, and gm1 raised with two more tail units, so the same RD current needs a smaller input error. Start-up is 43.1 us and the falling step 44.2 us at slow_cold (CI run). Both remain the tightest locked margins.
 
 First circuit
 -------------
@@ -346,7 +346,7 @@ Each attempt below is a design run at typical unless a corner is named. Figures 
 
 The trade that the attempts show is this. The heavy-load crossing must lie between the RD-CD doublet and the vo1 pole, 1/(RD CD) and 1/(RD C1eff), over a decade of load. Cc_q's Miller capacitance is part of C1eff, and the damping that Cc_q gives grows with that capacitance. So Cc_q trades against CD, and CD against the start-up and load-step tails. The source case adds the soft clamp, whose conductance falls when Mp's current rises. A clamp that kept its conductance, or an M7 that rose with the source current, would remove the largest part of it. Attempt 11 shows the second at a fixed M7: it needs more current than the 70 uA limit leaves, so M7 has to rise only while the buffer sources. We keep them as the next step for the rows in signoff/pending.
 
-cq_damping at 100 pF (5.3 to 8.9 deg, CI run) is open for a plainer reason. At 100 pF the RL-CL branch already holds the Cc_miller loop near 65 deg without Cc_q, so Cc_q adds little there. The same row at 10 pF, where the pair needs it, reads 24 to 28 deg.
+cq_damping at 100 pF (5.7 to 9.0 deg, CI run) is open for a plainer reason. At 100 pF the RL-CL branch already holds the Cc_miller loop near 65 deg without Cc_q, so Cc_q adds little there. The same row at 10 pF, where the pair needs it, reads 24 to 28 deg.
 
 Quiescent current over the reference range
 ------------------------------------------

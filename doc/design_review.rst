@@ -28,7 +28,7 @@ First review
    * - R3
      - 0 and 10 pF. The loop vout, Cc_miller, fold_out, vo1, Mn, vout rings near 25 to 70 MHz.
      - serious
-     - Fixed in the second circuit. Cc_q (2.9 pF through a faster lvt M4 mirror) and a 14 kOhm, 1 pF branch damp vo1. The inner loop on its own, with the outer loop opened, has 53.9 deg or more at every load and corner. With 100 uA sourced it still falls to 31.8 deg at slow_cold with 100 pF (signoff/pending).
+     - Fixed in the second circuit. Cc_q (2.9 pF through a faster lvt M4 mirror) and a 14 kOhm, 1 pF branch damp vo1. The inner loop on its own, with the outer loop opened, has 55.0 deg or more at every load and corner. With 100 uA sourced it still falls to 30.8 deg at slow_cold with 100 pF (signoff/pending).
      - function at 0 and 10 pF; inner_ripple; miller_loop_phase_margin and miller_loop_gain_margin; load_miller_loop_phase_margin (open)
    * - R4
      - 0 and 10 pF. The Cc_q loop crosses next to the poles inside it, and the follower grows at 0 pF.
@@ -93,7 +93,7 @@ Every case of the second review held for the plan.
    * - S3
      - Cc_q does not set the Q of the non-dominant pair, and no row would show it.
      - moderate
-     - Met at 10 pF, open at 100 pF. In the second circuit Cc_q adds 24 to 28 deg to the Cc_miller inner loop at 10 pF, and 5.3 to 8.9 deg at 100 pF, where the RL-CL branch already holds that loop near 65 deg. A design run with the same capacitor to vss instead of fold_mirror gives 17 deg less at 10 pF, so the mirror path does the work.
+     - Met at 10 pF, open at 100 pF. In the second circuit Cc_q adds 24 to 28 deg to the Cc_miller inner loop at 10 pF, and 5.7 to 9.0 deg at 100 pF, where the RL-CL branch already holds that loop near 65 deg. A design run with the same capacitor to vss instead of fold_mirror gives 17 deg less at 10 pF, so the mirror path does the work.
      - cq_damping (open at 100 pF)
    * - S4
      - At heavy load vout is an AC ground, so the follow bench cannot see an inner loop that oscillates at vo1.
@@ -156,17 +156,17 @@ Before the second circuit was sized, a fresh review worked the changed plan (fas
    * - C2
      - No load current, 0 and 10 pF, inner loop 39 to 44 deg in the sketch, and 34 deg at 0 pF with 100 uA sunk.
      - serious in the sketch
-     - Not seen on the transistors with no load current: the inner loop has 53.9 deg or more. With 100 uA sunk it has 41.5 deg at 0 pF.
+     - Not seen on the transistors with no load current: the inner loop has 55.0 deg or more. With 100 uA sunk it has 42.1 deg at 0 pF.
      - miller_loop_phase_margin (met); load_miller_loop_phase_margin (open)
    * - C3
      - 100 nF, the plan's crossing (35 kHz) does not follow from its numbers. The sketch gave 38 to 45 deg with the RD-CD zero near the crossing.
      - serious
-     - The crossing is restated from runs (13 kHz at slow_cold, 100 nF). RD went to 280 kOhm and gm1 up with seven tail units. The follower has 48.2 deg at slow_cold with 100 nF, 48.0 deg at fast_hot with 10 nF, the worst of the row.
+     - The crossing is restated from runs (13 kHz at slow_cold, 100 nF). RD went to 280 kOhm and gm1 up with seven tail units. The follower has 48.5 deg at slow_cold with 100 nF, and 48.0 deg at fast_hot with 10 nF, the worst of the row.
      - phase_margin at 100 nF
    * - C4
      - Falling step into 100 nF. CD charges through RD during the slew, so the input carries a decaying error after it. The sketch gave 44 to 70 us at slow_cold.
      - serious
-     - CD held at 45 pF and gm1 raised. 44.1 us at slow_cold, the tightest locked margin.
+     - CD held at 45 pF and gm1 raised. 44.2 us at slow_cold, the tightest locked margin.
      - settle_100n_fall
    * - C5
      - Load-current step into 100 nF: the same RD-CD tail leaves 2.1 to 3.7 mV at 20 to 25 us.

@@ -20,7 +20,7 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
 
 Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. Stage 2 and Cc_q then act on vo1 like a series R-C branch above a few MHz. M5's source degeneration (RS5 bypassed by CS5) cuts the stage-2 gain below about 1 MHz, so Cc_q's Miller capacitance stays small at the 1 to 10 nF crossings, where RD makes vo1 resistive. RL-CL damps vo1 at 30 to 60 MHz, above what the mirror lets Cc_q reach.
 
-The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by under 5% between a 0.8 V and a 1.2 V reference at every corner (design notes). The same product makes the clamp's conductance fall when the buffer sources current, which is why the rows with 100 uA sourced are still open.
+The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by 6% or less between a 0.8 V and a 1.2 V reference at every corner (design notes). The same product makes the clamp's conductance fall when the buffer sources current, which is why the rows with 100 uA sourced are still open.
 
 ## Results
 
@@ -34,14 +34,14 @@ Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.
 | Open-loop DC gain | at least 85 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | met |
 | Phase margin, 0 to 100 nF | at least 45 deg | 49.2 deg | 48.0 deg | fast_hot, 10 nF | extracted | met |
 | Gain margin, 0 to 100 nF | at least 8 dB | 15.3 dB | 14.3 dB | slow_cold, 0 pF | extracted | met |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.73 mV | 0.75 mV | slow_cold | schematic | met |
-| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 52.8 nV/rtHz | | | schematic | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.98 mV | 0.99 mV | slow_cold | extracted (a) | met |
+| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 52.8 nV/rtHz | | | extracted (a) | met |
 | Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 19.6 us | 33.8 us | slow_cold | extracted | met |
-| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 37.2 us | 44.1 us | slow_cold | extracted | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 37.2 us | 44.2 us | slow_cold | extracted | met |
 | Quiescent current (typical only) | at most 70 uA | 63.6 uA | | | extracted | met |
 | Model against transistors, 500 pF | at most 15% | | | | | open, no model yet |
 | Wake-up, logic and flow rows | | | | | | open, not built yet |
-| Settling, 100 pF (stretch) | at most 1 us | 1.64 / 1.73 us | 2.42 us | slow_cold, falling | extracted | missed |
+| Settling, 100 pF (stretch) | at most 1 us | 1.66 / 1.74 us | 2.43 us | slow_cold, falling | extracted | missed |
 | Open-loop DC gain (stretch) | at least 100 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | missed |
 
 The project's own rows, all on the extracted core:
@@ -49,25 +49,27 @@ The project's own rows, all on the extracted core:
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.45 mV | slow_cold, 100 nF | met |
-| Cc_miller inner loop, outer loop opened, phase and gain margin | 45 deg, 8 dB | 53.9 deg, 28.1 dB | fast_hot, 0 pF | met |
-| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 17.9 dB | slow_cold, 10 pF | met |
-| Phase margin that Cc_q adds to the Cc_miller loop, 10 pF | at least 10 deg | 24.4 deg | fast_hot | met |
-| Phase margin that Cc_q adds to the Cc_miller loop, 100 pF | at least 10 deg | 5.3 deg | slow_cold | open |
-| Output impedance over the load capacitor's, 10 and 100 pF, no load current | at most 1.41 | 1.30 | slow_cold, 100 pF | met |
-| The same with 100 uA sunk / sourced | at most 1.41 | met / 8.4 | slow_cold, 100 pF, sourced | open |
+| Cc_miller inner loop, outer loop opened, phase and gain margin | 45 deg, 8 dB | 55.0 deg, 28.7 dB | fast_hot, 0 pF | met |
+| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 17.7 dB | slow_cold, 10 pF | met |
+| Phase margin that Cc_q adds to the Cc_miller loop, 10 pF | at least 10 deg | 23.9 deg | fast_hot | met |
+| Phase margin that Cc_q adds to the Cc_miller loop, 100 pF | at least 10 deg | 5.7 deg | slow_cold | open |
+| Output impedance over the load capacitor's, 10 and 100 pF, no load current | at most 1.41 | 1.32 | slow_cold, 100 pF | met |
+| The same with 100 uA sunk / sourced | at most 1.41 | 1.22 / 10.6 | slow_cold, 100 pF | open (sourced) |
 | Error from vref, 100 uA stepped on and held 25 us | at most 2 mV | 2.43 mV | slow_cold, 100 nF, sourced | open |
 | vout peak-to-peak over the last 5 us of that hold | at most 1 mV | 0.67 mV | slow_cold, 100 nF, sunk | met |
-| Follower, 100 uA sunk / sourced, phase margin | at least 45 deg | 47.2 deg / 16.5 deg | 10 nF | open (sourced) |
-| Follower, 100 uA sunk / sourced, gain margin | at least 8 dB | met / 2.2 dB | slow_cold, 100 pF | open (sourced) |
-| Cc_miller loop, 100 uA sunk / sourced, phase margin | at least 45 deg | 41.5 deg / 31.8 deg | 0 pF sunk / 100 pF sourced | open |
-| Cc_q loop, 100 uA sourced, gain margin | at least 8 dB | 7.6 dB | slow_cold, 0 pF | open |
+| Follower, 100 uA sunk / sourced, phase margin | at least 45 deg | 47.2 deg / 16.4 deg | 10 nF | open (sourced) |
+| Follower, 100 uA sunk / sourced, gain margin | at least 8 dB | 21.6 dB / 1.9 dB | slow_cold, 10 pF sourced | open (sourced) |
+| Cc_miller loop, 100 uA sunk / sourced, phase margin | at least 45 deg | 42.1 deg / 30.8 deg | 0 pF sunk / 100 pF sourced | open |
+| Cc_q loop, 100 uA sourced, gain margin | at least 8 dB | 7.5 dB | slow_cold, 0 pF | open |
 | Smallest vds - vdsat of the signal path | at least 50 mV | 90.8 mV | fast_hot, M4b | met |
 | Peak output current into 100 nF, source and sink | at least 2 mA | 3.9 mA | slow_cold, source | met |
 | Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 65.2 uA | 0.8 V | met |
 
+(a) The specification gives offset and noise on the schematic, but `signoff run` takes every row of the configuration on the extracted core. `make schematic-rows`, part of `make test`, runs both on the schematic with `signoff sim --schematic`: 0.84 mV of offset sigma at worst (slow_cold) and 52.4 nV/rtHz at typical. signoff/pending keeps this as a `tool:` item.
+
 Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints. The last line of a run is SIGNOFF OPEN while that list is not empty. Only a last line of SIGNOFF PASS is signed off. The design notes give the attempts behind each open row and the crossing runs.
 
-`.ci/run` takes about 6 minutes on 8 cores, of which the main configuration's run on the extracted core takes about 5 (CI aims at 30).
+`.ci/run` takes about 4 minutes on 8 cores, of which the main configuration's run on the extracted core takes 3 (CI aims at 30).
 
 ## Ports
 
