@@ -132,7 +132,7 @@ Electrical characteristics
      - 1 nF, 1 us ramp
      - 43.1 us
      - 29.4 us
-     - 22.3 us
+     - 22.2 us
      - 50 us max
    * - Quiescent current (x)
      - vref 1.0 V, no load
@@ -143,8 +143,8 @@ Electrical characteristics
    * - Load step error, 20 to 25 us after 100 uA (x)
      - 100 nF, sourced / sunk
      - 2.43 / 2.28 mV
-     - 1.51 / 1.35 mV
-     - 1.32 / 0.71 mV
+     - 1.51 / 1.43 mV
+     - 1.32 / 0.77 mV
      - 2 mV max (project, open at slow_cold)
 
 Input noise is simulated at typical only. The unity-gain frequencies are the ugf_hz figures of the loop bench. (a) The quiescent-current row runs at typical only; the other two corners come from ``signoff sim signoff/kindly_load.toml iq --corner CORNER``, recorded in the design notes.
