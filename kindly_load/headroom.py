@@ -2,6 +2,8 @@ import math
 import re
 from dataclasses import dataclass
 
+from kindly_load.netlist import NetlistError, read_subcircuits
+
 CORE = "kindly_load_core"
 MOS_MODELS = frozenset({
     "sky130_fd_pr__nfet_01v8",
@@ -70,48 +72,6 @@ class Margin:
 
 # NETLIST
 
-def _logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), 1):
-        line = re.sub(r"\s[$;].*", "", raw).strip().lower()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise HeadroomError(f"line {number}: continuation with no line before it")
-            lines[-1] = (lines[-1][0], f"{lines[-1][1]} {line[1:].strip()}")
-        else:
-            lines.append((number, line))
-    return [(number, re.sub(r"\s*=\s*", "=", line).split()) for number, line in lines]
-
-
-def read_subcircuits(text):
-    """Return {name: (ports, [(line number, tokens)])} for every .subckt in a SPICE netlist."""
-    subcircuits = {}
-    current = None
-    for number, tokens in _logical_lines(text):
-        keyword = tokens[0]
-        if keyword == ".subckt":
-            if current is not None:
-                raise HeadroomError(f"line {number}: .subckt inside {current}")
-            if len(tokens) < 2:
-                raise HeadroomError(f"line {number}: .subckt with no name")
-            current = tokens[1]
-            if current in subcircuits:
-                raise HeadroomError(f"line {number}: {current} is defined twice")
-            ports = [token for token in tokens[2:] if "=" not in token]
-            subcircuits[current] = (ports, [])
-        elif keyword == ".ends":
-            if current is None:
-                raise HeadroomError(f"line {number}: .ends outside a subcircuit")
-            current = None
-        elif current is not None and not keyword.startswith("."):
-            subcircuits[current][1].append((number, tokens))
-    if current is not None:
-        raise HeadroomError(f"{current} has no .ends")
-    return subcircuits
-
-
 def _flatten(subcircuits, cell, path, nets, stack, devices):
     elements = subcircuits[cell][1]
 
@@ -152,7 +112,10 @@ def _flatten(subcircuits, cell, path, nets, stack, devices):
 
 def read_devices(text, top=CORE):
     """Every MOS under the subcircuit top, with its nets in flat names at top's level."""
-    subcircuits = read_subcircuits(text)
+    try:
+        subcircuits = read_subcircuits(text, lower=True)
+    except NetlistError as error:
+        raise HeadroomError(str(error)) from None
     if top not in subcircuits:
         raise HeadroomError(f"no subcircuit {top} in the netlist")
     devices = []

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from kindly_load.netlist import NetlistError, read_subcircuits, split_instance  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
 OUT = ROOT / "build" / "layout"
@@ -128,33 +131,15 @@ def snap(value):
 def read_subckts(paths):
     subckts = {}
     for path in paths:
-        joined = []
-        for raw in path.read_text().splitlines():
-            line = raw.split("$", 1)[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            if line.startswith("+") and joined:
-                joined[-1] += " " + line[1:]
-            else:
-                joined.append(line)
-        current = None
-        for line in joined:
-            tokens = line.split()
-            keyword = tokens[0].lower()
-            if keyword == ".subckt":
-                current = tokens[1]
-                subckts[current] = {"ports": tokens[2:], "elements": []}
-            elif keyword == ".ends":
-                current = None
-            elif current and not keyword.startswith("."):
-                subckts[current]["elements"].append(tokens)
+        try:
+            found = read_subcircuits(path.read_text())
+        except NetlistError as error:
+            fail(f"{path}: {error}")
+        for name, (ports, elements) in found.items():
+            if name in subckts:
+                fail(f"{path}: {name} is defined in another file too")
+            subckts[name] = {"ports": ports, "elements": [tokens for _, tokens in elements]}
     return subckts
-
-
-def split_instance(tokens):
-    nodes = [token for token in tokens[1:] if "=" not in token]
-    params = dict(token.lower().split("=", 1) for token in tokens[1:] if "=" in token)
-    return nodes[:-1], nodes[-1], params
 
 
 class Device:

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from kindly_load.netlist import NetlistError, read_subcircuits, split_instance  # noqa: E402
 from kindly_load.sketch import Sketch, figures  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "kindly_load.limits.toml"
@@ -85,28 +86,19 @@ def header(corner, library=None):
 # NETLIST
 
 def read_netlist(folder=SPICE):
-    """cell -> {instance: (model, parameters)}, continuations joined and comments dropped."""
-    lines = []
+    """cell -> {instance: (model, parameters)} of every X instance in the spice/ files."""
+    cells = {}
     for path in sorted(folder.glob("*.spice")):
-        for line in path.read_text().splitlines():
-            line = line.split("$", 1)[0].strip()
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            elif line and not line.startswith("*"):
-                lines.append(line)
-
-    cells, cell = {}, None
-    for line in lines:
-        tokens = line.split()
-        if tokens[0].lower() == ".subckt":
-            cell = tokens[1]
+        try:
+            found = read_subcircuits(path.read_text())
+        except NetlistError as error:
+            raise OperatingPointError(f"{path}: {error}") from None
+        for cell, (_, elements) in found.items():
             cells[cell] = {}
-        elif tokens[0].lower() == ".ends":
-            cell = None
-        elif cell and tokens[0][0] in "Xx":
-            positional = [token for token in tokens[1:] if "=" not in token]
-            parameters = dict(token.split("=", 1) for token in tokens[1:] if "=" in token)
-            cells[cell][tokens[0]] = (positional[-1], parameters)
+            for _, tokens in elements:
+                if tokens[0][0] in "Xx":
+                    _, model, parameters = split_instance(tokens)
+                    cells[cell][tokens[0]] = (model, parameters)
     return cells
 
 
