@@ -64,6 +64,14 @@ A design run with the same 2.9 pF from vo2 to vss instead of fold_mirror checks 
 
 What this costs and what is still open is in the attempts below and in signoff/pending: sourcing 100 uA still leaves the outer loop with 16.4 deg at 10 nF and 1.9 dB at 10 pF at slow_cold.
 
+Sign-off on the extracted core
+------------------------------
+
+Two faults turned up when signoff/kindly_load.toml moved onto the drawn core.
+
+- The circuit fault swapped_folding_nodes no longer applied: its patch still held the first circuit's compensation lines, so signoff reported the patch as failed, not caught. Fix: the patch was made again against the present compensation block, and the fault now rebuilds the layout (``build = "make layout"``), because the layout script wires by the netlist's nets and the slip must reach the extracted core. phase_margin catches it (CI run).
+- Offset and noise also run on the extracted core, since signoff takes every row of a configuration on its configured netlist. Putting the two added tail units in the tail's interdigitated group renumbered the extracted devices, and the fixed seeds then fell on other devices. The extracted offset sigma moved from 0.73 to 0.98 mV between two runs of the same circuit, both within the specification's 1.5 mV. The schematic's figure, which the specification asks for, is 0.84 mV (``make schematic-rows``). signoff/pending keeps this as a tool item.
+
 Nodal sketch
 ------------
 
