@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 
-.PHONY: all venv unit sim layout signoff drawn schematic-rows test crossings sketch plots clean
+.PHONY: all venv unit sim layout model signoff drawn schematic-rows test crossings sketch plots clean
 
 all: test
 
@@ -28,7 +28,14 @@ sim: venv
 layout:
 	$(PYTHON_EXE) layout/kindly_load.py
 
-signoff: venv layout
+# The follower's Verilog-A model, compiled for ngspice
+model: build/model/kindly_load.osdi
+
+build/model/kindly_load.osdi: model/kindly_load.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+signoff: venv layout model
 	signoff run $(CONFIG)
 
 drawn: venv layout

@@ -1,0 +1,141 @@
+// Small-signal and slew model of the kindly_load follower, one node for each node of the nodal sketch.
+`include "disciplines.vams"
+
+module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5);
+    inout vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5;
+    electrical vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5;
+
+    // Internal nodes hold the small-signal voltage of the matching circuit node about its operating point.
+    electrical fold_out, fold_mirror, md, vo1, nd, nl, s5, m6, vo2;
+
+    // INPUT PAIR
+    parameter real gm_pair = 20e-6 from (0:inf);        // current into each folding node per volt of vref - vsense
+    parameter real i_tail = 5e-6 from (0:inf);          // largest current the pair steers
+    parameter real vos = 0.0;                           // input offset, vout - vref
+    parameter real trim_step = 0.25e-3 from [0:inf);    // V per trim code
+
+    // FOLDING NODES AND CASCODES
+    parameter real gmc_out = 100e-6 from [0:inf);       // M3b, fold_out into vo1
+    parameter real gdsc_out = 0.0 from [0:inf);
+    parameter real g_fold_out = 1e-6 from [0:inf);
+    parameter real c_fold_out = 0.1e-12 from [0:inf);
+    parameter real gmc_mirror = 100e-6 from [0:inf);    // M3a, fold_mirror into md
+    parameter real gdsc_mirror = 0.0 from [0:inf);
+    parameter real g_fold_mirror = 1e-6 from [0:inf);
+    parameter real c_fold_mirror = 0.1e-12 from [0:inf);
+
+    // M4 MIRROR
+    parameter real g_md = 100e-6 from (0:inf);          // diode side
+    parameter real c_md = 0.1e-12 from [0:inf);
+    parameter real gm4 = 100e-6 from [0:inf);           // output side, current drawn from vo1
+
+    // VO1 AND ITS DAMPING BRANCHES
+    parameter real g_vo1 = 1e-8 from (0:inf);
+    parameter real c_vo1 = 0.1e-12 from [0:inf);
+    parameter real rd = 280e3 from (0:inf);
+    parameter real cd = 45e-12 from (0:inf);
+    parameter real g_nd = 0.0 from [0:inf);
+    parameter real rl = 14e3 from (0:inf);
+    parameter real cl = 1e-12 from (0:inf);
+    parameter real g_nl = 0.0 from [0:inf);
+
+    // STAGE 2
+    parameter real gm5 = 20e-6 from [0:inf);            // M5 gate, current drawn from m6
+    parameter real gm5_source = 20e-6 from [0:inf);     // M5 source, current pushed into m6
+    parameter real g_s5 = 20e-6 from (0:inf);           // Rs5 and M5 at its source
+    parameter real c_s5 = 1e-12 from [0:inf);
+    parameter real g_m6 = 20e-6 from (0:inf);           // M6a diode
+    parameter real c_m6 = 0.1e-12 from [0:inf);
+    parameter real gm6 = 40e-6 from [0:inf);            // M6b, current pushed into vo2
+    parameter real g_vo2 = 20e-6 from (0:inf);          // M7 and the soft clamp
+    parameter real c_vo2 = 0.1e-12 from [0:inf);
+
+    // OUTPUT STAGE
+    parameter real gm3 = 300e-6 from [0:inf);           // Mp
+    parameter real gmf = 500e-6 from [0:inf);           // Mn
+    parameter real g_out = 10e-6 from (0:inf);
+    parameter real c_out = 0.5e-12 from [0:inf);
+    parameter real vout_op = 1.0;                       // vout at which g_out was taken
+    parameter real i_source = 3e-3 from (0:inf);        // largest current sourced into vout
+    parameter real i_sink = 2e-3 from (0:inf);          // largest current sunk from vout
+    parameter real g_discharge = 1e-4 from [0:inf);     // vout to vss in power-down
+
+    // COUPLING CAPACITORS
+    parameter real cc_miller = 20e-12 from [0:inf);     // vout to fold_out
+    parameter real cc_q = 2.9e-12 from [0:inf);         // vo2 to fold_mirror
+    parameter real c_vo1_out = 0.0 from [0:inf);        // Mn gate to drain
+    parameter real c_vo2_out = 0.0 from [0:inf);        // Mp gate to drain
+
+    real logic_high, bias_on, output_on, code, vd, i_pair, i_drive;
+
+    // A logic input as 0 or 1, smooth about the middle of the supply
+    analog function real level;
+        input v, supply;
+        real v, supply;
+        level = 0.5 * (1.0 + tanh((v - 0.5 * supply) / 0.05));
+    endfunction
+
+    // Linear near zero, limited to high above and to -low below
+    analog function real limit;
+        input x, low, high;
+        real x, low, high;
+        if (x >= 0.0)
+            limit = high * tanh(x / high);
+        else
+            limit = low * tanh(x / low);
+    endfunction
+
+    analog begin
+        logic_high = V(vdd, vss);
+        bias_on = level(V(en_bias, vss), logic_high);
+        output_on = bias_on * level(V(en_out, vss), logic_high);
+
+        // TRIM CODE
+        code = level(V(trim0, vss), logic_high) + 2.0 * level(V(trim1, vss), logic_high)
+             + 4.0 * level(V(trim2, vss), logic_high) + 8.0 * level(V(trim3, vss), logic_high)
+             + 16.0 * level(V(trim4, vss), logic_high);
+        code = code * (1.0 - 2.0 * level(V(trim5, vss), logic_high));
+
+        // INPUT PAIR
+        vd = V(vref, vss) - V(vsense, vss) + vos + code * trim_step;
+        i_pair = bias_on * i_tail * tanh(gm_pair * vd / i_tail);
+        I(fold_out, vss) <+ i_pair;
+        I(fold_mirror, vss) <+ -i_pair;
+
+        // FOLDING NODES AND CASCODES
+        I(fold_out, vo1) <+ bias_on * gmc_out * V(fold_out, vss) + gdsc_out * V(fold_out, vo1);
+        I(fold_out, vss) <+ g_fold_out * V(fold_out, vss) + c_fold_out * ddt(V(fold_out, vss));
+        I(fold_mirror, md) <+ bias_on * gmc_mirror * V(fold_mirror, vss) + gdsc_mirror * V(fold_mirror, md);
+        I(fold_mirror, vss) <+ g_fold_mirror * V(fold_mirror, vss) + c_fold_mirror * ddt(V(fold_mirror, vss));
+
+        // M4 MIRROR
+        I(md, vss) <+ g_md * V(md, vss) + c_md * ddt(V(md, vss));
+        I(vo1, vss) <+ bias_on * gm4 * V(md, vss);
+
+        // VO1 AND ITS DAMPING BRANCHES
+        I(vo1, vss) <+ g_vo1 * V(vo1, vss) + c_vo1 * ddt(V(vo1, vss));
+        I(vo1, nd) <+ V(vo1, nd) / rd;
+        I(nd, vss) <+ g_nd * V(nd, vss) + cd * ddt(V(nd, vss));
+        I(vo1, nl) <+ V(vo1, nl) / rl;
+        I(nl, vss) <+ g_nl * V(nl, vss) + cl * ddt(V(nl, vss));
+
+        // STAGE 2
+        I(m6, s5) <+ bias_on * (gm5 * V(vo1, vss) - gm5_source * V(s5, vss));
+        I(s5, vss) <+ g_s5 * V(s5, vss) + c_s5 * ddt(V(s5, vss));
+        I(m6, vss) <+ g_m6 * V(m6, vss) + c_m6 * ddt(V(m6, vss));
+        I(vo2, vss) <+ bias_on * gm6 * V(m6, vss);
+        I(vo2, vss) <+ g_vo2 * V(vo2, vss) + c_vo2 * ddt(V(vo2, vss));
+
+        // OUTPUT STAGE
+        // Current drawn from vout, so a fall of vo2 or vo1 sources current into the load.
+        i_drive = limit(gm3 * V(vo2, vss) + gmf * V(vo1, vss), i_source, i_sink);
+        I(vout, vss) <+ output_on * i_drive + g_out * (V(vout, vss) - vout_op)
+                      + (1.0 - output_on) * g_discharge * V(vout, vss) + c_out * ddt(V(vout, vss));
+
+        // COUPLING CAPACITORS
+        I(vout, fold_out) <+ cc_miller * ddt(V(vout, fold_out));
+        I(vo2, fold_mirror) <+ cc_q * ddt(V(vo2, fold_mirror));
+        I(vo1, vout) <+ c_vo1_out * ddt(V(vo1, vout));
+        I(vo2, vout) <+ c_vo2_out * ddt(V(vo2, vout));
+    end
+endmodule
