@@ -6,10 +6,11 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     electrical vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5;
 
     // Internal nodes hold the small-signal voltage of the matching circuit node about its operating point.
-    electrical fold_out, fold_mirror, md, vo1, nd, nl, s5, m6, vo2;
+    electrical fold_out, fold_mirror, vbp_cas, md, vbn_cas, vo1, nd, nl, s5, m6, vo2;
 
     // INPUT PAIR
     parameter real gm_pair = 20e-6 from (0:inf);        // current into each folding node per volt of vref - vsense
+    parameter real cm_pair = 0.0 from [0:inf);          // transcapacitance, the long channel's lag
     parameter real i_tail = 5e-6 from (0:inf);          // largest current the pair steers
     parameter real vos = 0.0;                           // input offset, vout - vref
     parameter real trim_step = 0.25e-3 from [0:inf);    // V per trim code
@@ -23,11 +24,22 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real gdsc_mirror = 0.0 from [0:inf);
     parameter real g_fold_mirror = 1e-6 from [0:inf);
     parameter real c_fold_mirror = 0.1e-12 from [0:inf);
+    parameter real g_vbp_cas = 5e-6 from (0:inf);       // cascode gate net, a degenerated diode
+    parameter real c_vbp_cas = 0.1e-12 from [0:inf);
+    parameter real c_gs_out = 0.0 from [0:inf);
+    parameter real c_gd_out = 0.0 from [0:inf);
+    parameter real c_gs_mirror = 0.0 from [0:inf);
+    parameter real c_gd_mirror = 0.0 from [0:inf);
 
     // M4 MIRROR
     parameter real g_md = 100e-6 from (0:inf);          // diode side
     parameter real c_md = 0.1e-12 from [0:inf);
     parameter real gm4 = 100e-6 from [0:inf);           // output side, current drawn from vo1
+    parameter real cm4 = 0.0 from [0:inf);
+    parameter real g_vbn_cas = 5e-6 from (0:inf);       // M4 cascode gate net
+    parameter real c_vbn_cas = 0.1e-12 from [0:inf);
+    parameter real c_vbn_vo1 = 0.0 from [0:inf);
+    parameter real c_vbn_md = 0.0 from [0:inf);
 
     // VO1 AND ITS DAMPING BRANCHES
     parameter real g_vo1 = 1e-8 from (0:inf);
@@ -99,18 +111,26 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
         // INPUT PAIR
         vd = V(vref, vss) - V(vsense, vss) + vos + code * trim_step;
         i_pair = bias_on * i_tail * tanh(gm_pair * vd / i_tail);
-        I(fold_out, vss) <+ i_pair;
-        I(fold_mirror, vss) <+ -i_pair;
+        I(fold_out, vss) <+ i_pair - bias_on * cm_pair * ddt(vd);
+        I(fold_mirror, vss) <+ -i_pair + bias_on * cm_pair * ddt(vd);
 
         // FOLDING NODES AND CASCODES
-        I(fold_out, vo1) <+ bias_on * gmc_out * V(fold_out, vss) + gdsc_out * V(fold_out, vo1);
+        I(fold_out, vo1) <+ bias_on * gmc_out * V(fold_out, vbp_cas) + gdsc_out * V(fold_out, vo1);
         I(fold_out, vss) <+ g_fold_out * V(fold_out, vss) + c_fold_out * ddt(V(fold_out, vss));
-        I(fold_mirror, md) <+ bias_on * gmc_mirror * V(fold_mirror, vss) + gdsc_mirror * V(fold_mirror, md);
+        I(fold_mirror, md) <+ bias_on * gmc_mirror * V(fold_mirror, vbp_cas) + gdsc_mirror * V(fold_mirror, md);
         I(fold_mirror, vss) <+ g_fold_mirror * V(fold_mirror, vss) + c_fold_mirror * ddt(V(fold_mirror, vss));
+        I(vbp_cas, vss) <+ g_vbp_cas * V(vbp_cas, vss) + c_vbp_cas * ddt(V(vbp_cas, vss));
+        I(fold_out, vbp_cas) <+ c_gs_out * ddt(V(fold_out, vbp_cas));
+        I(vbp_cas, vo1) <+ c_gd_out * ddt(V(vbp_cas, vo1));
+        I(fold_mirror, vbp_cas) <+ c_gs_mirror * ddt(V(fold_mirror, vbp_cas));
+        I(vbp_cas, md) <+ c_gd_mirror * ddt(V(vbp_cas, md));
 
         // M4 MIRROR
         I(md, vss) <+ g_md * V(md, vss) + c_md * ddt(V(md, vss));
-        I(vo1, vss) <+ bias_on * gm4 * V(md, vss);
+        I(vo1, vss) <+ bias_on * (gm4 * V(md, vss) - cm4 * ddt(V(md, vss)));
+        I(vbn_cas, vss) <+ g_vbn_cas * V(vbn_cas, vss) + c_vbn_cas * ddt(V(vbn_cas, vss));
+        I(vbn_cas, vo1) <+ c_vbn_vo1 * ddt(V(vbn_cas, vo1));
+        I(vbn_cas, md) <+ c_vbn_md * ddt(V(vbn_cas, md));
 
         // VO1 AND ITS DAMPING BRANCHES
         I(vo1, vss) <+ g_vo1 * V(vo1, vss) + c_vo1 * ddt(V(vo1, vss));

@@ -1,0 +1,258 @@
+"""The Verilog-A model against the extracted transistors, with its parameters from stage runs at this corner."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from kindly_load.command import CommandBench  # noqa: E402
+from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
+from kindly_load.model_fit import NODES, FitError, admittance, fit, model_card  # noqa: E402
+
+OSDI = ROOT / "build" / "model" / "kindly_load.osdi"
+LOOP_DECK = ROOT / "benches" / "loop.sp"
+TOP = ROOT / "spice" / "kindly_load.spice"
+CELL = "kindly_load_core"
+VREF = 1.0
+UGF_LOAD = 500e-12
+MARGIN_LOAD = 10e-12
+BUFFER_LINE = "xdut vdd 0 ref vout vsense kindly_load"
+LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current limits
+
+# Circuit nets of the model's nodes in the extracted core
+NETS = {"vref": "vref", "vsense": "vsense", "fold_out": "fold_out", "fold_mirror": "fold_mirror",
+        "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl", "s5": "xmir_s5",
+        "m6": "xmir_m6", "vo2": "vo2", "vout": "vout"}
+
+# Core ports in the runs: powered, untrimmed, both folding-node pairs joined
+PORTS = {"vdd": "vdd", "vss": "0", "vref": "vref", "vout": "vout", "vsense": "vsense",
+         "fold_out": "fold_out", "fold_out_comp": "fold_out", "fold_mirror": "fold_mirror",
+         "fold_mirror_comp": "fold_mirror", "en_bias": "vdd", "en_out": "vdd"}
+TRIM_PORT = re.compile(r"trim\d$")
+
+BENCH = CommandBench("model")
+fail = BENCH.fail
+environment = BENCH.environment
+
+
+# CELL NETLIST
+
+def core_ports(netlist):
+    match = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", netlist, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        fail(f"no .subckt {CELL} in the cell netlist")
+    return match.group(1).split()
+
+
+def probed_netlist(netlist):
+    """The core with its model nodes brought out as ports, and the input pair's tail current through a 0 V source."""
+    ports = core_ports(netlist)
+    extra = [net for net in NETS.values() if net not in ports]
+    body = netlist
+    for net in extra:
+        if not re.search(rf"\s{re.escape(net)}(\s|$)", body, re.MULTILINE):
+            fail(f"net {net} is not in the cell netlist; the model bench needs the extracted core")
+
+    # The pair's sources move to their own net, so that Vtail measures the tail current.
+    pair = 0
+    lines = []
+    for line in body.splitlines():
+        fields = line.split()
+        if (len(fields) > 5 and fields[0][0] in "xXmM" and fields[3] == "xin_tail"
+                and fields[1] in ("fold_out", "fold_mirror") and fields[2] in ("vref", "vsense")):
+            fields[3] = "tail_pair"
+            line = " ".join(fields)
+            pair += 1
+        lines.append(line)
+    if pair != 2:
+        fail(f"found {pair} input pair devices on xin_tail, expected 2")
+
+    text = "\n".join(lines)
+    header = rf"(^\.subckt\s+{CELL}\s+.*$)"
+    text = re.sub(header, lambda m: m.group(1) + " " + " ".join(extra + ["tail_probe"]), text, count=1,
+                  flags=re.MULTILINE | re.IGNORECASE)
+    end = re.compile(rf"^\.ends(\s+{CELL})?\s*$", re.MULTILINE | re.IGNORECASE)
+    start = text.lower().index(f".subckt {CELL}")
+    match = end.search(text, start)
+    if not match:
+        fail(f"no .ends for {CELL}")
+    text = text[:match.start()] + "Vtail tail_pair xin_tail dc 0\nHprobe tail_probe 0 Vtail 1\n" \
+        + text[match.start():]
+    return text, ports + extra + ["tail_probe"]
+
+
+def instance(ports, extra_map=None):
+    nets = []
+    for port in ports:
+        if port in PORTS:
+            nets.append(PORTS[port])
+        elif TRIM_PORT.match(port):
+            nets.append("0")
+        elif extra_map and port in extra_map:
+            nets.append(extra_map[port])
+        else:
+            fail(f"no connection for core port {port}")
+    return f"Xdut {' '.join(nets)} {CELL}"
+
+
+# RUNS
+
+def run(folder, deck):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
+        fail(f"ngspice failed in {folder}, see run.log")
+    return text
+
+
+def printed(text, name, folder):
+    values = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not values:
+        fail(f"{name} is missing from {folder}/run.log")
+    try:
+        return float(values[-1])
+    except ValueError:
+        fail(f"{name} = {values[-1]} in {folder}/run.log is not a number")
+
+
+def stage_runs(folder, header, netlist):
+    """Operating point, output and pair limits, and one AC column for each forced model node."""
+    cells, ports = probed_netlist(netlist)
+    (folder).mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(cells)
+    extra = {net: net for net in NETS.values()}
+    extra["tail_probe"] = "tail_probe"
+
+    fixtures = []
+    for node, net in NETS.items():
+        fixtures.append(f"Cforce_{node} {net} force_{node} 1")
+        fixtures.append(f"Vforce_{node} force_{node} 0 dc 0 ac 0")
+
+    columns = []
+    vectors = " ".join(f"i(vforce_{node})" for node in NODES)
+    for node in NODES:
+        columns += [f"alter vforce_{node} acmag=1", "ac dec 10 5 100meg", f"wrdata column_{node}.dat {vectors}",
+                    f"alter vforce_{node} acmag=0"]
+
+    deck = f"""* kindly_load stage runs for the model
+.include {header}
+.include cells.spice
+
+Vsupply supply 0 {{vdd}}
+Rsupply supply vdd 1
+Vref refsrc 0 {VREF}
+Rref refsrc vref 5k
+{instance(ports, extra)}
+
+* The loop stays closed at DC through Lsense and is open at every frequency of the AC runs.
+Lsense vsense vout 1e9
+Rprobe tail_probe 0 1meg
+{chr(10).join(fixtures)}
+
+* OUTPUT LIMITS
+Vlimit vlimit 0 dc {VREF}
+Slimit vout vlimit switch_control 0 limit_switch off
+Vswitch switch_control 0 dc 0
+.model limit_switch sw vt=0.5 vh=0 ron=1e-3 roff=1e15
+
+.control
+set wr_vecnames
+set wr_singlescale
+op
+let vout_op = v(vout)
+let offset_op = v(vout) - v(vref)
+let tail_current = v(tail_probe)
+print vout_op offset_op tail_current
+{chr(10).join(columns)}
+alter vswitch dc=1
+alter vlimit dc={VREF - LIMIT_SWING}
+op
+let source_current = i(vlimit)
+print source_current
+alter vlimit dc={VREF + LIMIT_SWING}
+op
+let sink_current = -i(vlimit)
+print sink_current
+.endc
+.end
+"""
+    return run(folder, deck)
+
+
+def loop_deck(header, cells_line, dut, cload):
+    body = [line for line in LOOP_DECK.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
+    body = "\n".join(body)
+    if BUFFER_LINE not in body:
+        fail("the loop deck's buffer line has changed; the model bench can't place its device")
+    body = body.replace(BUFFER_LINE, dut)
+    return f"* kindly_load loop gain for the model bench\n.include {header}\n{cells_line}\n.param cload={cload}\n{body}\n"
+
+
+def loop_margins(folder, deck):
+    run(folder, deck)
+    try:
+        loop = tian_loop_gain(read_run(folder / "tian_v.dat"), read_run(folder / "tian_i.dat"))
+    except RunError as error:
+        fail(str(error))
+    result = margins(loop.frequency, loop.loop_gain, "outer")
+    if result.failures:
+        fail(f"no loop figures in {folder}: {'; '.join(result.failures)}")
+    return result
+
+
+if __name__ == "__main__":
+    run_folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    if not OSDI.is_file():
+        fail(f"{OSDI} is missing; make model compiles it")
+
+    # STAGE RUNS AND FIT
+    stages = run_folder / "stages"
+    log = stage_runs(stages, header, netlist)
+    try:
+        frequency, matrix = admittance(stages)
+        parameters = fit(frequency, matrix)
+    except FitError as error:
+        fail(str(error))
+    vout_op = printed(log, "vout_op", stages)
+    offset = printed(log, "offset_op", stages)
+    tail = printed(log, "tail_current", stages)
+    source = printed(log, "source_current", stages)
+    sink = printed(log, "sink_current", stages)
+    if abs(offset) > 5e-3 or tail <= 0 or source <= 0 or sink <= 0:
+        fail(f"operating point off: offset {offset:.4g} V, tail {tail:.4g} A, limits {source:.4g} {sink:.4g} A")
+    parameters.update(vout_op=vout_op, vos=offset, i_tail=tail / 2, i_source=source, i_sink=sink)
+    card = model_card(parameters)
+    (run_folder / "kindly_load_fit.model").write_text(card + "\n")
+
+    # MODEL AND TRANSISTORS
+    model_cells = f".control\npre_osdi {OSDI}\n.endc\n{card}"
+    model_dut = "Nmodel vdd 0 ref vout vsense vdd vdd 0 0 0 0 0 0 kindly_load_fit"
+    core_dut = BUFFER_LINE
+    core_cells = f".include {environment('SIGNOFF_NETLIST')}\n.include {TOP}"
+    figures = {}
+    for label, cload in (("500p", UGF_LOAD), ("10p", MARGIN_LOAD)):
+        figures[("model", label)] = loop_margins(run_folder / f"model_{label}",
+                                                 loop_deck(header, model_cells, model_dut, cload))
+        figures[("transistors", label)] = loop_margins(run_folder / f"transistors_{label}",
+                                                       loop_deck(header, core_cells, core_dut, cload))
+
+    ugf_model = figures[("model", "500p")].ugf_hz
+    ugf_transistors = figures[("transistors", "500p")].ugf_hz
+    gm_model = figures[("model", "10p")].gm_db
+    gm_transistors = figures[("transistors", "10p")].gm_db
+    print(f"ugf_model_hz = {ugf_model:.6g}")
+    print(f"ugf_transistors_hz = {ugf_transistors:.6g}")
+    print(f"ugf_error_pct = {abs(ugf_model / ugf_transistors - 1) * 100:.6g}")
+    print(f"pm_500p_model_deg = {figures[('model', '500p')].pm_deg:.6g}")
+    print(f"pm_500p_transistors_deg = {figures[('transistors', '500p')].pm_deg:.6g}")
+    print(f"gm_10p_model_db = {gm_model:.6g}")
+    print(f"gm_10p_transistors_db = {gm_transistors:.6g}")
+    print(f"gm_10p_error_db = {abs(gm_model - gm_transistors):.6g}")
