@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 
-.PHONY: all venv unit sim layout model signoff drawn schematic-rows test crossings sketch plots clean
+.PHONY: all venv unit sim layout model signoff drawn schematic-rows test crossings sketch sweep plots clean
 
 all: test
 
@@ -56,6 +56,10 @@ crossings: venv
 # The nodal small-signal sketch's margins at each corner, from transistor operating points
 sketch: venv
 	$(PYTHON) tools/sketch_params.py
+
+# The model's margins over 60 loads at each corner beside the extracted core's six, outside CI
+sweep: venv model layout
+	$(PYTHON) tools/model_sweep.py --jobs 2
 
 plots: venv
 	$(PYTHON) doc/plots.py

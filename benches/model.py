@@ -10,16 +10,15 @@ sys.path.insert(0, str(ROOT))
 
 from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
+from kindly_load.model_deck import BUFFER_LINE, MODEL_LINE, DeckError, loop_deck, model_preamble  # noqa: E402
 from kindly_load.model_fit import NODES, FitError, admittance, fit, model_card  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kindly_load.osdi"
-LOOP_DECK = ROOT / "benches" / "loop.sp"
 TOP = ROOT / "spice" / "kindly_load.spice"
 CELL = "kindly_load_core"
 VREF = 1.0
 UGF_LOAD = 500e-12
 MARGIN_LOAD = 10e-12
-BUFFER_LINE = "xdut vdd 0 ref vout vsense kindly_load"
 LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current limits
 
 # Circuit nets of the model's nodes in the extracted core
@@ -185,15 +184,6 @@ print sink_current
     return run(folder, deck)
 
 
-def loop_deck(header, cells_line, dut, cload):
-    body = [line for line in LOOP_DECK.read_text().splitlines()[1:] if not line.lower().startswith(".include")]
-    body = "\n".join(body)
-    if BUFFER_LINE not in body:
-        fail("the loop deck's buffer line has changed; the model bench can't place its device")
-    body = body.replace(BUFFER_LINE, dut)
-    return f"* kindly_load loop gain for the model bench\n.include {header}\n{cells_line}\n.param cload={cload}\n{body}\n"
-
-
 def loop_margins(folder, deck):
     run(folder, deck)
     try:
@@ -233,16 +223,17 @@ if __name__ == "__main__":
     (run_folder / "kindly_load_fit.model").write_text(card + "\n")
 
     # MODEL AND TRANSISTORS
-    model_cells = f".control\npre_osdi {OSDI}\n.endc\n{card}"
-    model_dut = "Nmodel vdd 0 ref vout vsense vdd vdd 0 0 0 0 0 0 kindly_load_fit"
-    core_dut = BUFFER_LINE
-    core_cells = f".include {environment('SIGNOFF_NETLIST')}\n.include {TOP}"
+    devices = {"model": (f".include {header}\n{model_preamble(OSDI, card)}", MODEL_LINE),
+               "transistors": (f".include {header}\n.include {environment('SIGNOFF_NETLIST')}\n.include {TOP}",
+                               BUFFER_LINE)}
     figures = {}
     for label, cload in (("500p", UGF_LOAD), ("10p", MARGIN_LOAD)):
-        figures[("model", label)] = loop_margins(run_folder / f"model_{label}",
-                                                 loop_deck(header, model_cells, model_dut, cload))
-        figures[("transistors", label)] = loop_margins(run_folder / f"transistors_{label}",
-                                                       loop_deck(header, core_cells, core_dut, cload))
+        for name, (preamble, device) in devices.items():
+            try:
+                deck = loop_deck(preamble, device, cload)
+            except DeckError as error:
+                fail(str(error))
+            figures[(name, label)] = loop_margins(run_folder / f"{name}_{label}", deck)
 
     ugf_model = figures[("model", "500p")].ugf_hz
     ugf_transistors = figures[("transistors", "500p")].ugf_hz

@@ -127,6 +127,69 @@ At typical, against the loop bench on the schematic (``signoff sim signoff/kindl
 
 Every other load and load current agrees as closely (build/sketch/table.txt). The sketch's worst closed-loop pole Q with no load current is 0.98 or less at every load and corner. With 100 uA sourced it rises to 3.0 at 10 pF and 5.8 at 100 pF at slow_cold, where sourcing turns Mn almost off (gmf 394 to 36 uS at typical) and triples gm3 (279 to 974 uS). That is the source case that stays open.
 
+Verilog-A model
+---------------
+
+model/kindly_load.va has one node for each node of the sketch that sets the loop: both folding nodes, the PMOS cascode gate net, the M4 diode node and its cascode gate net, vo1 with the RD-CD and RL-CL branches, the M5 source, the M6 gate, vo2 and vout. Each stage is a transconductance, an output conductance and a node capacitance. The pair and M4 carry their transcapacitance, Cc_miller, Cc_q and the gate-drain capacitances of Mp and Mn are couplings, and the input offset, the trim code and the two enables act on the input pair and the output stage. The output current is limited smoothly to the sourced and sunk limits, and the pair to its tail current. It is continuous-time only.
+
+The parameters come from the model bench (benches/model.py), which runs at each corner on the extracted core:
+
+- One operating point of the closed follower at vref = 1.0 V gives vout, the systematic offset and the tail current (a 0 V source in the pair's sources).
+- Fourteen AC runs force the model's nodes. Each node is tied through 1 F to a source, all at AC ground but one, so each run gives one column of the nodal admittance matrix over the model's nodes, with every stage loaded by the real next one. The loop stays closed at DC through a 1 GH inductor from vout to vsense.
+- Two more operating points hold vout 0.2 V below and above vref and give the output current limits.
+- kindly_load/model_fit.py reads the conductances at 10 Hz and the capacitances at 1 MHz. Couplings that the model leaves out count as capacitance to ground. Its tests stamp the model's own equations with known values and get them back within 2%.
+
+The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner are (model bench, ``signoff sim signoff/kindly_load.toml model --corner NAME``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - UGF at 500 pF, model / extracted
+     - PM at 500 pF
+     - GM at 10 pF
+   * - typical
+     - 497 / 488 kHz (1.8%)
+     - 60.9 / 62.5 deg
+     - 15.8 / 15.3 dB
+   * - slow_cold
+     - 364 / 359 kHz (1.1%)
+     - 55.7 / 57.0 deg
+     - 15.3 / 14.7 dB
+   * - fast_hot
+     - 658 / 642 kHz (2.4%)
+     - 63.8 / 65.7 deg
+     - 15.9 / 15.6 dB
+
+Dense load sweep
+~~~~~~~~~~~~~~~~
+
+``make sweep`` (tools/model_sweep.py) fits the model at each corner, runs it at 60 loads from 0 to 100 nF and sets the extracted core's six loop runs beside it (build/sweep/margins.csv, doc/loop_margins.png). The model follows the six points within 4 deg and 2 dB up to 10 nF. At 100 nF it reads up to 6 deg high (slow_cold 54 against 48.5 deg), so it is not the judge of the heavy-load margin.
+
+The sweep found a dip that the six loads miss. The model's phase margin falls to 43.1 to 44.4 deg between 2.3 and 3.4 nF, where the crossing hands over from Cc_miller to the RD-CD branch. Loop runs on the extracted core at those loads confirm it (``signoff sim signoff/kindly_load.toml loop --corner NAME --at cload=2.3e-9,3.4e-9,5e-9 --at iload=0``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2.3 nF
+     - 3.4 nF
+     - 5 nF
+   * - typical
+     - 45.2 deg
+     - 44.4 deg
+     - 45.1 deg
+   * - slow_cold
+     - 45.2 deg
+     - 45.9 deg
+     - 47.7 deg
+   * - fast_hot
+     - 46.1 deg
+     - 44.7 deg
+     - 44.7 deg
+
+The locked rows take only the six loads, so CI does not see the dip. It is held as the project row phase_margin_between_loads and listed in signoff/pending with its best figure.
+
 Start-up and settling tail
 --------------------------
 
