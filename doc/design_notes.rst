@@ -139,7 +139,7 @@ The parameters come from the model bench (benches/model.py), which runs at each 
 - Two more operating points hold vout 0.2 V below and above vref and give the output current limits.
 - kindly_load/model_fit.py reads the conductances at 10 Hz and the capacitances at 1 MHz. Couplings that the model leaves out count as capacitance to ground. Its tests stamp the model's own equations with known values and get them back within 2%.
 
-The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner are (model bench, ``signoff sim signoff/kindly_load.toml model --corner NAME``):
+The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner, on the circuit with Cc_miller at 26 pF (below), are (model bench, run by ``make sweep``, which calls ``signoff sim signoff/kindly_load.toml model --corner NAME``):
 
 .. list-table::
    :header-rows: 1
@@ -149,24 +149,24 @@ The first fit had only the stages and the compensation capacitors. It agreed on 
      - PM at 500 pF
      - GM at 10 pF
    * - typical
-     - 497 / 488 kHz (1.8%)
-     - 60.9 / 62.5 deg
-     - 15.8 / 15.3 dB
+     - 416 / 407 kHz (2.3%)
+     - 70.9 / 71.9 deg
+     - 16.0 / 15.5 dB
    * - slow_cold
-     - 364 / 359 kHz (1.1%)
-     - 55.7 / 57.0 deg
-     - 15.3 / 14.7 dB
+     - 315 / 309 kHz (1.7%)
+     - 65.4 / 66.4 deg
+     - 15.6 / 15.0 dB
    * - fast_hot
-     - 658 / 642 kHz (2.4%)
-     - 63.8 / 65.7 deg
-     - 15.9 / 15.6 dB
+     - 540 / 525 kHz (2.9%)
+     - 73.7 / 74.6 deg
+     - 16.2 / 15.8 dB
 
 Dense load sweep
 ~~~~~~~~~~~~~~~~
 
 ``make sweep`` (tools/model_sweep.py) fits the model at each corner, runs it at 60 loads from 0 to 100 nF and sets the extracted core's six loop runs beside it (build/sweep/margins.csv, doc/loop_margins.png). The model follows the six points within 4 deg and 2 dB up to 10 nF. At 100 nF it reads up to 6 deg high (slow_cold 54 against 48.5 deg), so it is not the judge of the heavy-load margin.
 
-The sweep found a dip that the six loads miss. The model's phase margin falls to 43.1 to 44.4 deg between 2.3 and 3.4 nF, where the crossing hands over from Cc_miller to the RD-CD branch. Loop runs on the extracted core at those loads confirm it (``signoff sim signoff/kindly_load.toml loop --corner NAME --at cload=2.3e-9,3.4e-9,5e-9 --at iload=0``):
+The sweep found a dip that the six loads missed. With Cc_miller at 20 pF the model's phase margin fell to 43.1 to 44.4 deg between 2.3 and 3.4 nF, where the crossing hands over from Cc_miller to the RD-CD branch. Loop runs on the extracted core at those loads confirmed it (``signoff sim signoff/kindly_load.toml loop --corner NAME --at cload=2.3e-9,3.4e-9,5e-9 --at iload=0``):
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,11 @@ The sweep found a dip that the six loads miss. The model's phase margin falls to
      - 44.7 deg
      - 44.7 deg
 
-The locked rows take only the six loads, so CI does not see the dip. It is held as the project row phase_margin_between_loads and listed in signoff/pending with its best figure.
+- Cause: the light-load crossing (gm1 / Cc_miller) still lies above the RD-CD doublet's reach at 2 to 5 nF, so the loop there has neither the Miller capacitor's margin nor the damping branch's.
+- Fix: the model was swept over RD, CD and Cc_miller before any transistor run (a scratch script on the fitted cards). RD up 20% cut the dip to 40 deg and RD down 15% cost 100 nF 4 deg. CD up 30% helped 100 nF but would lengthen the start-up tail, which is the tightest locked margin. Cc_miller up 30% lifted the dip to 46 to 48 deg in the model and left the 100 nF crossing where it was. Cc_miller is now 26 pF (114 by 114 um).
+- Result on the extracted core (same command, loads 0 to 100 nF with 2.3, 3.4 and 5 nF added): worst 48.2 deg (slow_cold, 100 nF), 48.5 deg at typical 5 nF, 48.7 deg at fast_hot 5 nF, and 10 nF up from 48.0 to 50.1 deg. The 100 nF falling step at slow_cold slows from 44.2 to 45.9 us, start-up stays at 43.1 us, and cq_damping at 10 pF is 23.6 deg or more (``signoff sim`` of settle, startup and qcontrol at each corner).
+
+The project row phase_margin_between_loads keeps the three loads in CI.
 
 Start-up and settling tail
 --------------------------

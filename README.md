@@ -5,7 +5,7 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
 ## Block diagram
 
 ```
-                 +------------------------------- Cc_miller 20 pF ----------------------+
+                 +------------------------------- Cc_miller 26 pF ----------------------+
                  v                                                                       |
  vref ---> (+) input_stage --- vo1 --+--> mirror_stage --- vo2 --> output_stage (Mp) -+--+--> vout
  vsense -> (-)  fold_out             |    M5 (RS5 || CS5)            |                |
@@ -105,7 +105,7 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
 | Core size | 174.6 x 333.2 um (0.058 mm2) |
 
-The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (20 pF) and CD (45 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height. A squarer core would stack them side by side over the rows.
+The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (26 pF) and CD (45 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height. A squarer core would stack them side by side over the rows.
 
 ## Use
 
