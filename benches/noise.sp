@@ -26,6 +26,14 @@ else
   setplot noise1
   let vn_10k_nv = inoise_spectrum*1e9
   print vn_10k_nv
+
+  * INTEGRATED NOISE
+  * Output noise from 10 Hz to 100 kHz with no load. The second analysis leaves its spectrum in
+  * noise2 and its integral in noise3, because the one-point analysis above gives no integral.
+  noise v(vout) vref dec 20 10 100k
+  setplot noise3
+  let vn_rms_uv = onoise_total*1e6
+  print vn_rms_uv
 end
 .endc
 .end
