@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 
-.PHONY: all venv unit sim layout signoff drawn schematic-rows test crossings sketch plots clean
+.PHONY: all venv unit sim layout signoff drawn schematic-rows logic flow test crossings sketch plots clean
 
 all: test
 
@@ -39,6 +39,13 @@ drawn: venv layout
 schematic-rows: venv
 	signoff sim $(CONFIG) offset --schematic --corner typical,slow_cold,fast_hot --out build/schematic_rows/offset
 	signoff sim $(CONFIG) noise --schematic --corner typical --out build/schematic_rows/noise
+
+# Logic bench, reset test and OpenROAD flow
+logic: venv
+	signoff sim $(CONFIG) logic --out build/sim/logic
+
+flow: venv
+	signoff sim $(CONFIG) flow --out build/sim/flow
 
 test: unit drawn signoff schematic-rows
 

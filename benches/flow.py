@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -44,9 +45,13 @@ def read_figures(text, names):
         if match.group(1) in figures:
             raise FlowError(f"{match.group(1)} is printed twice")
         try:
-            figures[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             raise FlowError(f"{match.group(1)} is not a number: {match.group(2)}") from None
+        # OpenSTA gives an infinite slack (1e30) where no path is timed, which must not pass.
+        if not math.isfinite(value) or abs(value) >= 1e6:
+            raise FlowError(f"{match.group(1)} is {match.group(2)}, so nothing was timed")
+        figures[match.group(1)] = value
     missing = [name for name in names if name not in figures]
     if missing:
         raise FlowError("no " + ", ".join(missing))
