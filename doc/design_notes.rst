@@ -382,3 +382,92 @@ Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vre
      - 96.8 uA
 
 The spread over corners follows the beta multiplier's current, which scales with 1/R of the res_high_po resistor and with temperature. The specification's quiescent-current limit holds at typical only.
+
+Trim and power-down logic
+-------------------------
+
+rtl/kindly_load_ctrl.sv holds the 6-bit trim register and the power-down sequencer. Every register is reset asynchronously by an internal reset that a two-stage synchroniser releases on the second rising clock edge after rst_n rises. The trim register takes trim_pins on the next edge, so the pins must be stable from the release of rst_n until three clock edges later. Loading from the pins wins over trim_shift on that edge. After it, each edge with trim_shift high shifts trim_sdi in at trim0, so the first bit sent ends in trim5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - en_bias
+     - en_out
+   * - rst_n low
+     - 0 at once
+     - 0 at once
+   * - pd falls
+     - 1 at the next edge
+     - 1 at BIAS_CYCLES edges after en_bias (4 us at 10 MHz)
+   * - pd rises
+     - 0 one edge after en_out
+     - 0 at the next edge
+
+pd, trim_shift and trim_sdi are sampled straight into the registers, because the sequencer must answer pd at the next edge. They must therefore come from logic on the same clock. An asynchronous pd needs a synchroniser ahead of the block, which adds two clocks to both sequences.
+
+Bench around the model
+~~~~~~~~~~~~~~~~~~~~~~
+
+benches/logic.py first runs the Icarus reset test (tests/logic/reset_test.sv). The test holds rst_n low with every input unknown, then with the clock running, then with every input known, releases it and runs 400 clocks of random inputs from a fixed seed. It counts every output bit that is x or z at each of 860 samples. It was checked against two broken copies of the RTL: without the trim register's reset it counts 384, and with synchronous resets 160 (the second copy is also a pytest test).
+
+The script then compiles the RTL for d_cosim (Icarus) and model/kindly_load.va with OpenVAF, and runs one 520 us ngspice transient with 1 nF on vout. The model keeps its own parameters except vos = -1.5 mV and trim_step = 0.25 mV. Every logic input is a PWL source with 2 ns edges behind 1 kOhm and 20 fF, and every output is a dac_bridge with 2 ns edges behind 1 kOhm and 50 fF. The checks are:
+
+- every output is low in each of the three resets, one of them from a running, trimmed state;
+- with trim_pins at 0, vout - vref equals vos;
+- code -9 shifted in serially and code +6 loaded from the pins each appear on the model's pins and move vout - vref by the code times trim_step, within half a step (0.125 mV), against the untrimmed run;
+- after pd rises, en_out falls at the next edge and en_bias exactly one clock later;
+- after pd falls, en_bias rises at the next edge and en_out BIAS_CYCLES clocks after it, within 10 ns;
+- vout stays within 4 mV of vref from 50 to 60 us after pd falls;
+- vout has fallen below 0.2 V 40 us into the last reset.
+
+Two traps of the mixed run:
+
+- An adc_bridge with in_low below in_high passes each clock edge as 0, x, 1, and Icarus takes both steps as rising edges. The bias counter then counted 40 clocks in 3.2 us. Both thresholds are set to half the supply.
+- d_cosim maps a port vector MSB first. The output bridges follow the RTL's port order (trim5 to trim0), and a reversed list read codes -9 and +6 as -5 and +24.
+
+The model keeps its output conductance toward vout_op with en_out low, so vout stays near 90 mV in power-down instead of reaching vss. That is why the last check asks only for 0.2 V.
+
+Flow
+~~~~
+
+flow/config.mk takes the RTL through the stock OpenROAD-flow-scripts flow for sky130hd, with an 80 x 80 um die, a 10 MHz clock and input and output delays of 20% of the period. The flow repairs at the slow and fast corners (ss_n40C_1v60 and ff_n40C_1v95, which gave less setup and hold slack than ss_100C_1v60 and ff_100C_1v95 when the four were timed on the same routed block) with a hold margin of 0.25 ns. Repair after the clock tree is done in flow/post_cts.tcl with the SDC read again. rst_n is a false path, because its release is synchronised inside the block. The recovery and removal checks of the internal reset stay timed.
+
+benches/flow.py runs the flow in its own folder and then flow/timing.tcl in OpenROAD on 6_final.odb with the flow's SPEF, once for each library, with set_timing_derate -early 0.95 and -late 1.05. violations adds the routing DRC and antenna counts from the route step's metrics and DRC report to the signal nets that the final database leaves without wires. An infinite slack, which OpenSTA gives when nothing is timed, fails the bench.
+
+Results
+~~~~~~~
+
+``signoff sim signoff/kindly_load.toml logic`` and ``signoff sim signoff/kindly_load.toml flow``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+     - Run time
+   * - failures
+     - 0 of 20 checks
+     - 0
+     - 41 s
+   * - reset_unknowns
+     - 0
+     - 0
+     - (in the above)
+   * - violations
+     - 0
+     - 0
+     - 74 s
+   * - setup_slack_ns
+     - 76.05 (slow), 78.62 (fast)
+     - at least 0
+     -
+   * - hold_slack_ns
+     - 0.86 (slow), 0.21 (fast)
+     - at least 0
+     -
+
+The routed block holds 169 cells (17 flip-flops and 51 hold buffers) in 1394 um2. Setup slack is set by the 20 ns port budgets, since the logic itself is a few nanoseconds deep.
+
+The fault output_before_bias swaps en_bias and en_out in the wake-up branch, so the output stage comes on before its bias. ``signoff run signoff/kindly_load.toml --only faults`` reported it caught by logic_bench (3 failed checks). In the same run the circuit fault swapped_folding_nodes could not be judged, because the folder it ran in had no drawn layout.
