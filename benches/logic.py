@@ -98,7 +98,7 @@ def pwl(initial, changes):
     for time, value in sorted(changes):
         points += [(time, level), (time + EDGE, value)]
         level = value
-    return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
+    return "pwl(" + " ".join(f"{time:.9g} {value:.6g}" for time, value in points) + ")"
 
 
 def stimulus():
@@ -117,7 +117,7 @@ def stimulus():
     return sources
 
 
-def deck(osdi, vvp):
+def deck(vvp):
     sources = "\n".join(
         f"V{name} {name}_source 0 {pwl(initial, changes)}\nR{name} {name}_source {name} 1k\nC{name} {name} 0 20f"
         for name, (initial, changes) in stimulus().items())
@@ -126,7 +126,8 @@ def deck(osdi, vvp):
     bridged = " ".join(f"{name}_digital_analog" for name in OUTPUTS)
     trims = " ".join(f"trim{bit}" for bit in range(6))
     saved = " ".join(f"v({name})" for name in COLUMNS[1:])
-    inputs = "clk rst_n pd pin5 pin4 pin3 pin2 pin1 pin0 trim_shift trim_sdi"
+    inputs = ["clk", "rst_n", "pd"] + [f"pin{bit}" for bit in range(5, -1, -1)] + ["trim_shift", "trim_sdi"]
+    digital_inputs = " ".join(f"{name}_d" for name in inputs)
     return f"""* kindly_load trim and power-down logic around the buffer model
 .model buffer kindly_load_model vos={VOS} trim_step={TRIM_STEP}
 
@@ -147,8 +148,8 @@ Cclk clk 0 20f
 .model to_logic adc_bridge in_low={VDD / 2} in_high={VDD / 2} rise_delay=100p fall_delay=100p
 .model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1n
 .model from_logic dac_bridge out_low=0 out_high={VDD} out_undef={VDD / 2} input_load=1f t_rise={EDGE} t_fall={EDGE}
-Ainputs [{inputs}] [{" ".join(f"{name}_d" for name in inputs.split())}] to_logic
-Alogic [{" ".join(f"{name}_d" for name in inputs.split())}] [{digital_outputs}] logic
+Ainputs [{" ".join(inputs)}] [{digital_inputs}] to_logic
+Alogic [{digital_inputs}] [{digital_outputs}] logic
 Aoutputs [{digital_outputs}] [{bridged}] from_logic
 {outputs}
 
@@ -361,7 +362,7 @@ if __name__ == "__main__":
     run(["iverilog", "-g2012", "-o", "kindly_load_ctrl.vvp", str(RTL)], folder, "cosim_compile.log")
     run(["openvaf", str(MODEL), "-o", "kindly_load.osdi"], folder, "model_compile.log")
     (folder / ".spiceinit").write_text("set num_threads=1\nosdi kindly_load.osdi\n")
-    (folder / "run.sp").write_text(deck("kindly_load.osdi", "kindly_load_ctrl.vvp"))
+    (folder / "run.sp").write_text(deck("kindly_load_ctrl.vvp"))
     log = run(["ngspice", "-b", "run.sp"], folder, "run.log")
     if re.search(r"^\s*error\b", log, re.IGNORECASE | re.MULTILINE):
         fail(f"ngspice reported an error, see {folder / 'run.log'}")

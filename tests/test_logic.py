@@ -51,7 +51,7 @@ def test_codes_out_of_range_are_refused():
 
 
 def test_pwl_holds_each_level_until_its_edge():
-    assert logic.pwl(0.0, [(1e-6, 1.8)]) == f"pwl(0 0 1e-06 0 {1e-6 + logic.EDGE:.6g} 1.8)"
+    assert logic.pwl(0.0, [(1e-6, 1.8)]) == f"pwl(0 0 1e-06 0 {1e-6 + logic.EDGE:.9g} 1.8)"
 
 
 def test_stimulus_shifts_the_serial_code_msb_first():
