@@ -31,7 +31,7 @@ module reset_test;
 
     task random_inputs;
         begin
-            pd         = ($random(seed) & 7) == 0 ? ~pd : pd;
+            pd         = ($random(seed) & 63) == 0 ? ~pd : pd;
             trim_pins  = $random(seed);
             trim_shift = $random(seed);
             trim_sdi   = $random(seed);
