@@ -1,4 +1,4 @@
-# One Liberty at a time on the routed design, with the wires extracted by the flow.
+# ROUTED DESIGN, ONE LIBRARY
 read_db $::env(FINAL_ODB)
 read_liberty $::env(LIBERTY)
 set ::clock_tree_built 1
