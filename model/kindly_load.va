@@ -149,7 +149,7 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
         // OUTPUT STAGE
         // Current drawn from vout, so a fall of vo2 or vo1 sources current into the load.
         i_drive = limit(gm3 * V(vo2, vss) + gmf * V(vo1, vss), i_source, i_sink);
-        I(vout, vss) <+ output_on * i_drive + g_out * (V(vout, vss) - vout_op)
+        I(vout, vss) <+ output_on * (i_drive + g_out * (V(vout, vss) - vout_op))
                       + (1.0 - output_on) * g_discharge * V(vout, vss) + c_out * ddt(V(vout, vss));
 
         // COUPLING CAPACITORS
