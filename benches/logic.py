@@ -32,9 +32,9 @@ EDGE = 2e-9  # s, rise and fall of every logic source and bridge
 TRIM_TOLERANCE = 0.5 * TRIM_STEP  # V, on the move of vout - vref against code * TRIM_STEP
 EDGE_TOLERANCE = 10e-9  # s, on every sequencer delay; the bridges sample the clock at analog time points
 WAKE_ERROR = 4e-3  # V
-# The model keeps its output conductance toward its operating point with the output stage off,
-# which holds vout near 90 mV in power-down, so the check asks only that vout has fallen.
-DISCHARGED = 0.2  # V, vout at the end of the last reset
+# The discharge switch takes vout down with a time constant near 10 us at 1 nF, so 40 us into the
+# last reset vout is within 2% of vss.
+DISCHARGED = 0.05  # V, vout at the end of the last reset
 
 # STIMULUS
 # Inputs move half a clock after the rising edge at k * CLOCK + 1 ns.

@@ -486,14 +486,14 @@ The script then compiles the RTL for d_cosim (Icarus) and model/kindly_load.va w
 - after pd rises, en_out falls at the next edge and en_bias exactly one clock later;
 - after pd falls, en_bias rises at the next edge and en_out BIAS_CYCLES clocks after it, within 10 ns;
 - vout stays within 4 mV of vref from 50 to 60 us after pd falls;
-- vout has fallen below 0.2 V 40 us into the last reset.
+- vout has fallen below 50 mV 40 us into the last reset.
 
 Two traps of the mixed run:
 
 - An adc_bridge with in_low below in_high passes each clock edge as 0, x, 1, and Icarus takes both steps as rising edges. The bias counter then counted 40 clocks in 3.2 us. Both thresholds are set to half the supply.
 - d_cosim maps a port vector MSB first. The output bridges follow the RTL's port order (trim5 to trim0), and a reversed list read codes -9 and +6 as -5 and +24.
 
-The model keeps its output conductance toward vout_op with en_out low, so vout stays near 90 mV in power-down instead of reaching vss. That is why the last check asks only for 0.2 V.
+The model first kept its output conductance toward vout_op with en_out low, so vout stayed near 90 mV in power-down instead of reaching vss. The output conductance now goes off with the output stage, and vout ends the last reset at 21.7 mV (``make logic``).
 
 Flow
 ~~~~
