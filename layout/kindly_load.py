@@ -44,6 +44,14 @@ PLACEMENT = {
     "compensation": [
         ["XRd: 40", "XRl: 2"],
     ],
+    "trim_dac": [
+        ["XMfoot XMb4b XMb4a XMr2 XMb3b XMb3a XMr3 XMb2b XMb2a XMr4 XMb1b XMb1a XMr5 XMb0b XMb0a XMtb XMta: "
+         "dABCDEFGHIJKLMNOPQd",
+         "XMi0n XMi1n XMi2n XMi3n XMi4n XMi5n: dABCDEFd",
+         "XMd4 XMp4 XMp3 XMd3 XMd2 XMp2 XMp1 XMd1 XMd0 XMp0 XMi0p XMi1p XMi2p XMi3p XMi4p XMi5p: "
+         "dABCDEFGHIJKLMNOPd",
+         "XMso XMsm: dABd"],
+    ],
 }
 
 # Blocks with a substrate guard ring of their own around all their rows
@@ -60,8 +68,9 @@ CAPACITORS = [
     ("XCs5", "square"),  # bottom plate on vss; M5's source is the top plate
 ]
 
-# Spine order from the left, each folding node beside its compensation twin
-SPINE_ORDER = ["vss", "vdd", "vout", "vsense", "vref", "fold_out", "fold_out_comp",
+# Spine order from the left, each folding node beside its compensation twin and the trim
+# inputs beside vss, which the top level ties them to
+SPINE_ORDER = ["vss", "trim0", "trim1", "trim2", "trim3", "trim4", "trim5", "vdd", "vout", "vsense", "vref", "fold_out", "fold_out_comp",
                "fold_mirror", "fold_mirror_comp", "vo1", "vo2"]
 WIDE_NETS = {"vss": 1500, "vdd": 1500, "vout": 1500}   # track widths in nm
 WIDE_SPINES = {"vss": 3000, "vdd": 3000, "vout": 3000}

@@ -1,10 +1,10 @@
 .subckt kindly_load vdd vss vref vout vsense
-Xbuf vdd vss vref vout vsense fold_out fold_out fold_mirror fold_mirror kindly_load_core
+Xbuf vdd vss vref vout vsense fold_out fold_out fold_mirror fold_mirror vss vss vss vss vss vss kindly_load_core
 .ends kindly_load
 
 * The compensation block's two folding-node ports are brought out apart from the input stage's,
 * so that the inner-loop benches can break either branch on the same wiring.
-.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp
+.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp trim0 trim1 trim2 trim3 trim4 trim5
 
 * BIAS
 Xcore vdd vss vbcore bias_core
@@ -15,5 +15,8 @@ Xin vdd vss vref vsense vbn vbn_cas vbp vbp_cas fold_out fold_mirror vo1 input_s
 Xmir vdd vss vo1 vo2 vbn mirror_stage
 Xout vdd vss vo1 vo2 vout output_stage
 Xcomp vss vout fold_out_comp vo2 fold_mirror_comp vo1 compensation
+
+* OFFSET TRIM
+Xtrim vdd vss vbn fold_out fold_mirror trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
 
 .ends kindly_load_core

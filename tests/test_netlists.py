@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
-LEAF_CELLS = ["bias_core", "cascode_bias", "input_stage", "mirror_stage", "output_stage", "compensation"]
+LEAF_CELLS = ["bias_core", "cascode_bias", "input_stage", "mirror_stage", "output_stage", "compensation", "trim_dac"]
 TOP_CELL = "kindly_load"
 CORE_CELL = "kindly_load_core"
 
