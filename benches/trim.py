@@ -193,9 +193,12 @@ if __name__ == "__main__":
             fail(f"no code nulls {result.untrimmed * 1e3:.4g} mV: code {result.code} leaves "
                  f"{result.residual * 1e3:.4g} mV")
 
-        # FULL SCALE
+        # FULL SCALE AND THE TRIM4 STEP
+        # The step from 15 to 16 hands the whole current from the lower bits to trim4, so the
+        # ladder's mismatch shows there most.
         top = measure(MAGNITUDE)
         bottom = measure(-MAGNITUDE)
+        msb_step = measure(16) - measure(15)
 
         # TRIMMED STATE
         # The figure is the end of a transient at the chosen code, and the operating point
@@ -214,3 +217,4 @@ if __name__ == "__main__":
     print(f"range_up_mv = {(top - op_offset) * 1e3:.6g}")
     print(f"range_down_mv = {(op_offset - bottom) * 1e3:.6g}")
     print(f"step_mv = {(top - bottom) / (2 * MAGNITUDE) * 1e3:.6g}")
+    print(f"msb_step_mv = {msb_step * 1e3:.6g}")
