@@ -37,7 +37,9 @@ We chose the ladder over parallel binary-weighted units because a plain binary a
      - nfet_01v8 and pfet_01v8, 1/0.5
      - logic only, no static current with the inputs at the rails
 
-The step is Iu/64 over gm1. The error budget allots 0.3 mV to the trimmed residual, so every step must be below 0.3 mV, and then the chosen code leaves at most half a step plus the ladder's own mismatch. The step follows Iu over gm1 across the corners and is largest at fast_hot (0.27 mV). With 31 steps each way the range is 5.7 mV or more at slow_cold, above four times the untrimmed offset sigma (0.95 mV there on the extracted core).
+The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.27 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
+
+The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.10 to 0.53 mV across the 90 samples, against a mean step of 0.19 to 0.27 mV, so that single step can exceed the 0.3 mV allotment. Because the search measures every code it keeps, the residual is at most half the widest step, 0.26 mV at worst, and the trimmed_offset row checks the residual itself. A ladder of units four times larger would halve this spread, and it would not fit the core's width in one row.
 
 Trim search
 ~~~~~~~~~~~
@@ -58,31 +60,37 @@ Results on the extracted core, 30 samples each, from ``signoff sim signoff/kindl
    :header-rows: 1
 
    * - Corner
-     - Step
+     - Mean step
      - Range up / down, least
+     - Step from 15 to 16
      - Untrimmed offset, sigma
      - Trimmed residual, worst
      - Codes chosen
    * - typical
      - 0.221 to 0.235 mV
      - 6.85 / 6.87 mV
+     - 0.18 to 0.45 mV
      - 0.911 mV
      - 0.115 mV
      - -10 to 8
    * - slow_cold
      - 0.184 to 0.194 mV
      - 5.70 / 5.73 mV
+     - 0.10 to 0.39 mV
      - 0.950 mV
      - 0.089 mV
      - -12 to 11
    * - fast_hot
      - 0.258 to 0.274 mV
      - 8.00 / 8.02 mV
+     - 0.26 to 0.53 mV
      - 0.878 mV
      - 0.132 mV
      - -8 to 6
 
-The worst residual is within half a step at each corner, so the ladder's mismatch does not show as a missing code. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
+The worst residual is within half the mean step at each corner. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
+
+``python3 tools/trim_sweep.py RUN`` runs every code on one sample of a trim bench run folder, with the bench's own session, and writes the table to build/trim_sweep. On the worst sample of each corner it found the same code as the search (typical sample 7, code -4, -0.115 mV; slow_cold sample 19, code 1, -0.090 mV; fast_hot sample 28, code 0, 0.132 mV). Apart from the two steps at the trim4 transition (0.31, 0.13 and 0.45 mV), every step of those sweeps lies within 0.046 mV of its sample's mean step, the widest of them at the trim3 transitions of typical sample 7.
 
 Locked rows after the trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -133,7 +141,7 @@ At code 0 the trim puts the sum node and its switches on fold_out and draws no c
      - 102.1 uA
      - 65.2 / 40.3 / 101.3 uA
 
-The margins, follower error and noise moved by 0.6 deg, 0.1 dB and 0.1 nV/rtHz or less. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA. The noise row at the extreme corners and the schematic noise are from ``--schematic`` and ``--corner`` runs of the same command, outside the rows.
+The margins, follower error and noise moved by 0.6 deg, 0.1 dB and 0.1 nV/rtHz or less. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA. The noise row is held at typical only, and the other corners and the schematic figures come from the same command with ``--corner`` and ``--schematic``.
 
 The offset sigma moved because the extracted core has 41 more devices and the fixed seeds fall on other devices (the effect recorded under Sign-off on the extracted core). The schematic's figure is in the CI run of ``make schematic-rows``.
 
