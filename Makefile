@@ -5,8 +5,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
+BIAS_CYCLES ?= 40
 
-.PHONY: all venv unit sim layout signoff drawn schematic-rows test crossings sketch plots clean
+.PHONY: all venv unit sim layout cosim signoff drawn schematic-rows test crossings sketch plots clean
 
 all: test
 
@@ -28,7 +29,13 @@ sim: venv
 layout:
 	$(PYTHON_EXE) layout/kindly_load.py
 
-signoff: venv layout
+# The control logic for d_cosim in the wake-up bench. It is always rebuilt, because BIAS_CYCLES
+# can change from one call to the next.
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -P kindly_load_ctrl.BIAS_CYCLES=$(BIAS_CYCLES) -o build/cosim/kindly_load_ctrl.vvp rtl/kindly_load_ctrl.sv
+
+signoff: venv layout cosim
 	signoff run $(CONFIG)
 
 drawn: venv layout

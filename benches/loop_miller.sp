@@ -11,7 +11,7 @@ Rref refsrc ref 5k
 * BUFFER, BROKEN BETWEEN CC_MILLER AND FOLD_OUT
 * vsense follows vout only at DC. Above a few mHz it is held at AC ground, so the outer
 * loop is open and the inner loop is seen alone.
-xdut vdd 0 ref vout vsense fold_out fold_out_cap fold_mirror fold_mirror kindly_load_core
+xdut vdd 0 ref vout vsense fold_out fold_out_cap fold_mirror fold_mirror vdd vdd kindly_load_core
 
 * OUTER LOOP OPEN ABOVE DC
 Lsense vout vsense 1e9

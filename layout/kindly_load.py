@@ -25,7 +25,7 @@ TOP = "kindly_load"
 # A device named in no group is appended to the last row of its block on its own.
 PLACEMENT = {
     "bias_core": [
-        ["XMp1 XMp2: dABd", "XMs1", "XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XR: 10"],
+        ["XMp1 XMp2: dABd", "XMs1", "XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XMs4 XMoff_vn: AB", "XR: 10"],
     ],
     "cascode_bias": [
         ["XMpn XMpc: dABd", "XMpb", "XMpk XMpcs: dABd", "XMnb XMsp XMsc: dBACd", "XMnc",
@@ -36,10 +36,14 @@ PLACEMENT = {
         ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g: dABCDEFGd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
     "mirror_stage": [
-        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3", "XRs5: 2"],
+        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3", "XMoff_vclamp", "XRs5: 2"],
     ],
     "output_stage": [
         ["XMp", "XMn"],
+    ],
+    "power_down": [
+        ["XMbias_inv_p XMout_inv_p XMoff_vbcore XMoff_vbp XMoff_vo2: ABCDE",
+         "XMbias_inv_n XMout_inv_n XMoff_vbn XMoff_vo1: ABCD", "XMoff_vout"],
     ],
     "compensation": [
         ["XRd: 40", "XRl: 2"],
@@ -60,8 +64,9 @@ CAPACITORS = [
     ("XCs5", "square"),  # bottom plate on vss; M5's source is the top plate
 ]
 
-# Spine order from the left, each folding node beside its compensation twin
-SPINE_ORDER = ["vss", "vdd", "vout", "vsense", "vref", "fold_out", "fold_out_comp",
+# Spine order from the left, each folding node beside its compensation twin and the enables
+# beside vdd, to which the top level ties them
+SPINE_ORDER = ["vss", "vdd", "en_bias", "en_out", "vout", "vsense", "vref", "fold_out", "fold_out_comp",
                "fold_mirror", "fold_mirror_comp", "vo1", "vo2"]
 WIDE_NETS = {"vss": 1500, "vdd": 1500, "vout": 1500}   # track widths in nm
 WIDE_SPINES = {"vss": 3000, "vdd": 3000, "vout": 3000}

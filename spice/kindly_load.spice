@@ -1,19 +1,22 @@
 .subckt kindly_load vdd vss vref vout vsense
-Xbuf vdd vss vref vout vsense fold_out fold_out fold_mirror fold_mirror kindly_load_core
+Xbuf vdd vss vref vout vsense fold_out fold_out fold_mirror fold_mirror vdd vdd kindly_load_core
 .ends kindly_load
 
 * The compensation block's two folding-node ports are brought out apart from the input stage's,
 * so that the inner-loop benches can break either branch on the same wiring.
-.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp
+.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp en_bias en_out
 
 * BIAS
-Xcore vdd vss vbcore bias_core
+Xcore vdd vss vbcore en_bias en_bias_b bias_core
 Xcas vdd vss vbcore vbn vbn_cas vbp vbp_cas cascode_bias
 
 * SIGNAL PATH
 Xin vdd vss vref vsense vbn vbn_cas vbp vbp_cas fold_out fold_mirror vo1 input_stage
-Xmir vdd vss vo1 vo2 vbn mirror_stage
+Xmir vdd vss vo1 vo2 vbn en_out mirror_stage
 Xout vdd vss vo1 vo2 vout output_stage
 Xcomp vss vout fold_out_comp vo2 fold_mirror_comp vo1 compensation
+
+* POWER-DOWN
+Xpd vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout power_down
 
 .ends kindly_load_core

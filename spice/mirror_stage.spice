@@ -1,4 +1,4 @@
-.subckt mirror_stage vdd vss vo1 vo2 vbn
+.subckt mirror_stage vdd vss vo1 vo2 vbn en_out
 
 * CURRENT MIRROR GAIN PATH
 XM5 m6 vo1 s5 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ lvt, so its lower Vgs makes up the drop across Rs5 and vo1 stays at Mn's Vgs
@@ -23,5 +23,9 @@ XMc vo2 vclamp vss vo2 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12
 XMr1 rep rep vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18   $ Mp / 9
 XMr2 vclamp vclamp rep rep sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Mc / 3
 XMr3 vclamp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 Iu
+
+* POWER-DOWN
+* With vo2 held at vdd, Mc would conduct from vo2 to vss unless its gate goes to vdd as well.
+XMoff_vclamp vclamp en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds vclamp against XMr3's 1.25 uA while the bias runs
 
 .ends mirror_stage

@@ -56,8 +56,8 @@ def test_probe_names_follow_the_hierarchy():
 def test_project_schematic_parses():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     devices = read_devices(text)
-    assert len(devices) == 46
-    assert len(signal_devices(devices)) == 24
+    assert len(devices) == 58
+    assert len(signal_devices(devices)) == 27
 
 
 # WORST DEVICE

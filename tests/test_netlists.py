@@ -4,7 +4,8 @@ from pathlib import Path
 import pytest
 
 SPICE = Path(__file__).resolve().parent.parent / "spice"
-LEAF_CELLS = ["bias_core", "cascode_bias", "input_stage", "mirror_stage", "output_stage", "compensation"]
+LEAF_CELLS = ["bias_core", "cascode_bias", "input_stage", "mirror_stage", "output_stage", "compensation",
+              "power_down"]
 TOP_CELL = "kindly_load"
 CORE_CELL = "kindly_load_core"
 
@@ -120,6 +121,18 @@ def test_top_level_closes_both_folding_nodes():
             net = dict(zip(ports, nodes))
             assert net["fold_out_comp"] == net["fold_out"]
             assert net["fold_mirror_comp"] == net["fold_mirror"]
+            return
+    raise AssertionError(f"{TOP_CELL} does not instantiate {CORE_CELL}")
+
+
+def test_top_level_keeps_the_core_powered():
+    ports = subckt_headers(SPICE / f"{TOP_CELL}.spice")[CORE_CELL]
+    for _, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
+        nodes, cell, _ = split_instance(tokens)
+        if cell == CORE_CELL:
+            net = dict(zip(ports, nodes))
+            assert net["en_bias"] == net["vdd"]
+            assert net["en_out"] == net["vdd"]
             return
     raise AssertionError(f"{TOP_CELL} does not instantiate {CORE_CELL}")
 

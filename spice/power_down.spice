@@ -1,0 +1,22 @@
+.subckt power_down vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout
+
+* ENABLE INVERTERS
+XMbias_inv_p en_bias_b en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives two switch gates, l=0.5 for leakage
+XMbias_inv_n en_bias_b en_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMout_inv_p en_out_b en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives two switch gates
+XMout_inv_n en_out_b en_out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BIAS SWITCHES
+* Each only holds an idle node, so each is small: off, it leaks pA beside the 1.25 uA unit.
+XMoff_vbcore vbcore en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ every core mirror off
+XMoff_vbp vbp en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ M2 off, so the folding branches carry nothing
+XMoff_vbn vbn en_bias_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ every sink unit off
+
+* OUTPUT STAGE SWITCHES
+XMoff_vo2 vo2 en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mp off against M7's 1.25 uA while the bias runs; plain pfet, 1 fF on vo2
+XMoff_vo1 vo1 en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mn and M5 off, 40 mV against M3b's 15 uA while the bias runs
+
+* RELEASED OUTPUT
+XMoff_vout vout en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.1 to 4.6 kOhm at the three corners, discharges 100 nF in about 2 ms
+
+.ends power_down
