@@ -17,12 +17,12 @@ XR vr vss vss sky130_fd_pr__res_high_po w=0.35 l=55.6   $ 57 kOhm sets Iu at typ
 * The pull-up is gated by vn and turns itself off once the core runs.
 XMs1 su vn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ long and narrow, under 0.2 uA running
 XMs2 su vn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ pulls su low well before vn is up
-XMs3 vbcore su sx vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drains the PMOS diode into vn while su is high
+XMs3 sx su vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drains the PMOS diode into vn while su is high
 
 * POWER-DOWN
 * vbcore is held at vdd from outside. vn goes to vss as well, so the start-up branch kicks the core
 * from the same state after any length of power-down, and XMs4 opens that branch meanwhile.
-XMs4 sx en_bias vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ in series with XMs3, which su holds on in power-down
+XMs4 vbcore en_bias sx vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ in series with XMs3, which su holds on in power-down
 XMoff_vn vn en_bias_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ only leakage and coupling to hold
 
 .ends bias_core
