@@ -5,8 +5,9 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
+BIAS_CYCLES ?= 40
 
-.PHONY: all venv unit sim layout model signoff drawn schematic-rows logic flow test crossings sketch sweep plots clean
+.PHONY: all venv unit sim layout model cosim signoff drawn schematic-rows logic flow test crossings sketch sweep plots clean
 
 all: test
 
@@ -35,7 +36,14 @@ build/model/kindly_load.osdi: model/kindly_load.va
 	mkdir -p build/model
 	openvaf $< -o $@
 
-signoff: venv layout model
+
+# The control logic for d_cosim in the wake-up bench. It is always rebuilt, because BIAS_CYCLES
+# can change from one call to the next.
+cosim:
+	mkdir -p build/cosim
+	iverilog -g2012 -P kindly_load_ctrl.BIAS_CYCLES=$(BIAS_CYCLES) -o build/cosim/kindly_load_ctrl.vvp rtl/kindly_load_ctrl.sv
+
+signoff: venv layout model cosim
 	signoff run $(CONFIG)
 
 drawn: venv layout
@@ -57,7 +65,7 @@ flow: venv
 test: unit drawn signoff schematic-rows
 
 # Each block bench once at the crossing corners, outside CI
-crossings: venv
+crossings: venv cosim
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # The nodal small-signal sketch's margins at each corner, from transistor operating points
