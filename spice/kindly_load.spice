@@ -4,8 +4,7 @@ Xbuf vdd vss vref vout vsense fold_out fold_out fold_mirror fold_mirror vdd vdd 
 
 * The compensation block's two folding-node ports are brought out apart from the input stage's,
 * so that the inner-loop benches can break either branch on the same wiring.
-.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp en_bias en_out
-+ trim0 trim1 trim2 trim3 trim4 trim5
+.subckt kindly_load_core vdd vss vref vout vsense fold_out fold_out_comp fold_mirror fold_mirror_comp en_bias en_out trim0 trim1 trim2 trim3 trim4 trim5
 
 * BIAS
 Xcore vdd vss vbcore en_bias en_bias_b bias_core

@@ -56,8 +56,8 @@ def test_probe_names_follow_the_hierarchy():
 def test_project_schematic_parses():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     devices = read_devices(text)
-    assert len(devices) == 87
-    assert len(signal_devices(devices)) == 26  # the trim's two sign switches sit on the folding nodes
+    assert len(devices) == 100
+    assert len(signal_devices(devices)) == 29  # the trim's sign switches and three power-down switches
 
 
 # WORST DEVICE
