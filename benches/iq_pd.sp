@@ -15,7 +15,7 @@ Rbias low en_bias 1k
 Rout low en_out 1k
 
 * BUFFER
-xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror en_bias en_out kindly_load_core
+xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror en_bias en_out 0 0 0 0 0 0 kindly_load_core
 
 .control
 save i(vsupply) v(vout)

@@ -46,7 +46,7 @@ Rref refsrc ref 5k
 {sources}
 
 * CORE
-xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror trim0 trim1 trim2 trim3 trim4 trim5 kindly_load_core
+xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror vdd vdd trim0 trim1 trim2 trim3 trim4 trim5 kindly_load_core
 .end
 """
 

@@ -49,7 +49,7 @@ Ct0 trim0 0 20f
 
 * BUFFER AND LOAD
 .param cload=1n
-xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror en_bias en_out kindly_load_core
+xdut vdd 0 ref vout vout fold_out fold_out fold_mirror fold_mirror en_bias en_out trim0 trim1 trim2 trim3 trim4 trim5 kindly_load_core
 Cload vout 0 {cload}
 
 * RUN LENGTH
