@@ -39,7 +39,7 @@ We chose the ladder over parallel binary-weighted units because a plain binary a
 
 The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.27 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
 
-The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.10 to 0.53 mV across the 90 samples, against a mean step of 0.19 to 0.27 mV, so that single step can exceed the 0.3 mV allotment. Because the search measures every code it keeps, the residual is at most half the widest step, 0.26 mV at worst, and the trimmed_offset row checks the residual itself. A ladder of units four times larger would halve this spread, and it would not fit the core's width in one row.
+The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.14 to 0.50 mV across the 90 samples, against a mean step of 0.18 to 0.28 mV, so that single step can exceed the 0.3 mV allotment. The trim3 transitions (7 to 8, 23 to 24) show it too, less strongly. The ladder stays monotonic (the smallest of these steps is 0.14 mV), so the search ends on the two codes either side of zero and leaves at most half the widest step, 0.25 mV at worst. The trimmed_offset row checks the residual itself. Units of four times the area would halve this spread, but 17 of them at w=4 l=8 would be wider than the core's rows.
 
 Trim search
 ~~~~~~~~~~~
@@ -54,7 +54,7 @@ benches/trim.py is the signoff command bench for the trim. For each corner and m
 
 The bench fails when a simulation fails, an output line is missing or garbled, or no code nulls the offset (full scale leaves the residual with its untrimmed sign). tests/test_trim.py checks the codes, a known answer for each sign, the search against every code of a linear DAC, and refused output. One sample takes about 10 s on the extracted core, so the three corners add about 15 CPU minutes to CI.
 
-Results on the extracted core, 30 samples each, from ``signoff sim signoff/kindly_load.toml trim --samples 30 --corner CORNER -j 2``:
+Results on the extracted core, 30 samples each, from the trim rows and the bench's printed figures in the CI run of ``make test`` (``signoff run signoff/kindly_load.toml``). Design runs of ``signoff sim signoff/kindly_load.toml trim --samples 30 --corner CORNER -j 2`` gave the same spread before the trim row moved in the layout (below).
 
 .. list-table::
    :header-rows: 1
@@ -67,35 +67,35 @@ Results on the extracted core, 30 samples each, from ``signoff sim signoff/kindl
      - Trimmed residual, worst
      - Codes chosen
    * - typical
-     - 0.221 to 0.235 mV
-     - 6.85 / 6.87 mV
-     - 0.18 to 0.45 mV
-     - 0.911 mV
-     - 0.115 mV
-     - -10 to 8
+     - 0.222 to 0.240 mV
+     - 6.89 / 6.90 mV
+     - 0.21 to 0.43 mV
+     - 0.953 mV
+     - 0.109 mV
+     - -10 to 7
    * - slow_cold
-     - 0.184 to 0.194 mV
-     - 5.70 / 5.73 mV
-     - 0.10 to 0.39 mV
-     - 0.950 mV
-     - 0.089 mV
-     - -12 to 11
+     - 0.184 to 0.198 mV
+     - 5.69 / 5.69 mV
+     - 0.14 to 0.36 mV
+     - 0.948 mV
+     - 0.152 mV
+     - -12 to 8
    * - fast_hot
-     - 0.258 to 0.274 mV
-     - 8.00 / 8.02 mV
-     - 0.26 to 0.53 mV
-     - 0.878 mV
-     - 0.132 mV
-     - -8 to 6
+     - 0.261 to 0.280 mV
+     - 8.10 / 8.10 mV
+     - 0.29 to 0.50 mV
+     - 0.963 mV
+     - 0.124 mV
+     - -8 to 7
 
-The worst residual is within half the mean step at each corner. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
+The worst residual, 0.152 mV at slow_cold (sample 12), sits on a 0.30 mV step at the trim3 transition from -8 to -7. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
 
-``python3 tools/trim_sweep.py RUN`` runs every code on one sample of a trim bench run folder, with the bench's own session, and writes the table to build/trim_sweep. On the worst sample of each corner it found the same code as the search (typical sample 7, code -4, -0.115 mV; slow_cold sample 19, code 1, -0.090 mV; fast_hot sample 28, code 0, 0.132 mV). Apart from the two steps at the trim4 transition (0.31, 0.13 and 0.45 mV), every step of those sweeps lies within 0.046 mV of its sample's mean step, the widest of them at the trim3 transitions of typical sample 7.
+``python3 tools/trim_sweep.py RUN`` runs every code on one sample of a trim bench run folder, with the bench's own session, and writes the table to build/trim_sweep. On slow_cold sample 12 of the CI run it found the same code as the search (-7, 0.151 mV), with steps from 0.14 to 0.31 mV, the widest at the trim3 transitions. Sweeps of the worst sample at each corner of the earlier design runs also agreed with the search.
 
 Locked rows after the trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At code 0 the trim puts the sum node and its switches on fold_out and draws no current from either folding node. We ran the affected rows on the extracted core at the three corners, each with ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2``:
+At code 0 the trim puts the sum node and its switches on fold_out and draws no current from either folding node. The figures below are from the CI run of ``make test`` on the extracted core. Noise and quiescent current at the extreme corners come from ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2``, outside the rows, which hold them at typical only.
 
 .. list-table::
    :header-rows: 1
@@ -105,15 +105,20 @@ At code 0 the trim puts the sum node and its switches on fold_out and draws no c
      - slow_cold
      - fast_hot
      - CI run before the trim (typical / slow_cold / fast_hot)
-   * - Offset sigma, 30 samples
-     - 0.911 mV
-     - 0.950 mV
-     - 0.878 mV
+   * - Offset sigma, 30 samples, extracted
+     - 0.953 mV
+     - 0.948 mV
+     - 0.963 mV
      - 0.98 / 0.99 / 0.98 mV
+   * - Offset sigma, 30 samples, schematic
+     - 0.831 mV
+     - 0.835 mV
+     - 0.831 mV
+     - 0.83 / 0.84 / 0.83 mV
    * - Phase margin, 0 to 100 nF
-     - 49.4 deg
+     - 49.1 deg
      - 48.5 deg
-     - 48.4 deg
+     - 48.0 deg
      - 49.2 / 48.5 / 48.0 deg
    * - Gain margin, 0 to 100 nF
      - 15.2 dB
@@ -122,7 +127,7 @@ At code 0 the trim puts the sum node and its switches on fold_out and draws no c
      - 15.3 / 14.3 / 15.6 dB
    * - Follower error, 0 to 100 nF
      - 0.014 mV
-     - 0.312 mV
+     - 0.316 mV
      - 0.023 mV
      - 0.014 / 0.31 mV / not recorded
    * - Input noise at 10 kHz, extracted / schematic
@@ -140,16 +145,22 @@ At code 0 the trim puts the sum node and its switches on fold_out and draws no c
      - 40.7 uA
      - 102.1 uA
      - 65.2 / 40.3 / 101.3 uA
+   * - load_ripple, 100 uA sourced, 1 nF
+     -
+     - 0.84 mV
+     -
+     - 0.34 mV at slow_cold
 
-The margins, follower error and noise moved by 0.6 deg, 0.1 dB and 0.1 nV/rtHz or less. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA. The noise row is held at typical only, and the other corners and the schematic figures come from the same command with ``--corner`` and ``--schematic``.
+The margins, follower error and noise moved by 0.1 deg, 0.1 dB, 0.01 mV and 0.1 nV/rtHz or less. The follower sourcing 100 uA at slow_cold lost margin (below), and its ripple row at 1 nF holds with less room than before. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA.
 
-The offset sigma moved because the extracted core has 41 more devices and the fixed seeds fall on other devices (the effect recorded under Sign-off on the extracted core). The schematic's figure is in the CI run of ``make schematic-rows``.
+The extracted offset sigma moved because the extracted core has 41 more devices and the fixed seeds fall on other devices (the effect recorded under Sign-off on the extracted core). The schematic's figure, from ``make schematic-rows``, did not move.
 
 Failures met
 ~~~~~~~~~~~~
 
-- The first pass switches were pfet_01v8_lvt. At fast_hot the five that are off (source at the dumped branch, near vdd, gate at vdd) leaked into the folding node, and the untrimmed offset of the nominal schematic was -1.82 mV (trim bench at fast_hot with ``--samples 0 --schematic``). Fix: plain pfet_01v8 pass switches. The same run then gave -0.020 mV, and the step and range were unchanged.
+- The first pass switches were pfet_01v8_lvt. At fast_hot the five that are off (source at the dumped branch, near vdd, gate at vdd) leaked into the folding node, and the untrimmed offset of the nominal schematic was -1.82 mV (trim bench at fast_hot with ``--samples 0 --schematic``). Fix: plain pfet_01v8 pass switches. The same run then gave -0.020 mV, with the same step (0.267 mV) and a range of 8.28 mV each way instead of 10.08 mV up and 6.48 mV down.
 - The first version of the bench read ngspice's output through a buffered reader but waited for the pipe with select, so a reply that arrived in one piece with its end marker was never seen and the slow_cold run hung until its time-out. Fix: the bench reads the pipe's raw bytes and looks for the marker in what it has.
+- With the trim row at the bottom of the core, the first run of ``make test`` missed load_ripple: 2.80 mV at slow_cold with 1 nF and 100 uA sourced, against 0.34 mV before the trim (limit 1 mV). The follower's phase margin in that case fell from 28.9 to 16.4 deg, while the schematic with and without the trim gave 47.2 and 47.3 deg. Cause: the extracted core had 16 fF more between fold_out and fold_mirror, and about 15 fF more from each to vss, from their tracks running side by side along the trim row to the sign switches at its far end and from their spines running down to it. Fix, from ``signoff sim signoff/kindly_load.toml load --corner slow_cold --at cload=1e-9 --at iload=1e-4`` on each layout: the trim row was placed right under the input stage with the sign switches at its spine end, which gave 0.84 mV and 22.0 deg. The row at the bottom with the sign switches at the spine end gave 16.1 deg, and the row at the top of the core 2.42 mV. This sourcing case is open in signoff/pending for its loop margins, and its ripple moves by millivolts with a few fF on the folding nodes.
 - An operating point of a deck whose supply is only a PWL ramp is solved at the ramp's 0 V start, which left vout at 0 V. Fix: the supply source has a DC value of vdd for operating points beside its ramp for transients.
 
 Second circuit: Cc_q sets the light-load Q

@@ -35,6 +35,18 @@ PLACEMENT = {
         ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
         ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g: dABCDEFGd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
+    # The trim row sits right under the input stage, with the sign switches at its spine end, so
+    # that the folding-node tracks and spines stay short. The follower sourcing 100 uA at slow_cold
+    # with 1 nF is sensitive to a few fF there, and the trim row at the bottom raised its ripple
+    # from 0.84 to 2.80 mV.
+    "trim_dac": [
+        ["XMso XMsm: dABd",
+         "XMp0 XMd0 XMd1 XMp1 XMp2 XMd2 XMd3 XMp3 XMp4 XMd4 XMi0p XMi1p XMi2p XMi3p XMi4p XMi5p: "
+         "dABCDEFGHIJKLMNOPd",
+         "XMi0n XMi1n XMi2n XMi3n XMi4n XMi5n: dABCDEFd",
+         "XMfoot XMb4b XMb4a XMr2 XMb3b XMb3a XMr3 XMb2b XMb2a XMr4 XMb1b XMb1a XMr5 XMb0b XMb0a XMtb XMta: "
+         "dABCDEFGHIJKLMNOPQd"],
+    ],
     "mirror_stage": [
         ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3", "XRs5: 2"],
     ],
@@ -43,14 +55,6 @@ PLACEMENT = {
     ],
     "compensation": [
         ["XRd: 40", "XRl: 2"],
-    ],
-    "trim_dac": [
-        ["XMfoot XMb4b XMb4a XMr2 XMb3b XMb3a XMr3 XMb2b XMb2a XMr4 XMb1b XMb1a XMr5 XMb0b XMb0a XMtb XMta: "
-         "dABCDEFGHIJKLMNOPQd",
-         "XMi0n XMi1n XMi2n XMi3n XMi4n XMi5n: dABCDEFd",
-         "XMd4 XMp4 XMp3 XMd3 XMd2 XMp2 XMp1 XMd1 XMd0 XMp0 XMi0p XMi1p XMi2p XMi3p XMi4p XMi5p: "
-         "dABCDEFGHIJKLMNOPd",
-         "XMso XMsm: dABd"],
     ],
 }
 

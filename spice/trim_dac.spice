@@ -3,7 +3,7 @@
 * M-2M LADDER
 * Every unit is the w=2 l=4 sink unit on vbn, so the ladder follows the core's bias and stops
 * with it. Each rung halves the current, and the series unit at the foot halves the whole, so
-* the MSB carries Iu/4 and the LSB Iu/64 (about 20 nA, near 0.25 mV of input offset).
+* the MSB carries Iu/4 and the LSB Iu/64 (about 20 nA, 0.23 mV of input offset at typical).
 * A branch that is off is dumped to vdd, never opened, because every branch top must stay in
 * saturation for the halving to hold.
 XMfoot rung1 vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ halves the ladder current to Iu/2
