@@ -37,7 +37,7 @@ We chose the ladder over parallel binary-weighted units because a plain binary a
      - nfet_01v8 and pfet_01v8, 1/0.5
      - logic only, no static current with the inputs at the rails
 
-The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.27 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
+The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.26 to 0.28 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
 
 The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.14 to 0.50 mV across the 90 samples, against a mean step of 0.18 to 0.28 mV, so that single step can exceed the 0.3 mV allotment. The trim3 transitions (7 to 8, 23 to 24) show it too, less strongly. The ladder stays monotonic (the smallest of these steps is 0.14 mV), so the search ends on the two codes either side of zero and leaves at most half the widest step, 0.25 mV at worst. The trimmed_offset row checks the residual itself. Units of four times the area would halve this spread, but 17 of them at w=4 l=8 would be wider than the core's rows.
 
