@@ -3,166 +3,6 @@ Design notes
 
 These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``).
 
-Offset trim
------------
-
-The trim (spice/trim_dac.spice) draws a small current out of one folding node. Current drawn from fold_out acts like a rise of vref, so the follower moves vout up by that current over gm1, and current drawn from fold_mirror moves it down. trim5 picks the node and trim4..trim0 the current, so a positive code raises vout - vref.
-
-- The current comes from an M-2M ladder of 17 identical sink units (nfet_01v8 w=2 l=4, gate vbn), the same unit that sets the bias sinks. A foot unit halves the ladder current to Iu/2, and each rung halves it again, so trim4 carries Iu/4 and trim0 Iu/64 (about 20 nA at typical). A termination branch takes the last Iu/64 to vdd.
-- A bit that is off sends its branch to vdd through a dump switch, so every branch top stays in saturation and the halving holds for every code. The ladder therefore draws Iu/2 (0.6 uA) from vdd at every code.
-- Each branch reaches a common node (sum) through a pass switch, and two sign switches join sum to fold_out (trim5 low) or fold_mirror (trim5 high). Six inverters inside the block give the switches their inverted gates.
-- The ladder hangs on vbn, so it stops with the bias core and power-down needs nothing more.
-
-We chose the ladder over parallel binary-weighted units because a plain binary array of the bias unit would need 31 LSB devices of Iu/64 each, that is a W/L 64 times below the unit, or a separate reference branch. The ladder gives the same weights with 17 units of one size and ratios set by matching alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Devices
-     - Size (W/L in um)
-     - Reason
-   * - Ladder units (XMfoot, XMr2 to XMr5, XMb*, XMta, XMtb)
-     - nfet_01v8, 2/4
-     - the bias sink unit, in its width bin, so the LSB tracks Iu
-   * - Pass switches (XMp0 to XMp4)
-     - pfet_01v8, 1/0.5
-     - plain device, because an lvt switch that is off leaks into the folding node (below)
-   * - Dump switches (XMd0 to XMd4)
-     - pfet_01v8, 1/0.5
-     - full supply across the gate, only needs to hold the branch near vdd
-   * - Sign switches (XMso, XMsm)
-     - pfet_01v8_lvt, 1/0.5
-     - source at a folding node (about 1.3 V at slow_cold). The one that is off has both ends near folding-node voltage, so it does not leak
-   * - Inverters (XMi0n to XMi5p)
-     - nfet_01v8 and pfet_01v8, 1/0.5
-     - logic only, no static current with the inputs at the rails
-
-The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.26 to 0.28 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
-
-The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.14 to 0.50 mV across the 90 samples, against a mean step of 0.18 to 0.28 mV, so that single step can exceed the 0.3 mV allotment. The trim3 transitions (7 to 8, 23 to 24) show it too, less strongly. The ladder stays monotonic (the smallest of these steps is 0.14 mV), so the search ends on the two codes either side of zero and leaves at most half the widest step, 0.25 mV at worst. The trimmed_offset row checks the residual itself. Units of four times the area would halve this spread, but 17 of them at w=4 l=8 would be wider than the core's rows.
-
-Trim search
-~~~~~~~~~~~
-
-benches/trim.py is the signoff command bench for the trim. For each corner and mismatch sample it keeps one interactive ngspice session open (pipe mode), so every code is simulated on the same mismatch draw. The trim inputs are DC sources at 0 or vdd through 1 kOhm.
-
-1. A transient from the supply ramp (200 us, mean of the last 10 us) gives the untrimmed offset and the supply current at code 0.
-2. An operating point at code 0 must agree with it within 20 uV. Every later operating point must keep vout - vref within 30 mV and the supply current within 5% of the transient's, because an operating point can fall into the bias core's zero-current state.
-3. The search (kindly_load/trim.py) sets the sign against the untrimmed offset and tries the magnitude bits from trim4 down, keeping each bit while the residual keeps its sign. It then measures the next code up and takes the smaller residual. That is seven operating points at most.
-4. Codes 31 and -31 give the range each way.
-5. A second transient at the chosen code gives the figure, and it must agree with the search's operating point within 20 uV.
-
-The bench fails when a simulation fails, an output line is missing or garbled, or no code nulls the offset (full scale leaves the residual with its untrimmed sign). tests/test_trim.py checks the codes, a known answer for each sign, the search against every code of a linear DAC, and refused output. One sample takes about 10 s on the extracted core, so the three corners add about 15 CPU minutes to CI.
-
-Results on the extracted core, 30 samples each, from the trim rows and the bench's printed figures in the CI run of ``make test`` (``signoff run signoff/kindly_load.toml``). Design runs of ``signoff sim signoff/kindly_load.toml trim --samples 30 --corner CORNER -j 2`` gave the same spread before the trim row moved in the layout (below).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Mean step
-     - Range up / down, least
-     - Step from 15 to 16
-     - Untrimmed offset, sigma
-     - Trimmed residual, worst
-     - Codes chosen
-   * - typical
-     - 0.222 to 0.240 mV
-     - 6.89 / 6.90 mV
-     - 0.21 to 0.43 mV
-     - 0.953 mV
-     - 0.109 mV
-     - -10 to 7
-   * - slow_cold
-     - 0.184 to 0.198 mV
-     - 5.69 / 5.69 mV
-     - 0.14 to 0.36 mV
-     - 0.948 mV
-     - 0.152 mV
-     - -12 to 8
-   * - fast_hot
-     - 0.261 to 0.280 mV
-     - 8.10 / 8.10 mV
-     - 0.29 to 0.50 mV
-     - 0.963 mV
-     - 0.124 mV
-     - -8 to 7
-
-The worst residual, 0.152 mV at slow_cold (sample 12), sits on a 0.30 mV step at the trim3 transition from -8 to -7. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
-
-``python3 tools/trim_sweep.py RUN`` runs every code on one sample of a trim bench run folder, with the bench's own session, and writes the table to build/trim_sweep. On slow_cold sample 12 of the CI run it found the same code as the search (-7, 0.151 mV), with steps from 0.14 to 0.31 mV, the widest at the trim3 transitions. Sweeps of the worst sample at each corner of the earlier design runs also agreed with the search.
-
-Locked rows after the trim
-~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-At code 0 the trim puts the sum node and its switches on fold_out and draws no current from either folding node. The figures below are from the CI run of ``make test`` on the extracted core. Noise and quiescent current at the extreme corners come from ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2``, outside the rows, which hold them at typical only.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row (worst over loads)
-     - typical
-     - slow_cold
-     - fast_hot
-     - CI run before the trim (typical / slow_cold / fast_hot)
-   * - Offset sigma, 30 samples, extracted
-     - 0.953 mV
-     - 0.948 mV
-     - 0.963 mV
-     - 0.98 / 0.99 / 0.98 mV
-   * - Offset sigma, 30 samples, schematic
-     - 0.831 mV
-     - 0.835 mV
-     - 0.831 mV
-     - 0.83 / 0.84 / 0.83 mV
-   * - Phase margin, 0 to 100 nF
-     - 49.1 deg
-     - 48.5 deg
-     - 48.0 deg
-     - 49.2 / 48.5 / 48.0 deg
-   * - Gain margin, 0 to 100 nF
-     - 15.2 dB
-     - 14.2 dB
-     - 15.5 dB
-     - 15.3 / 14.3 / 15.6 dB
-   * - Follower error, 0 to 100 nF
-     - 0.014 mV
-     - 0.316 mV
-     - 0.023 mV
-     - 0.014 / 0.31 mV / not recorded
-   * - Input noise at 10 kHz, extracted / schematic
-     - 52.8 / 52.4 nV/rtHz
-     - 49.7 / 49.2 nV/rtHz
-     - 54.4 / 54.1 nV/rtHz
-     - 52.8 / 52.4 nV/rtHz at typical
-   * - Quiescent current, vref 1.0 V
-     - 64.2 uA
-     - 39.6 uA
-     - 99.9 uA
-     - 63.6 / 39.2 / 99.1 uA
-   * - Quiescent current, vref 0.8 V
-     - 65.7 uA
-     - 40.7 uA
-     - 102.1 uA
-     - 65.2 / 40.3 / 101.3 uA
-   * - load_ripple, 100 uA sourced, 1 nF
-     -
-     - 0.84 mV
-     -
-     - 0.34 mV at slow_cold
-
-The margins, follower error and noise moved by 0.1 deg, 0.1 dB, 0.01 mV and 0.1 nV/rtHz or less. The follower sourcing 100 uA at slow_cold lost margin (below), and its ripple row at 1 nF holds with less room than before. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA.
-
-The extracted offset sigma moved because the extracted core has 41 more devices and the fixed seeds fall on other devices (the effect recorded under Sign-off on the extracted core). The schematic's figure, from ``make schematic-rows``, did not move.
-
-Failures met
-~~~~~~~~~~~~
-
-- The first pass switches were pfet_01v8_lvt. At fast_hot the five that are off (source at the dumped branch, near vdd, gate at vdd) leaked into the folding node, and the untrimmed offset of the nominal schematic was -1.82 mV (trim bench at fast_hot with ``--samples 0 --schematic``). Fix: plain pfet_01v8 pass switches. The same run then gave -0.020 mV, with the same step (0.267 mV) and a range of 8.28 mV each way instead of 10.08 mV up and 6.48 mV down.
-- The first version of the bench read ngspice's output through a buffered reader but waited for the pipe with select, so a reply that arrived in one piece with its end marker was never seen and the slow_cold run hung until its time-out. Fix: the bench reads the pipe's raw bytes and looks for the marker in what it has.
-- With the trim row at the bottom of the core, the first run of ``make test`` missed load_ripple: 2.80 mV at slow_cold with 1 nF and 100 uA sourced, against 0.34 mV before the trim (limit 1 mV). The follower's phase margin in that case fell from 28.9 to 16.4 deg, while the schematic with and without the trim gave 47.2 and 47.3 deg. Cause: the extracted core had 16 fF more between fold_out and fold_mirror, and about 15 fF more from each to vss, from their tracks running side by side along the trim row to the sign switches at its far end and from their spines running down to it. Fix, from ``signoff sim signoff/kindly_load.toml load --corner slow_cold --at cload=1e-9 --at iload=1e-4`` on each layout: the trim row was placed right under the input stage with the sign switches at its spine end, which gave 0.84 mV and 22.0 deg. The row at the bottom with the sign switches at the spine end gave 16.1 deg, and the row at the top of the core 2.42 mV. This sourcing case is open in signoff/pending for its loop margins, and its ripple moves by millivolts with a few fF on the folding nodes.
-- An operating point of a deck whose supply is only a PWL ramp is solved at the ramp's 0 V start, which left vout at 0 V. Fix: the supply source has a DC value of vdd for operating points beside its ramp for transients.
-
 Second circuit: Cc_q sets the light-load Q
 ------------------------------------------
 
@@ -609,6 +449,166 @@ Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vre
      - 96.8 uA
 
 The spread over corners follows the beta multiplier's current, which scales with 1/R of the res_high_po resistor and with temperature. The specification's quiescent-current limit holds at typical only.
+
+Offset trim
+-----------
+
+The trim (spice/trim_dac.spice) draws a small current out of one folding node. Current drawn from fold_out acts like a rise of vref, so the follower moves vout up by that current over gm1, and current drawn from fold_mirror moves it down. trim5 picks the node and trim4..trim0 the current, so a positive code raises vout - vref.
+
+- The current comes from an M-2M ladder of 17 identical sink units (nfet_01v8 w=2 l=4, gate vbn), the same unit that sets the bias sinks. A foot unit halves the ladder current to Iu/2, and each rung halves it again, so trim4 carries Iu/4 and trim0 Iu/64 (about 20 nA at typical). A termination branch takes the last Iu/64 to vdd.
+- A bit that is off sends its branch to vdd through a dump switch, so every branch top stays in saturation and the halving holds for every code. The ladder therefore draws Iu/2 (0.6 uA) from vdd at every code.
+- Each branch reaches a common node (sum) through a pass switch, and two sign switches join sum to fold_out (trim5 low) or fold_mirror (trim5 high). Six inverters inside the block give the switches their inverted gates.
+- The ladder hangs on vbn, so it stops with the bias core and power-down needs nothing more.
+
+We chose the ladder over parallel binary-weighted units because a plain binary array of the bias unit would need 31 LSB devices of Iu/64 each, that is a W/L 64 times below the unit, or a separate reference branch. The ladder gives the same weights with 17 units of one size and ratios set by matching alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Size (W/L in um)
+     - Reason
+   * - Ladder units (XMfoot, XMr2 to XMr5, XMb*, XMta, XMtb)
+     - nfet_01v8, 2/4
+     - the bias sink unit, in its width bin, so the LSB tracks Iu
+   * - Pass switches (XMp0 to XMp4)
+     - pfet_01v8, 1/0.5
+     - plain device, because an lvt switch that is off leaks into the folding node (below)
+   * - Dump switches (XMd0 to XMd4)
+     - pfet_01v8, 1/0.5
+     - full supply across the gate, only needs to hold the branch near vdd
+   * - Sign switches (XMso, XMsm)
+     - pfet_01v8_lvt, 1/0.5
+     - source at a folding node (about 1.3 V at slow_cold). The one that is off has both ends near folding-node voltage, so it does not leak
+   * - Inverters (XMi0n to XMi5p)
+     - nfet_01v8 and pfet_01v8, 1/0.5
+     - logic only, no static current with the inputs at the rails
+
+The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed residual, against 3.0 mV for the untrimmed random offset (3 sigma), so the mean step must be below 0.3 mV. It follows Iu over gm1 across the corners and is largest at fast_hot (0.26 to 0.28 mV). A smaller LSB would shrink the range at slow_cold, where 31 steps each way give 5.7 mV or more, against four times the untrimmed offset sigma (0.95 mV there on the extracted core).
+
+The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.14 to 0.50 mV across the 90 samples, against a mean step of 0.18 to 0.28 mV, so that single step can exceed the 0.3 mV allotment. The trim3 transitions (7 to 8, 23 to 24) show it too, less strongly. The ladder stays monotonic (the smallest of these steps is 0.14 mV), so the search ends on the two codes either side of zero and leaves at most half the widest step, 0.25 mV at worst. The trimmed_offset row checks the residual itself. Units of four times the area would halve this spread, but 17 of them at w=4 l=8 would be wider than the core's rows.
+
+Trim search
+~~~~~~~~~~~
+
+benches/trim.py is the signoff command bench for the trim. For each corner and mismatch sample it keeps one interactive ngspice session open (pipe mode), so every code is simulated on the same mismatch draw. The trim inputs are DC sources at 0 or vdd through 1 kOhm.
+
+1. A transient from the supply ramp (200 us, mean of the last 10 us) gives the untrimmed offset and the supply current at code 0.
+2. An operating point at code 0 must agree with it within 20 uV. Every later operating point must keep vout - vref within 30 mV and the supply current within 5% of the transient's, because an operating point can fall into the bias core's zero-current state.
+3. The search (kindly_load/trim.py) sets the sign against the untrimmed offset and tries the magnitude bits from trim4 down, keeping each bit while the residual keeps its sign. It then measures the next code up and takes the smaller residual. That is seven operating points at most.
+4. Codes 31 and -31 give the range each way.
+5. A second transient at the chosen code gives the figure, and it must agree with the search's operating point within 20 uV.
+
+The bench fails when a simulation fails, an output line is missing or garbled, or no code nulls the offset (full scale leaves the residual with its untrimmed sign). tests/test_trim.py checks the codes, a known answer for each sign, the search against every code of a linear DAC, and refused output. One sample takes about 10 s on the extracted core, so the three corners add about 15 CPU minutes to CI.
+
+Results on the extracted core, 30 samples each, from the trim rows and the bench's printed figures in the CI run of ``make test`` (``signoff run signoff/kindly_load.toml``). Design runs of ``signoff sim signoff/kindly_load.toml trim --samples 30 --corner CORNER -j 2`` gave the same spread before the trim row moved in the layout (below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean step
+     - Range up / down, least
+     - Step from 15 to 16
+     - Untrimmed offset, sigma
+     - Trimmed residual, worst
+     - Codes chosen
+   * - typical
+     - 0.222 to 0.240 mV
+     - 6.89 / 6.90 mV
+     - 0.21 to 0.43 mV
+     - 0.953 mV
+     - 0.109 mV
+     - -10 to 7
+   * - slow_cold
+     - 0.184 to 0.198 mV
+     - 5.69 / 5.69 mV
+     - 0.14 to 0.36 mV
+     - 0.948 mV
+     - 0.152 mV
+     - -12 to 8
+   * - fast_hot
+     - 0.261 to 0.280 mV
+     - 8.10 / 8.10 mV
+     - 0.29 to 0.50 mV
+     - 0.963 mV
+     - 0.124 mV
+     - -8 to 7
+
+The worst residual, 0.152 mV at slow_cold (sample 12), sits on a 0.30 mV step at the trim3 transition from -8 to -7. The project rows trimmed_offset (at most 0.3 mV), trim_range_up and trim_range_down (at least 4 mV each) hold every sample at all three corners. The untrimmed sigmas are the same as those of the offset bench (``signoff sim signoff/kindly_load.toml offset --samples 30 --corner typical,slow_cold,fast_hot -j 2``), because both decks draw the same mismatch for a sample.
+
+``python3 tools/trim_sweep.py RUN`` runs every code on one sample of a trim bench run folder, with the bench's own session, and writes the table to build/trim_sweep. On slow_cold sample 12 of the CI run it found the same code as the search (-7, 0.151 mV), with steps from 0.14 to 0.31 mV, the widest at the trim3 transitions. Sweeps of the worst sample at each corner of the earlier design runs also agreed with the search.
+
+Locked rows after the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 0 the trim puts the sum node and its switches on fold_out and draws no current from either folding node. The figures below are from the CI run of ``make test`` on the extracted core. Noise and quiescent current at the extreme corners come from ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2``, outside the rows, which hold them at typical only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (worst over loads)
+     - typical
+     - slow_cold
+     - fast_hot
+     - CI run before the trim (typical / slow_cold / fast_hot)
+   * - Offset sigma, 30 samples, extracted
+     - 0.953 mV
+     - 0.948 mV
+     - 0.963 mV
+     - 0.98 / 0.99 / 0.98 mV
+   * - Offset sigma, 30 samples, schematic
+     - 0.831 mV
+     - 0.835 mV
+     - 0.831 mV
+     - 0.83 / 0.84 / 0.83 mV
+   * - Phase margin, 0 to 100 nF
+     - 49.1 deg
+     - 48.5 deg
+     - 48.0 deg
+     - 49.2 / 48.5 / 48.0 deg
+   * - Gain margin, 0 to 100 nF
+     - 15.2 dB
+     - 14.2 dB
+     - 15.5 dB
+     - 15.3 / 14.3 / 15.6 dB
+   * - Follower error, 0 to 100 nF
+     - 0.014 mV
+     - 0.316 mV
+     - 0.023 mV
+     - 0.014 / 0.31 mV / not recorded
+   * - Input noise at 10 kHz, extracted / schematic
+     - 52.8 / 52.4 nV/rtHz
+     - 49.7 / 49.2 nV/rtHz
+     - 54.4 / 54.1 nV/rtHz
+     - 52.8 / 52.4 nV/rtHz at typical
+   * - Quiescent current, vref 1.0 V
+     - 64.2 uA
+     - 39.6 uA
+     - 99.9 uA
+     - 63.6 / 39.2 / 99.1 uA
+   * - Quiescent current, vref 0.8 V
+     - 65.7 uA
+     - 40.7 uA
+     - 102.1 uA
+     - 65.2 / 40.3 / 101.3 uA
+   * - load_ripple, 100 uA sourced, 1 nF
+     -
+     - 0.84 mV
+     -
+     - 0.34 mV at slow_cold
+
+The margins, follower error and noise moved by 0.1 deg, 0.1 dB, 0.01 mV and 0.1 nV/rtHz or less. The follower sourcing 100 uA at slow_cold lost margin (below), and its ripple row at 1 nF holds with less room than before. The quiescent current rose by the ladder's 0.6 uA (0.7 uA at fast_hot), and the quiescent-current rows, held at typical only, stay below 70 uA.
+
+The extracted offset sigma moved because the extracted core has 41 more devices and the fixed seeds fall on other devices (the effect recorded under Sign-off on the extracted core). The schematic's figure, from ``make schematic-rows``, did not move.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first pass switches were pfet_01v8_lvt. At fast_hot the five that are off (source at the dumped branch, near vdd, gate at vdd) leaked into the folding node, and the untrimmed offset of the nominal schematic was -1.82 mV (trim bench at fast_hot with ``--samples 0 --schematic``). Fix: plain pfet_01v8 pass switches. The same run then gave -0.020 mV, with the same step (0.267 mV) and a range of 8.28 mV each way instead of 10.08 mV up and 6.48 mV down.
+- The first version of the bench read ngspice's output through a buffered reader but waited for the pipe with select, so a reply that arrived in one piece with its end marker was never seen and the slow_cold run hung until its time-out. Fix: the bench reads the pipe's raw bytes and looks for the marker in what it has.
+- With the trim row at the bottom of the core, the first run of ``make test`` missed load_ripple: 2.80 mV at slow_cold with 1 nF and 100 uA sourced, against 0.34 mV before the trim (limit 1 mV). The follower's phase margin in that case fell from 28.9 to 16.4 deg, while the schematic with and without the trim gave 47.2 and 47.3 deg. Cause: the extracted core had 16 fF more between fold_out and fold_mirror, and about 15 fF more from each to vss, from their tracks running side by side along the trim row to the sign switches at its far end and from their spines running down to it. Fix, from ``signoff sim signoff/kindly_load.toml load --corner slow_cold --at cload=1e-9 --at iload=1e-4`` on each layout: the trim row was placed right under the input stage with the sign switches at its spine end, which gave 0.84 mV and 22.0 deg. The row at the bottom with the sign switches at the spine end gave 16.1 deg, and the row at the top of the core 2.42 mV. This sourcing case is open in signoff/pending for its loop margins, and its ripple moves by millivolts with a few fF on the folding nodes.
+- An operating point of a deck whose supply is only a PWL ramp is solved at the ramp's 0 V start, which left vout at 0 V. Fix: the supply source has a DC value of vdd for operating points beside its ramp for transients.
 
 Power-down
 ----------
