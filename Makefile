@@ -50,7 +50,7 @@ schematic-rows: venv
 test: unit drawn signoff schematic-rows
 
 # Each block bench once at the crossing corners, outside CI
-crossings: venv
+crossings: venv cosim
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # The nodal small-signal sketch's margins at each corner, from transistor operating points

@@ -382,3 +382,188 @@ Recorded with ``signoff sim signoff/kindly_load.toml iq --corner CORNER --at vre
      - 96.8 uA
 
 The spread over corners follows the beta multiplier's current, which scales with 1/R of the res_high_po resistor and with temperature. The specification's quiescent-current limit holds at typical only.
+
+Power-down
+----------
+
+Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer off. en_bias low turns off the bias core, the cascode bias and every branch. en_out low turns off the output stage and pulls vout to vss. The five-port kindly_load ties both to vdd. Power-down is en_bias = en_out = 0, and every switch is a kit transistor. The two inverters that the switches need (en_bias_b, en_out_b) are in the power_down block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Block
+     - Type, W/L in um
+     - In power-down
+     - Why this size
+   * - XMoff_vbcore
+     - power_down
+     - pfet_01v8, 1/0.5
+     - vbcore to vdd, so every core mirror is off
+     - holds an idle node only, and leaks pA beside the 1.25 uA unit when off
+   * - XMs4
+     - bias_core
+     - nfet_01v8, 1/0.5
+     - opens the start-up branch, which would otherwise run from vbcore (at vdd) through XMs3 into vn
+     - in series with XMs3 (1/1), so it adds little to its resistance
+   * - XMoff_vn
+     - bias_core
+     - nfet_01v8, 1/0.5
+     - vn to vss
+     - holds vn against leakage and coupling only
+   * - XMoff_vbn
+     - power_down
+     - nfet_01v8, 1/0.5
+     - vbn to vss, every sink unit off
+     - as XMoff_vbcore
+   * - XMoff_vbp
+     - power_down
+     - pfet_01v8, 1/0.5
+     - vbp to vdd, M2 and the vbp diode off
+     - as XMoff_vbcore
+   * - XMoff_vo2
+     - power_down
+     - pfet_01v8, 1/0.5
+     - vo2 to vdd, Mp off
+     - beats M7's 1.25 uA while the bias runs alone, and adds about 1 fF to vo2. A plain pfet leaks less into vo2 than the lvt device.
+   * - XMoff_vclamp
+     - mirror_stage
+     - pfet_01v8, 1/0.5
+     - vclamp to vdd, Mc off
+     - beats XMr3's 1.25 uA while the bias runs alone
+   * - XMoff_vo1
+     - power_down
+     - nfet_01v8, 1/0.5
+     - vo1 to vss, Mn and M5 off
+     - holds vo1 within about 40 mV of vss against M3b's current while the bias runs alone
+   * - XMoff_vout
+     - power_down
+     - nfet_01v8, 1/1
+     - vout to vss
+     - 4.1 to 4.6 kOhm at the three corners (.op at 0.1 V across it)
+   * - inverters
+     - power_down
+     - pfet_01v8 and nfet_01v8, 1/0.5
+     - en_bias_b and en_out_b high
+     - each drives two switch gates
+
+The switches on vo1 and vo2 are off in normal operation. Their drain junctions add a few fF to nodes that carry pF, and their off-state leakage at fast_hot is a few pA against the tens of nA that 1 mV of input error gives at vo1.
+
+Released state
+~~~~~~~~~~~~~~
+
+In power-down vout is held at vss through XMoff_vout (about 4.4 kOhm at typical), and a 100 nF capacitor is discharged with a time constant near 0.45 ms. The only current left is leakage, almost all of it Mp's. Mp is a 56/0.5 um pfet_01v8_lvt with the whole supply across it, and on its own it leaks 0.83 uA at fast_hot (an .op of the device alone). That current also lifts vout to 3.8 mV at fast_hot.
+
+Wake-up sequence
+~~~~~~~~~~~~~~~~
+
+The control logic (rtl/kindly_load_ctrl.sv) sets en_bias on the first clock after pd falls and en_out BIAS_CYCLES clocks later. We simulate it inside the transistor run with d_cosim and Icarus (``make cosim`` compiles it into build/cosim with ``BIAS_CYCLES`` as a make variable, 40 by default). benches/wakeup.sp holds the buffer in power-down with the supply up for 30 us, then drops pd. The logic's clock (10 MHz), rst_n and pd come from voltage sources through 1 kOhm, with 5 ns clock edges, and reach the logic through adc_bridges. Its outputs drive the core's pins through dac_bridges with 2 ns edges and 1 kOhm. The figure is the time from pd's falling edge to vout entering, and staying in, 4 mV of vref, with 1 nF.
+
+After en_bias rises the start-up branch kicks the core from vn = 0, and the core is at its final current within 2 us at every corner. vbp is the slowest bias net, because it slews from vdd across M2's 3.5 pF of gate on one 1.25 uA unit. Times from en_bias until each net stays within 5 mV of its value at en_out, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - typical
+     - slow_cold
+     - fast_hot
+   * - vbcore
+     - 0.66 us
+     - 1.68 us
+     - 0.43 us
+   * - vbp
+     - 2.82 us
+     - 3.96 us
+     - 2.17 us
+   * - vbp_cas
+     - 3.02 us
+     - 3.72 us
+     - 2.37 us
+   * - vbn_cas
+     - 1.99 us
+     - 3.63 us
+     - 1.01 us
+
+The bias therefore needs 40 clocks at 10 MHz (BIAS_CYCLES = 40, the logic's default), with little to spare at slow_cold. Each further 10 clocks adds about 1 us to the wake-up (design runs with 20, 80 and 120 clocks, before XMoff_vn was added), so 50 clocks would still leave about 9 us of the 50 us limit at slow_cold.
+
+Results
+~~~~~~~
+
+From ``signoff sim signoff/kindly_load.toml wakeup iq_pd --corner typical,slow_cold,fast_hot -j 2`` on the extracted core, with ``make cosim`` at BIAS_CYCLES = 40:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+     - Limit
+   * - Wake-up, 1 nF
+     - 32.8 us
+     - 40.0 us
+     - 26.4 us
+     - at most 50 us
+   * - Supply current in power-down
+     - 2.8 nA
+     - 0.1 nA
+     - 863 nA
+     - at most 1000 nA
+   * - vout in power-down
+     - 11 uV
+     - 0.1 uV
+     - 3.8 mV
+     -
+
+After en_out rises, vout reaches vref within about 6 us, overshoots by up to 30 mV at typical and then creeps into the band. The creep is the RD-CD tail of the start-up note above: vo1 sits at vss in power-down, so CD is discharged and has to charge through RD again. It sets most of the wake-up time at every corner.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first circuit left vn to the XMn1 diode in power-down. At slow_cold the supply ramp coupled vn up to 0.40 V, and at -40 C the diode's leakage does not bring it down. XMs2 then ended the start-up kick within 70 ns of en_bias, and the core crawled up from a low current for 4 us. The bias nets were within 5 mV of their final values only 7.6 us after en_bias, and en_out at 4 us released the output stage with vbn still at 0.09 V (design run, schematic). Fix: XMoff_vn pulls vn to vss in power-down, so the kick always starts from the same state. The core is now up 1.7 us after en_bias at slow_cold (extracted core).
+- With XMs4 between XMs3's source and vn, the .op of every loop bench failed at slow_cold: dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient op left vout 10 mV from vref, which the benches refuse. Removing any one group of the new switches let it converge, so the circuit sat at the edge of what the solver finds. Fix: XMs4 moved to XMs3's drain side (vbcore to XMs3). The .op of gain, loop, loop_miller, loop_q, noise and zout then converged at the three corners on the schematic.
+
+Locked rows after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2`` on the extracted core for startup, iq, gain, loop, loop_miller, loop_q, follow, noise and offset (``--samples 10``), before and after the power-down devices. Worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Follower error, 0 to 100 nF
+     - 0.310 mV
+     - 0.297 mV
+   * - Start-up, 1 us ramp, slow_cold
+     - 43.1 us
+     - 42.5 us
+   * - Open-loop DC gain, fast_hot
+     - 96.09 dB
+     - 96.09 dB
+   * - Phase margin, fast_hot, 10 nF
+     - 48.0 deg
+     - 47.9 deg
+   * - Gain margin, slow_cold, 0 pF
+     - 14.3 dB
+     - 14.1 dB
+   * - Cc_miller loop phase margin, fast_hot, 0 pF
+     - 55.0 deg
+     - 54.7 deg
+   * - Cc_q loop gain margin, slow_cold, 10 pF
+     - 17.6 dB
+     - 17.7 dB
+   * - Input noise at 10 kHz, typical / fast_hot
+     - 52.8 / 54.4 nV/rtHz
+     - 52.8 / 54.4 nV/rtHz
+   * - Quiescent current, typical
+     - 63.6 uA
+     - 63.6 uA
+   * - Offset sigma, 10 samples, worst corner
+     - 0.83 mV
+     - 0.75 mV
+
+The offset moved because the added devices renumber the extracted netlist, so the fixed seeds fall on other devices (see the sign-off note above). Settle, load, zout, qcontrol and headroom were not rerun here. With 100 uA sourced, which stays open, the follower's gain margin at slow_cold with 10 pF went from 1.86 to 1.71 dB.

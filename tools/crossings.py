@@ -45,6 +45,8 @@ BENCHES = {
     "qcontrol": {"cload": [1e-11, 1e-10]},
     "zout": {"cload": [1e-11, 1e-10], "iload": [0]},
     "headroom": {},
+    "iq_pd": {},
+    "wakeup": {"cload": [1e-9]},
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
