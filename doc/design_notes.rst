@@ -425,7 +425,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - power_down
      - pfet_01v8, 1/0.5
      - vo2 to vdd, Mp off
-     - beats M7's 1.25 uA while the bias runs alone, and adds about 1 fF to vo2. A plain pfet leaks less into vo2 than the lvt device.
+     - beats M7's 1.25 uA while the bias runs alone, and adds one 0.29 um2 junction to vo2. A plain pfet leaks less into vo2 than the lvt device.
    * - XMoff_vclamp
      - mirror_stage
      - pfet_01v8, 1/0.5
@@ -435,7 +435,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - power_down
      - nfet_01v8, 1/0.5
      - vo1 to vss, Mn and M5 off
-     - holds vo1 within about 40 mV of vss against M3b's current while the bias runs alone
+     - holds vo1 within about 10 mV of vss against M3b's current while the bias runs alone (design run)
    * - XMoff_vout
      - power_down
      - nfet_01v8, 1/1
@@ -447,7 +447,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - en_bias_b and en_out_b high
      - each drives two switch gates
 
-The switches on vo1 and vo2 are off in normal operation. Their drain junctions add a few fF to nodes that carry pF, and their off-state leakage at fast_hot is a few pA against the tens of nA that 1 mV of input error gives at vo1.
+The switches on vo1 and vo2 are off in normal operation. Their drain junctions add a few fF to nodes that carry pF. An off 1/0.5 nfet_01v8 leaks 5 pA at fast_hot (.op), against the tens of nA that 1 mV of input error gives at vo1.
 
 Released state
 ~~~~~~~~~~~~~~

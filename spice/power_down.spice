@@ -13,8 +13,8 @@ XMoff_vbp vbp en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 XMoff_vbn vbn en_bias_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ every sink unit off
 
 * OUTPUT STAGE SWITCHES
-XMoff_vo2 vo2 en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mp off against M7's 1.25 uA while the bias runs; plain pfet, 1 fF on vo2
-XMoff_vo1 vo1 en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mn and M5 off, 40 mV against M3b's 15 uA while the bias runs
+XMoff_vo2 vo2 en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mp off against M7's 1.25 uA while the bias runs; a plain pfet leaks less into vo2
+XMoff_vo1 vo1 en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mn and M5 off, vo1 within about 10 mV of vss against M3b while the bias runs
 
 * RELEASED OUTPUT
 XMoff_vout vout en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.1 to 4.6 kOhm at the three corners, discharges 100 nF in about 2 ms
