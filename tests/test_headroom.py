@@ -56,7 +56,7 @@ def test_probe_names_follow_the_hierarchy():
 def test_project_schematic_parses():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     devices = read_devices(text)
-    assert len(devices) == 58
+    assert len(devices) == 59
     assert len(signal_devices(devices)) == 27
 
 
