@@ -652,7 +652,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - power_down
      - pfet_01v8, 1/0.5
      - vo2 to vdd, Mp off
-     - beats M7's 1.25 uA while the bias runs alone, and adds about 1 fF to vo2. A plain pfet leaks less into vo2 than the lvt device.
+     - beats M7's 1.25 uA while the bias runs alone, and adds one 0.29 um2 junction to vo2. A plain pfet leaks less into vo2 than the lvt device.
    * - XMoff_vclamp
      - mirror_stage
      - pfet_01v8, 1/0.5
@@ -662,7 +662,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - power_down
      - nfet_01v8, 1/0.5
      - vo1 to vss, Mn and M5 off
-     - holds vo1 within about 40 mV of vss against M3b's current while the bias runs alone
+     - holds vo1 within about 10 mV of vss against M3b's current while the bias runs alone (design run)
    * - XMoff_vout
      - power_down
      - nfet_01v8, 1/1
@@ -674,7 +674,7 @@ Two 1.8 V logic inputs of kindly_load_core, both active high, turn the buffer of
      - en_bias_b and en_out_b high
      - each drives two switch gates
 
-The switches on vo1 and vo2 are off in normal operation. Their drain junctions add a few fF to nodes that carry pF, and their off-state leakage at fast_hot is a few pA against the tens of nA that 1 mV of input error gives at vo1.
+The switches on vo1 and vo2 are off in normal operation. Their drain junctions add a few fF to nodes that carry pF. An off 1/0.5 nfet_01v8 leaks 5 pA at fast_hot (.op), against the tens of nA that 1 mV of input error gives at vo1.
 
 Released state
 ~~~~~~~~~~~~~~
@@ -686,7 +686,33 @@ Wake-up sequence
 
 The control logic (rtl/kindly_load_ctrl.sv) sets en_bias on the first clock after pd falls and en_out BIAS_CYCLES clocks later. We simulate it inside the transistor run with d_cosim and Icarus (``make cosim`` compiles it into build/cosim with ``BIAS_CYCLES`` as a make variable, 40 by default). benches/wakeup.sp holds the buffer in power-down with the supply up for 30 us, then drops pd. The logic's clock (10 MHz), rst_n and pd come from voltage sources through 1 kOhm, with 5 ns clock edges, and reach the logic through adc_bridges. Its outputs drive the core's pins through dac_bridges with 2 ns edges and 1 kOhm. The figure is the time from pd's falling edge to vout entering, and staying in, 4 mV of vref, with 1 nF.
 
-After en_bias rises the start-up branch kicks the core from vn = 0, and the core is at its final current within 2 us at every corner. vbp is the slowest bias net, because it slews from vdd across M2's 3.5 pF of gate on one 1.25 uA unit.
+After en_bias rises the start-up branch kicks the core from vn = 0, and the core is at its final current within 2 us at every corner. vbp is the slowest bias net, because it slews from vdd across M2's 3.5 pF of gate on one 1.25 uA unit. Times from en_bias until each net stays within 5 mV of its value at en_out, on the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - typical
+     - slow_cold
+     - fast_hot
+   * - vbcore
+     - 0.66 us
+     - 1.68 us
+     - 0.43 us
+   * - vbp
+     - 2.82 us
+     - 3.96 us
+     - 2.17 us
+   * - vbp_cas
+     - 3.02 us
+     - 3.72 us
+     - 2.37 us
+   * - vbn_cas
+     - 1.99 us
+     - 3.63 us
+     - 1.01 us
+
+The bias therefore needs 40 clocks at 10 MHz (BIAS_CYCLES = 40, the logic's default), with little to spare at slow_cold. Each further 10 clocks adds about 1 us to the wake-up (design runs with 20, 80 and 120 clocks, before XMoff_vn was added), so 50 clocks would still leave about 9 us of the 50 us limit at slow_cold.
 
 Results
 ~~~~~~~
@@ -722,9 +748,52 @@ After en_out rises, vout reaches vref within about 6 us, overshoots by up to 30 
 Failures met
 ~~~~~~~~~~~~
 
-- The first circuit left vn to the XMn1 diode in power-down. At slow_cold the supply ramp coupled vn up to 0.40 V, and at -40 C the diode's leakage does not bring it down. XMs2 then ended the start-up kick within 70 ns of en_bias, and the core crawled up from a low current for 4 us. The bias nets were within 5 mV of their final values only 7.6 us after en_bias, and en_out at 4 us released the output stage with vbn still at 0.09 V (design run, schematic). Fix: XMoff_vn pulls vn to vss in power-down, so the kick always starts from the same state. The core is up in 1.2 us at slow_cold.
+- The first circuit left vn to the XMn1 diode in power-down. At slow_cold the supply ramp coupled vn up to 0.40 V, and at -40 C the diode's leakage does not bring it down. XMs2 then ended the start-up kick within 70 ns of en_bias, and the core crawled up from a low current for 4 us. The bias nets were within 5 mV of their final values only 7.6 us after en_bias, and en_out at 4 us released the output stage with vbn still at 0.09 V (design run, schematic). Fix: XMoff_vn pulls vn to vss in power-down, so the kick always starts from the same state. The core is now up 1.7 us after en_bias at slow_cold (extracted core).
 - With XMs4 between XMs3's source and vn, the .op of every loop bench failed at slow_cold: dynamic gmin stepping, true gmin stepping and source stepping all failed, and the transient op left vout 10 mV from vref, which the benches refuse. Removing any one group of the new switches let it converge, so the circuit sat at the edge of what the solver finds. Fix: XMs4 moved to XMs3's drain side (vbcore to XMs3). The .op of gain, loop, loop_miller, loop_q, noise and zout then converged at the three corners on the schematic.
 
+Locked rows after the change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/kindly_load.toml BENCH --corner typical,slow_cold,fast_hot -j 2`` on the extracted core for startup, iq, gain, loop, loop_miller, loop_q, follow, noise and offset (``--samples 10``), before and after the power-down devices. Worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - Follower error, 0 to 100 nF
+     - 0.310 mV
+     - 0.297 mV
+   * - Start-up, 1 us ramp, slow_cold
+     - 43.1 us
+     - 42.5 us
+   * - Open-loop DC gain, fast_hot
+     - 96.09 dB
+     - 96.09 dB
+   * - Phase margin, fast_hot, 10 nF
+     - 48.0 deg
+     - 47.9 deg
+   * - Gain margin, slow_cold, 0 pF
+     - 14.3 dB
+     - 14.1 dB
+   * - Cc_miller loop phase margin, fast_hot, 0 pF
+     - 55.0 deg
+     - 54.7 deg
+   * - Cc_q loop gain margin, slow_cold, 10 pF
+     - 17.6 dB
+     - 17.7 dB
+   * - Input noise at 10 kHz, typical / fast_hot
+     - 52.8 / 54.4 nV/rtHz
+     - 52.8 / 54.4 nV/rtHz
+   * - Quiescent current, typical
+     - 63.6 uA
+     - 63.6 uA
+   * - Offset sigma, 10 samples, worst corner
+     - 0.83 mV
+     - 0.75 mV
+
+The offset moved because the added devices renumber the extracted netlist, so the fixed seeds fall on other devices (see the sign-off note above). Settle, load, zout, qcontrol and headroom were not rerun here. With 100 uA sourced, which stays open, the follower's gain margin at slow_cold with 10 pF went from 1.86 to 1.71 dB.
 Trim and power-down logic
 -------------------------
 
