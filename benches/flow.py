@@ -3,7 +3,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -89,16 +88,7 @@ def worst(values):
 # FLOW
 
 def run(command, log, timeout, cwd=ROOT, env=None):
-    try:
-        with open(log, "w") as stream:
-            result = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT,
-                                    timeout=timeout)
-    except subprocess.TimeoutExpired:
-        fail(f"{command[0]} ran past {timeout} s, see {log}")
-    except OSError as error:
-        fail(f"{command[0]} can't run: {error}")
-    if result.returncode != 0:
-        fail(f"{command[0]} failed, see {log}")
+    return BENCH.run(command, log, timeout, cwd, env)
 
 
 def run_flow(work, flow_home):

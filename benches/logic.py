@@ -1,6 +1,5 @@
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -331,16 +330,7 @@ def read_unknowns(text):
 
 
 def run(command, folder, log):
-    try:
-        with open(folder / log, "w") as stream:
-            result = subprocess.run(command, cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        fail(f"{command[0]} ran past {TIMEOUT} s, see {folder / log}")
-    except OSError as error:
-        fail(f"{command[0]} can't run: {error}")
-    if result.returncode != 0:
-        fail(f"{command[0]} failed, see {folder / log}")
-    return (folder / log).read_text()
+    return BENCH.run(command, folder / log, TIMEOUT, folder)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 """The Verilog-A model against the extracted transistors, with its parameters from stage runs at this corner."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -102,11 +101,9 @@ def instance(ports, extra_map=None):
 def run(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
-        fail(f"ngspice failed in {folder}, see run.log")
+    text = BENCH.run(["ngspice", "-b", "run.sp"], folder / "run.log", None, folder)
+    if re.search(r"^\s*error", text, re.MULTILINE | re.IGNORECASE):
+        fail(f"ngspice reported an error in {folder}, see run.log")
     return text
 
 

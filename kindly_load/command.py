@@ -1,4 +1,5 @@
 import os
+import subprocess
 import sys
 
 
@@ -17,3 +18,17 @@ class CommandBench:
         if not value:
             self.fail(f"{variable} is not set; run this through signoff")
         return value
+
+    def run(self, command, log, timeout, cwd, env=None):
+        """Run a tool with its output in log, and fail the bench unless it ends well; returns the log."""
+        try:
+            with open(log, "w") as stream:
+                result = subprocess.run(command, cwd=cwd, env=env, stdout=stream, stderr=subprocess.STDOUT,
+                                        timeout=timeout)
+        except subprocess.TimeoutExpired:
+            self.fail(f"{command[0]} ran past {timeout} s, see {log}")
+        except OSError as error:
+            self.fail(f"{command[0]} can't run: {error}")
+        if result.returncode != 0:
+            self.fail(f"{command[0]} failed, see {log}")
+        return open(log, errors="replace").read()

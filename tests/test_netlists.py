@@ -113,28 +113,26 @@ def test_top_level_is_wires():
     assert sorted(instances) == sorted(LEAF_CELLS + [CORE_CELL])
 
 
-def test_top_level_closes_both_folding_nodes():
+def core_nets():
+    """The top level's net on each port of the core."""
     ports = subckt_headers(SPICE / f"{TOP_CELL}.spice")[CORE_CELL]
     for _, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
         nodes, cell, _ = split_instance(tokens)
         if cell == CORE_CELL:
-            net = dict(zip(ports, nodes))
-            assert net["fold_out_comp"] == net["fold_out"]
-            assert net["fold_mirror_comp"] == net["fold_mirror"]
-            return
+            return dict(zip(ports, nodes))
     raise AssertionError(f"{TOP_CELL} does not instantiate {CORE_CELL}")
+
+
+def test_top_level_closes_both_folding_nodes():
+    net = core_nets()
+    assert net["fold_out_comp"] == net["fold_out"]
+    assert net["fold_mirror_comp"] == net["fold_mirror"]
 
 
 def test_top_level_keeps_the_core_powered():
-    ports = subckt_headers(SPICE / f"{TOP_CELL}.spice")[CORE_CELL]
-    for _, tokens in element_lines(SPICE / f"{TOP_CELL}.spice"):
-        nodes, cell, _ = split_instance(tokens)
-        if cell == CORE_CELL:
-            net = dict(zip(ports, nodes))
-            assert net["en_bias"] == net["vdd"]
-            assert net["en_out"] == net["vdd"]
-            return
-    raise AssertionError(f"{TOP_CELL} does not instantiate {CORE_CELL}")
+    net = core_nets()
+    assert net["en_bias"] == net["vdd"]
+    assert net["en_out"] == net["vdd"]
 
 
 def test_leaf_ports_match_top_level_use():
