@@ -139,7 +139,7 @@ The parameters come from the model bench (benches/model.py), which runs at each 
 - Two more operating points hold vout 0.2 V below and above vref and give the output current limits.
 - kindly_load/model_fit.py reads the conductances at 10 Hz and the capacitances at 1 MHz. Couplings that the model leaves out count as capacitance to ground. Its tests stamp the model's own equations with known values and get them back within 2%.
 
-The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner, on the circuit with Cc_miller at 26 pF (below), are (model bench, run by ``make sweep``, which calls ``signoff sim signoff/kindly_load.toml model --corner NAME``):
+The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner, on the circuit with Cc_miller at 26 pF (below) and before the trim and power-down were added, are (model bench, run by ``make sweep``, which calls ``signoff sim signoff/kindly_load.toml model --corner NAME``). The CI run of the merged circuit gives 2.5 to 4.2% on the unity-gain frequency and 0.46 to 0.51 dB on the 10 pF gain margin.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,19 @@ The sweep found a dip that the six loads missed. With Cc_miller at 20 pF the mod
 - Result on the extracted core (same command, loads 0 to 100 nF with 2.3, 3.4 and 5 nF added): worst 48.2 deg (slow_cold, 100 nF), 48.5 deg at typical 5 nF, 48.7 deg at fast_hot 5 nF, and 10 nF up from 48.0 to 50.1 deg. The 100 nF falling step at slow_cold slows from 44.2 to 45.9 us, start-up stays at 43.1 us, and cq_damping at 10 pF is 23.6 deg or more (``signoff sim`` of settle, startup and qcontrol at each corner).
 
 The project row phase_margin_between_loads keeps the three loads in CI.
+
+Two failures followed the change to 26 pF.
+
+- The circuit fault swapped_folding_nodes stopped applying, as it had once before: its patch still held the 20 pF line, and the clean-clone CI run reported the fault as an error, not a catch. Fix: the patch was made again against the present compensation block. The halved_miller_capacitor patch was made at the same time.
+- Two load-current project rows that had been met were missed in that CI run (``.ci/run`` on a clean clone). With 100 uA sourced at slow_cold the load step leaves a ring near 2.5 MHz that is still 1.29 mV peak-to-peak 20 to 25 us after the step (100 pF; 1.23 mV at 1 nF; 0.84 mV with 20 pF). With 100 uA sunk at 0 pF the Cc_miller inner loop is now conditionally stable (phase at -180 deg at 12.4 MHz with gain above 0 dB) while the follower stays stable. Cause: the larger Miller capacitor raises the inner loop's gain at high frequency, in the load-current states whose margins were already open. No fix yet: both rows are in signoff/pending with these figures, beside the sourced-state rows they belong with.
+
+Accuracy bench
+--------------
+
+benches/accuracy.sp gives the DC terms of the error budget with mismatch: load regulation at 100 uA sourced and sunk, line regulation from 1.62 to 1.98 V and the spread of vout - vref over -40, 27 and 85 C. Two failures were met while writing it.
+
+- The first version read each term at the end of a 60 to 100 us plateau of one transient. The load terms came out at 237 uV and then 63 uV as the plateaus grew, because the RD-CD tail was still settling (design runs at typical). Fix: each state is now an operating point, checked against vref within 5 mV so that a bias core stuck off voids the run. Load regulation is then 46 to 195 uV over 30 samples at each corner.
+- ngspice's compose read a list of negative numbers as one difference, so the drift came out as 0 for every sample with a negative offset. Fix: the largest and smallest of the three are taken with (a + b +- abs(a - b)) / 2 on let vectors.
 
 Start-up and settling tail
 --------------------------

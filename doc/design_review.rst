@@ -188,3 +188,45 @@ Before the second circuit was sized, a fresh review worked the changed plan (fas
      - minor
      - The text is corrected in the design notes. A design run with Cc_q to vss instead of fold_mirror gives 54.9 deg at 10 pF against 71.4 deg through the mirror, and 45.6 against 68.7 deg at 100 pF, so the mirror path does the work.
      - design notes (second circuit); cq_damping
+
+Review of the trim, power-down and logic
+----------------------------------------
+
+The offset trim, the power-down switches and the control logic were sized before their plan had a fresh review, because the three parts were built in parallel. The review came afterwards. It read only the specification and a short plan of the three parts and the model, worked cases through by hand and ran no circuit simulation. Its findings are below, with what we did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - Trim over temperature. The step is Iu/64 over gm1 and rises about 1.5 times from -40 to 85 C (0.18 to 0.28 mV across the corners). A part trimmed once at 27 C to code 8 is left about 0.4 mV off at -40 C and -0.36 mV at 85 C, so about 15% of parts miss the 0.3 mV residual at the ends (hand estimate from the corner steps).
+     - serious
+     - Open. The trim search trims at each corner, which hides it. A step that tracks the offset's own temperature behaviour needs a reworked reference for the ladder. Listed in signoff/pending (trim_temperature).
+     - trim rows (step at each corner, CI run); no run of a fixed code over temperature yet
+   * - P2
+     - Trim loaded by serial shift. The register drives the DAC directly, so vout passes through every intermediate code (loading -1 over +1 passes +24, 6.8 mV at fast_hot, for 100 ns).
+     - moderate
+     - Open. A shadow register copied in one clock would remove it. Until then the datasheet must say to shift in power-down. Listed in signoff/pending (trim_shift_glitch).
+     - logic bench (checks the final code only)
+   * - P3
+     - Power-down current with the logic. Waking needs the 10 MHz clock, and the clocked flops draw a few tenths of a microampere beside the 864 nA of the core at fast_hot.
+     - moderate
+     - None in the circuit. The iq_power_down row covers the analog core only, and the datasheet must say so.
+     - iq_power_down (core only)
+   * - P4
+     - Wake-up with 100 nF. vout is discharged in power-down, so the output has to recharge the capacitor.
+     - moderate
+     - Measured, not fixed: 44.3, 60.2 and 33.5 us at typical, slow_cold and fast_hot with 100 nF (design run, ``signoff sim signoff/kindly_load.toml wakeup --corner typical,slow_cold,fast_hot --at cload=1e-7``). The locked wakeup row takes 1 nF and is met. Listed in signoff/pending (wakeup_100n).
+     - wakeup (1 nF); the design run above
+   * - P5
+     - pd is not synchronised. An edge inside the setup window can be seen differently by the en_out flop and the bias counter.
+     - minor
+     - None. pd must come from logic on the logic's clock, which the datasheet must state. A synchroniser would add two clocks to every sequence.
+     - logic bench (pd driven on the clock's grid)
+
+Checked and found sound by the review: the trim's sign and step against one side's gm, the range against 4 sigma, the ladder's headroom at slow_cold, the trim's capacitance and noise on the folding nodes, power-down entry with no load capacitor, the enable order, the model's pair limit and the vout discharge resistance.

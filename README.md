@@ -24,66 +24,77 @@ The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a repli
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` (2026-12-24). Every row runs on the extracted netlist of the drawn core (capacitance only) except offset and noise, which the specification gives on the schematic. Each row is held at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low) unless its corner is named. Worst is the worst figure over every corner and load.
+Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` at commit 7b46230 (2026-12-24), with an empty HOME. Every row runs on the extracted netlist of the drawn core (capacitance only). Offset and noise also run on the schematic (`make schematic-rows`, same run), as the specification gives them. Each row is held at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 85 C, low) unless its corner is named.
 
 | Row | Limit | Typical | Worst | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.014 mV | 0.014 mV | typical, 100 nF | extracted | met |
-| Follower error, 0 to 100 nF | at most 2 mV | 0.014 mV | 0.31 mV | slow_cold, 100 nF | extracted | met |
-| Start-up to 4 mV, 1 nF, 1 us and 1 ms ramps | at most 50 us | 29.4 us | 43.1 us | slow_cold, 1 us ramp | extracted | met |
+| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.015 mV | 0.015 mV | typical, 100 nF | extracted | met |
+| Follower error, 0 to 100 nF | at most 2 mV | 0.015 mV | 0.30 mV | slow_cold, 100 nF | extracted | met |
+| Start-up to 4 mV, 1 nF | at most 50 us | 29.4 us | 42.7 us | slow_cold, 1 us ramp | extracted | met |
 | Open-loop DC gain | at least 85 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | met |
-| Phase margin, 0 to 100 nF | at least 45 deg | 49.2 deg | 48.0 deg | fast_hot, 10 nF | extracted | met |
-| Gain margin, 0 to 100 nF | at least 8 dB | 15.3 dB | 14.3 dB | slow_cold, 0 pF | extracted | met |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.98 mV | 0.99 mV | slow_cold | extracted (a) | met |
-| Input noise at 10 kHz (typical only) | at most 100 nV/rtHz | 52.8 nV/rtHz | | | extracted (a) | met |
-| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 19.6 us | 33.8 us | slow_cold | extracted | met |
-| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 37.2 us | 44.2 us | slow_cold | extracted | met |
-| Quiescent current (typical only) | at most 70 uA | 63.6 uA | | | extracted | met |
-| Model against transistors, 500 pF | at most 15% | | | | | open, no model yet |
-| Wake-up, logic and flow rows | | | | | | open, not built yet |
-| Settling, 100 pF (stretch) | at most 1 us | 1.66 / 1.74 us | 2.43 us | slow_cold, falling | extracted | missed |
+| Phase margin, 0 to 100 nF | at least 45 deg | 50.7 deg | 48.2 deg | slow_cold, 100 nF | extracted | met |
+| Gain margin, 0 to 100 nF | at least 8 dB | 15.3 dB | 14.2 dB | slow_cold, 0 pF | extracted | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 1.02 mV | 1.04 mV | slow_cold | extracted (a) | met |
+| Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 56.8 nV/rtHz | | | extracted (a) | met |
+| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 19.7 us | 33.6 us | slow_cold | extracted | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 38.8 us | 46.0 us | slow_cold | extracted | met |
+| Quiescent current (typical) | at most 70 uA | 64.2 uA | | | extracted | met |
+| Model against transistors, UGF at 500 pF | at most 15% | 3.4% | 4.2% | fast_hot | model and extracted | met |
+| Wake-up to 4 mV, 1 nF | at most 50 us | 32.9 us | 40.1 us | slow_cold | extracted, logic in d_cosim | met |
+| Logic bench failures / reset unknowns | 0 | 0 / 0 | | | model, Icarus | met |
+| Flow violations / setup / hold slack | 0, 0 ns, 0 ns | 0, 76.0 ns, 0.21 ns | | slow and fast Liberty | OpenROAD | met |
+| Settling, 100 pF (stretch) | at most 1 us | 2.18 / 2.27 us | 3.18 us | slow_cold, falling | extracted | missed |
 | Open-loop DC gain (stretch) | at least 100 dB | 98.6 dB | 96.1 dB | fast_hot | extracted | missed |
 
-The project's own rows, all on the extracted core:
+The project's own rows, on the extracted core unless named:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.45 mV | slow_cold, 100 nF | met |
-| Cc_miller inner loop, outer loop opened, phase and gain margin | 45 deg, 8 dB | 55.0 deg, 28.7 dB | fast_hot, 0 pF | met |
-| Cc_q inner loop, phase and gain margin | 45 deg, 8 dB | no crossing, 17.7 dB | slow_cold, 10 pF | met |
-| Phase margin that Cc_q adds to the Cc_miller loop, 10 pF | at least 10 deg | 23.9 deg | fast_hot | met |
-| Phase margin that Cc_q adds to the Cc_miller loop, 100 pF | at least 10 deg | 5.7 deg | slow_cold | open |
-| Output impedance over the load capacitor's, 10 and 100 pF, no load current | at most 1.41 | 1.32 | slow_cold, 100 pF | met |
-| The same with 100 uA sunk / sourced | at most 1.41 | 1.22 / 10.6 | slow_cold, 100 pF | open (sourced) |
-| Error from vref, 100 uA stepped on and held 25 us | at most 2 mV | 2.43 mV | slow_cold, 100 nF, sourced | open |
-| vout peak-to-peak over the last 5 us of that hold | at most 1 mV | 0.67 mV | slow_cold, 100 nF, sunk | met |
-| Follower, 100 uA sunk / sourced, phase margin | at least 45 deg | 47.2 deg / 16.4 deg | 10 nF | open (sourced) |
-| Follower, 100 uA sunk / sourced, gain margin | at least 8 dB | 21.6 dB / 1.9 dB | slow_cold, 10 pF sourced | open (sourced) |
-| Cc_miller loop, 100 uA sunk / sourced, phase margin | at least 45 deg | 42.1 deg / 30.8 deg | 0 pF sunk / 100 pF sourced | open |
-| Cc_q loop, 100 uA sourced, gain margin | at least 8 dB | 7.5 dB | slow_cold, 0 pF | open |
-| Smallest vds - vdsat of the signal path | at least 50 mV | 90.8 mV | fast_hot, M4b | met |
-| Peak output current into 100 nF, source and sink | at least 2 mA | 3.9 mA | slow_cold, source | met |
-| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 65.2 uA | 0.8 V | met |
+| Cc_miller inner loop, phase and gain margin | 45 deg, 8 dB | 53.8 deg, 32.8 dB | fast_hot, 0 pF | met |
+| Cc_q inner loop, gain margin | at least 8 dB | 17.6 dB | slow_cold, 10 pF | met |
+| Phase margin that Cc_q adds, 10 / 100 pF | at least 10 deg | 23.9 / 4.5 deg | fast_hot / slow_cold | open at 100 pF |
+| Phase margin at 2.3, 3.4 and 5 nF | at least 45 deg | 48.2 deg | typical, 5 nF | met |
+| Output impedance over the load capacitor's, no load current | at most 1.41 | 1.36 | slow_cold, 100 pF | met |
+| The same with 100 uA sourced | at most 1.41 | 14.0 | slow_cold, 100 pF | open |
+| Load step, error after 25 us / ripple | 2 mV / 1 mV | 2.36 / 1.29 mV | slow_cold, sourced | open |
+| Follower and inner loops with 100 uA sourced or sunk | 45 deg, 8 dB | see signoff/pending | slow_cold | open |
+| Smallest vds - vdsat of the signal path | at least 50 mV | 90.8 mV | fast_hot | met |
+| Peak output current into 100 nF | at least 2 mA | 3.9 mA | slow_cold, source | met |
+| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 65.7 uA | 0.8 V | met |
+| Supply current in power-down | at most 1000 nA | 864 nA | fast_hot | met |
+| Trimmed offset, 30 samples | at most 0.3 mV | 0.128 mV | fast_hot | met |
+| Trim range each way, 30 samples | at least 4 mV | 5.67 mV | slow_cold | met |
+| Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 180 / 94 uV | fast_hot / slow_cold | met |
+| Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 84 uV | fast_hot | met |
+| Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 215 uV | fast_hot | met |
+| Model against transistors, 10 pF gain margin | at most 2 dB | 0.51 dB | slow_cold | met |
+| Model's phase margin at 500 pF | at least 45 deg | 65.3 deg | slow_cold | met |
 
-(a) The specification gives offset and noise on the schematic, but `signoff run` takes every row of the configuration on the extracted core. `make schematic-rows`, part of `make test`, runs both on the schematic with `signoff sim --schematic`: 0.84 mV of offset sigma at worst (slow_cold) and 52.4 nV/rtHz at typical. signoff/pending keeps this as a `tool:` item.
+(a) `signoff run` takes every row on the extracted core. `make schematic-rows` runs offset and noise on the schematic: 0.73 mV of offset sigma at worst (slow_cold) and 56.2 nV/rtHz at typical. signoff/pending keeps this as a `tool:` item.
 
-Every open item, with its reason and best figure, is listed in `signoff/pending`, which CI prints. The last line of a run is SIGNOFF OPEN while that list is not empty. Only a last line of SIGNOFF PASS is signed off. The design notes give the attempts behind each open row and the crossing runs.
-
-`.ci/run` takes about 4 minutes on 8 cores, of which the main configuration's run on the extracted core takes 3 (CI aims at 30).
+Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` took about 16 minutes on the shared 8 cores (CI aims at 30).
 
 ## Ports
+
+The analog core (kindly_load_core, the drawn cell):
 
 | Port | Direction | Range | Notes |
 |---|---|---|---|
 | vdd | supply | 1.62 to 1.98 V | |
 | vss | ground | 0 V | substrate |
 | vref | input | 0.8 to 1.2 V | gate of the input pair only |
-| vout | output | 0.8 to 1.2 V | 0 to 100 nF to vss, no series resistance needed |
+| vout | output | 0.8 to 1.2 V | 0 to 100 nF to vss, no series resistance needed; pulled to vss through about 4.5 kOhm in power-down |
 | vsense | input | equal to vout | feedback sense, tied to vout at the pin |
+| en_bias, en_out | input | 1.8 V logic | both high to run; both low is power-down, set by the control logic |
+| trim0 to trim5 | input | 1.8 V logic | offset trim, trim5 the sign, a positive code raises vout |
+| fold_out_comp, fold_mirror_comp | internal | | tied to fold_out and fold_mirror at the top level |
+
+The control logic (rtl/kindly_load_ctrl.sv) takes clk (10 MHz), rst_n, pd, trim_pins[5:0], trim_shift and trim_sdi, and drives en_bias, en_out and trim[5:0]. pd, trim_shift and trim_sdi must come from logic on the same clock. The five-port kindly_load that the benches use ties both enables to vdd and every trim bit to vss.
 
 ## Layout
 
-The core is drawn by one klayout.db script, layout/kindly_load.py, which reads every device of the six blocks from spice/ and wires them by the netlist's nets. `make layout` writes build/layout/kindly_load_core.gds, and build/layout/kindly_load.gds with the top cell that joins each folding node to its compensation twin with a short metal3 strap.
+The core is drawn by one klayout.db script, layout/kindly_load.py, which reads every device of the eight blocks from spice/ and wires them by the netlist's nets. `make layout` writes build/layout/kindly_load_core.gds, and build/layout/kindly_load.gds with the top cell that joins each folding node to its compensation twin with a short metal3 strap.
 
 ![kindly_load_core](doc/layout.png)
 
@@ -94,16 +105,16 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 - A metal1 stub runs from every terminal up to a metal2 track over its row, and metal3 spines left of the rows join a net's tracks across rows. The ports are labelled on the spines at the top edge, each folding node beside its twin.
 - The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL and CS5 keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD and CL have theirs on vss and Cc_q on fold_mirror.
 
-`signoff run signoff/kindly_load_drawn.toml` signs off the drawn core:
+`signoff run signoff/kindly_load_drawn.toml` signs off the drawn core (same CI run):
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | 60 devices and 9 ports match |
-| Extracted wiring capacitance | 4.8 pF in all |
-| Quiescent current on the extracted core, typical | 63.6 uA (at most 70) |
+| LVS, Magic and netgen | 114 devices and 17 ports match |
+| Extracted wiring capacitance | 6.1 pF in all |
+| Quiescent current on the extracted core, typical | 64.2 uA (at most 70) |
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
-| Core size | 174.6 x 333.2 um (0.058 mm2) |
+| Core size | 184.5 x 354.7 um (0.065 mm2) |
 
 The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (26 pF) and CD (45 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height. A squarer core would stack them side by side over the rows.
 
@@ -113,16 +124,21 @@ The main configuration simulates this extracted netlist (capacitance only) for e
 |---|---|
 | `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
 | `make layout` | the core's GDS in build/layout, from layout/kindly_load.py |
-| `make test` | the tests that CI runs: the pytest tests, the drawn core's `signoff run signoff/kindly_load_drawn.toml`, then `signoff run signoff/kindly_load.toml` whole |
-| `make plots` | the datasheet curves in doc/, from the run folders of the last `make test` |
-| `make sketch` | the nodal small-signal sketch (kindly_load/sketch.py) at typical, slow_cold and fast_hot, with no load current and with 100 uA sourced or sunk. Its parameters come from an ngspice operating point of the schematic, and the table of margins, crossing frequency and worst closed-loop pole Q at the six loads goes to build/sketch/table.txt. |
-| `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI. The table goes to build/crossings/table.rst, and `JOBS=2` runs two benches at a time (four at most). |
+| `make model` | compiles the Verilog-A model with OpenVAF into build/model |
+| `make cosim` | compiles the control logic for ngspice's d_cosim (Icarus) into build/cosim |
+| `make test` | what CI runs: the pytest tests, `signoff run signoff/kindly_load_drawn.toml`, `signoff run signoff/kindly_load.toml` whole, and the schematic rows |
+| `make logic`, `make flow` | the logic's bench and reset test, and its OpenROAD flow, on their own |
+| `make sweep` | the model at 60 loads from 0 to 100 nF at each corner beside the extracted core's six (build/sweep/margins.csv, doc/loop_margins.png), outside CI |
+| `make plots` | the datasheet's step and loop-gain curves in doc/, from the run folders of the last `make test` |
+| `make sketch` | the nodal small-signal sketch from schematic operating points (build/sketch/table.txt) |
+| `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI (build/crossings/table.rst) |
 
-`.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), prints `signoff/pending` and calls `make test`.
+`.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), checks the tools below, prints `signoff/pending` and calls `make test`.
 
 Tools needed:
 - `signoff`, the project's sign-off command. It is required, and only its last line of SIGNOFF PASS means signed off.
-- ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`, models from libs.tech/combined).
+- ngspice 45 and the SKY130 PDK (sky130A under `$PDK_ROOT`, models from libs.tech/combined, sky130_fd_sc_hd for the logic).
+- OpenVAF for the model, Icarus Verilog for the logic's runs, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` for the logic's flow.
 - Python 3.11 with venv, GNU make and patch.
 - KLayout's Python module in the Python that `$PYTHON_EXE` names (default /opt/eda/bin/python3), for the layout script. signoff runs KLayout, Magic and netgen on the layout.
 
@@ -130,11 +146,14 @@ Tools needed:
 
 | Path | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit a block, and the top level kindly_load |
-| benches/ | the ngspice testbenches and the Cc_q command bench |
-| tools/ | the crossing-corner runner, and the sketch's operating-point script |
-| kindly_load/ | the loop-gain measurement (Tian's two-run injection and the margin rules), and the nodal small-signal sketch |
+| spice/ | one hand-written subcircuit a block, and the top levels kindly_load and kindly_load_core |
+| benches/ | the ngspice testbenches and the command benches (model, trim search, logic, flow, Cc_q, headroom) |
+| model/ | the Verilog-A model |
+| rtl/ | the trim register and power-down sequencer |
+| flow/ | the OpenROAD flow's configuration, constraints and timing script for the logic |
+| tools/ | the crossing-corner runner, the sketch's operating-point script, the model sweep and the trim sweep |
+| kindly_load/ | the loop-gain measurement, the nodal sketch, the model fit, the trim search and the shared command-bench code |
 | layout/ | the klayout.db script that draws the core and renders doc/layout.png |
-| signoff/ | the configurations of the schematic and the drawn core, the locked limits and the open-item list |
-| tests/ | pytest tests, their cases and the planted faults |
-| doc/ | datasheet, design notes, design review, the plot script and the layout picture |
+| signoff/ | the configurations of the core and the drawn core, the locked limits and the open-item list |
+| tests/ | pytest tests, the logic's reset test, their cases and the planted faults |
+| doc/ | datasheet, design notes, design review, the plot script and the plots |
