@@ -75,6 +75,10 @@ The project's own rows, on the extracted core unless named:
 
 Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` took about 16 minutes on the shared 8 cores (CI aims at 30).
 
+### Release run
+
+`signoff run signoff/kindly_load.toml --release`, run once in the clone of that CI run, ended SIGNOFF FAIL (exit 1): a release allows no open item, and the nine project rows listed in signoff/pending (cq_damping at 100 pF and the rows with 100 uA of load current) failed, with the same figures as the CI run. Every locked row, the model, wake-up, logic and flow rows, and the three faults passed. No release is cut while those rows stand.
+
 ## Ports
 
 The analog core (kindly_load_core, the drawn cell):
