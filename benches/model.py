@@ -1,5 +1,6 @@
-"""The Verilog-A model against the extracted transistors, with its parameters from stage runs at this corner."""
+"""The Verilog-A model against the extracted transistors, fitted from stage runs at this corner and load current."""
 
+import os
 import re
 import sys
 from pathlib import Path
@@ -9,7 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
-from kindly_load.model_deck import BUFFER_LINE, MODEL_LINE, DeckError, loop_deck, model_preamble  # noqa: E402
+from kindly_load.model_deck import (BUFFER_LINE, MODEL_LINE, DeckError, compared, load_current, loop_deck,  # noqa: E402
+                                     model_preamble)
 from kindly_load.model_fit import NODES, FitError, admittance, fit, model_card  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kindly_load.osdi"
@@ -18,6 +20,7 @@ CELL = "kindly_load_core"
 VREF = 1.0
 UGF_LOAD = 500e-12
 MARGIN_LOAD = 10e-12
+HEAVY_LOAD = 10e-9
 LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current limits
 
 # Circuit nets of the model's nodes in the extracted core
@@ -117,8 +120,8 @@ def printed(text, name, folder):
         fail(f"{name} = {values[-1]} in {folder}/run.log is not a number")
 
 
-def stage_runs(folder, header, netlist):
-    """Operating point, output and pair limits, and one AC column for each forced model node."""
+def stage_runs(folder, header, netlist, iload):
+    """Operating point, output and pair limits, and one AC column for each forced model node, all under iload."""
     cells, ports = probed_netlist(netlist)
     (folder).mkdir(parents=True, exist_ok=True)
     (folder / "cells.spice").write_text(cells)
@@ -145,6 +148,7 @@ Rsupply supply vdd 1
 Vref refsrc 0 {VREF}
 Rref refsrc vref 5k
 {instance(ports, extra)}
+Iload vout 0 dc {iload:.6g}
 
 * The loop stays closed at DC through Lsense and is open at every frequency of the AC runs.
 Lsense vsense vout 1e9
@@ -187,22 +191,23 @@ def loop_margins(folder, deck):
         loop = tian_loop_gain(read_run(folder / "tian_v.dat"), read_run(folder / "tian_i.dat"))
     except RunError as error:
         fail(str(error))
-    result = margins(loop.frequency, loop.loop_gain, "outer")
-    if result.failures:
-        fail(f"no loop figures in {folder}: {'; '.join(result.failures)}")
-    return result
+    return margins(loop.frequency, loop.loop_gain, "outer")
 
 
 if __name__ == "__main__":
     run_folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+    try:
+        iload = load_current(os.environ)
+    except DeckError as error:
+        fail(str(error))
     if not OSDI.is_file():
         fail(f"{OSDI} is missing; make model compiles it")
 
     # STAGE RUNS AND FIT
     stages = run_folder / "stages"
-    log = stage_runs(stages, header, netlist)
+    log = stage_runs(stages, header, netlist, iload)
     try:
         frequency, matrix = admittance(stages)
         parameters = fit(frequency, matrix)
@@ -211,11 +216,14 @@ if __name__ == "__main__":
     vout_op = printed(log, "vout_op", stages)
     offset = printed(log, "offset_op", stages)
     tail = printed(log, "tail_current", stages)
-    source = printed(log, "source_current", stages)
-    sink = printed(log, "sink_current", stages)
-    if abs(offset) > 5e-3 or tail <= 0 or source <= 0 or sink <= 0:
-        fail(f"operating point off: offset {offset:.4g} V, tail {tail:.4g} A, limits {source:.4g} {sink:.4g} A")
-    parameters.update(vout_op=vout_op, vos=offset, i_tail=tail / 2, i_source=source, i_sink=sink)
+
+    # The switch takes what Iload leaves, so the buffer's own limits add Iload back.
+    source = printed(log, "source_current", stages) + iload
+    sink = printed(log, "sink_current", stages) - iload
+    if abs(offset) > 5e-3 or tail <= 0 or source <= max(iload, 0) or sink <= max(-iload, 0):
+        fail(f"operating point off with {iload:.4g} A sourced: offset {offset:.4g} V, tail {tail:.4g} A, "
+             f"limits {source:.4g} {sink:.4g} A")
+    parameters.update(vout_op=vout_op, vos=offset, i_tail=tail / 2, i_source=source, i_sink=sink, i_load=iload)
     card = model_card(parameters)
     (run_folder / "kindly_load_fit.model").write_text(card + "\n")
 
@@ -224,23 +232,18 @@ if __name__ == "__main__":
                "transistors": (f".include {header}\n.include {environment('SIGNOFF_NETLIST')}\n.include {TOP}",
                                BUFFER_LINE)}
     figures = {}
-    for label, cload in (("500p", UGF_LOAD), ("10p", MARGIN_LOAD)):
+    for label, cload in (("500p", UGF_LOAD), ("10p", MARGIN_LOAD), ("10n", HEAVY_LOAD)):
+        figures[label] = {}
         for name, (preamble, device) in devices.items():
             try:
-                deck = loop_deck(preamble, device, cload)
+                deck = loop_deck(preamble, device, cload, iload)
             except DeckError as error:
                 fail(str(error))
-            figures[(name, label)] = loop_margins(run_folder / f"{name}_{label}", deck)
+            figures[label][name] = loop_margins(run_folder / f"{name}_{label}", deck)
 
-    ugf_model = figures[("model", "500p")].ugf_hz
-    ugf_transistors = figures[("transistors", "500p")].ugf_hz
-    gm_model = figures[("model", "10p")].gm_db
-    gm_transistors = figures[("transistors", "10p")].gm_db
-    print(f"ugf_model_hz = {ugf_model:.6g}")
-    print(f"ugf_transistors_hz = {ugf_transistors:.6g}")
-    print(f"ugf_error_pct = {abs(ugf_model / ugf_transistors - 1) * 100:.6g}")
-    print(f"pm_500p_model_deg = {figures[('model', '500p')].pm_deg:.6g}")
-    print(f"pm_500p_transistors_deg = {figures[('transistors', '500p')].pm_deg:.6g}")
-    print(f"gm_10p_model_db = {gm_model:.6g}")
-    print(f"gm_10p_transistors_db = {gm_transistors:.6g}")
-    print(f"gm_10p_error_db = {abs(gm_model - gm_transistors):.6g}")
+    # FIGURES
+    lines = (compared("ugf", "hz", figures["500p"], "ugf_hz", "pct")
+             + compared("pm_500p", "deg", figures["500p"], "pm_deg")
+             + compared("gm_10p", "db", figures["10p"], "gm_db", "abs")
+             + compared("pm_10n", "deg", figures["10n"], "pm_deg", "abs"))
+    print("\n".join(lines))

@@ -70,6 +70,7 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real vout_op = 1.0;                       // vout at which g_out was taken
     parameter real i_source = 3e-3 from (0:inf);        // largest current sourced into vout
     parameter real i_sink = 2e-3 from (0:inf);          // largest current sunk from vout
+    parameter real i_load = 0.0;                        // current sourced into vout at the fit, below i_source
     parameter real g_discharge = 1e-4 from [0:inf);     // vout to vss in power-down
 
     // COUPLING CAPACITORS
@@ -147,8 +148,9 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
         I(vo2, vss) <+ g_vo2 * V(vo2, vss) + c_vo2 * ddt(V(vo2, vss));
 
         // OUTPUT STAGE
-        // Current drawn from vout, so a fall of vo2 or vo1 sources current into the load.
-        i_drive = limit(gm3 * V(vo2, vss) + gmf * V(vo1, vss), i_source, i_sink);
+        // Current drawn from vout, so a fall of vo2 or vo1 sources current into the load. The limit is
+        // centred on the fit's load current, so that its slope there is exactly gm3 and gmf.
+        i_drive = limit(gm3 * V(vo2, vss) + gmf * V(vo1, vss), i_source - i_load, i_sink + i_load) - i_load;
         I(vout, vss) <+ output_on * (i_drive + g_out * (V(vout, vss) - vout_op))
                       + (1.0 - output_on) * g_discharge * V(vout, vss) + c_out * ddt(V(vout, vss));
 
