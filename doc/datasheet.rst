@@ -277,7 +277,7 @@ Curves
 
 .. figure:: loop_margins.png
 
-   Phase and gain margin against load, the model at 60 loads (m) and the extracted core at six (x), from ``make sweep`` in the CI run's clone after that run.
+   Phase and gain margin against load, one pair of panels for each load current, the model fitted at that current at 60 loads (m) and the extracted core at six (x), from ``make sweep`` at commit 89ae994.
 
 .. figure:: loop_gain_typical.png
 

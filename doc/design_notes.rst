@@ -130,14 +130,14 @@ Every other load and load current agrees as closely (build/sketch/table.txt). Th
 Verilog-A model
 ---------------
 
-model/kindly_load.va has one node for each node of the sketch that sets the loop: both folding nodes, the PMOS cascode gate net, the M4 diode node and its cascode gate net, vo1 with the RD-CD and RL-CL branches, the M5 source, the M6 gate, vo2 and vout. Each stage is a transconductance, an output conductance and a node capacitance. The pair and M4 carry their transcapacitance, Cc_miller, Cc_q and the gate-drain capacitances of Mp and Mn are couplings, and the input offset, the trim code and the two enables act on the input pair and the output stage. The output current is limited smoothly to the sourced and sunk limits, and the pair to its tail current. It is continuous-time only.
+model/kindly_load.va has one node for each node of the sketch that sets the loop: both folding nodes, the PMOS cascode gate net, the M4 diode node and its cascode gate net, vo1 with the RD-CD and RL-CL branches, the M5 source, the M6 gate, vo2 and vout. Each stage is a transconductance, an output conductance and a node capacitance. The pair and M4 carry their transcapacitance, Cc_miller, Cc_q and the gate-drain capacitances of Mp and Mn are couplings, and the input offset, the trim code and the two enables act on the input pair and the output stage. The output current is limited smoothly to the sourced and sunk limits, and the pair to its tail current. The output limit is centred on the load current of the fit (i_load), so its slope there is exactly the fitted gm3 and gmf. It is continuous-time only.
 
-The parameters come from the model bench (benches/model.py), which runs at each corner on the extracted core:
+The parameters come from the model bench (benches/model.py), which runs at each corner and load current on the extracted core. A DC source draws the run's load current from vout in every one of its runs:
 
 - One operating point of the closed follower at vref = 1.0 V gives vout, the systematic offset and the tail current (a 0 V source in the pair's sources).
 - Fourteen AC runs force the model's nodes. Each node is tied through 1 F to a source, all at AC ground but one, so each run gives one column of the nodal admittance matrix over the model's nodes, with every stage loaded by the real next one. The loop stays closed at DC through a 1 GH inductor from vout to vsense.
-- Two more operating points hold vout 0.2 V below and above vref and give the output current limits.
-- kindly_load/model_fit.py reads the conductances at 10 Hz and the capacitances at 1 MHz. Couplings that the model leaves out count as capacitance to ground. Its tests stamp the model's own equations with known values and get them back within 2%.
+- Two more operating points hold vout 0.2 V below and above vref and give the output current limits, the switch's current plus the load current.
+- kindly_load/model_fit.py reads the conductances at 10 Hz and the capacitances at 1 MHz. Devices added on a model node are taken up by that node's conductance and capacitance to ground, by the transconductances into m6, vo2 and vout, and by the couplings that the model carries. Couplings that the model leaves out count as capacitance to ground, and reverse transconductances (from vout into vo1 or vo2, for example) are dropped. Its tests stamp the model's own equations with known values and get them back within 2%.
 
 The first fit had only the stages and the compensation capacitors. It agreed on the unity-gain frequency at 500 pF within 5% but put the 10 pF gain margin 2 to 4 dB low, and with the cascode gate nets added it came out 3.3 to 4.0 dB high, with the -180 deg crossing at 17 MHz against 10.6 MHz. The fit at 10 MHz showed why: the pair's transconductance lags by 24 deg and M4's by 19 deg there, as a transcapacitance would (the magnitude rises by the matching 9%). With cm_pair and cm4 in the model the figures at each corner, on the circuit with Cc_miller at 26 pF (below) and before the trim and power-down were added, are (model bench, run by ``make sweep``, which calls ``signoff sim signoff/kindly_load.toml model --corner NAME``). The CI run of the merged circuit gives 2.5 to 4.2% on the unity-gain frequency and 0.46 to 0.51 dB on the 10 pF gain margin.
 
@@ -161,10 +161,99 @@ The first fit had only the stages and the compensation capacitors. It agreed on 
      - 73.7 / 74.6 deg
      - 16.2 / 15.8 dB
 
+Load current
+~~~~~~~~~~~~
+
+The buffer must hold its loop from 1 mA sunk to 1 mA sourced. The model bench takes the load current from the row's iload (positive when sourced, none where the row sets none), so the operating point, the admittances and the limits are those of the loaded buffer. With no load current the card gains i_load = 0 and the three model rows print the same figures as before, to the last digit.
+
+The project row model_phase_margin_10n_source allows 5 deg between the model's and the extracted core's phase margins at 10 nF with 1 mA sourced, with the model fitted there. The transistors' figure comes from a loop run of the extracted core in the same bench, through the same Tian code as the loop bench (kindly_load/loopgain.py). Where a loop has several 0 dB crossings the bench prints the reason in place of the figure and of the difference, and the row then has no value. The bench prints the 10 nF margins at every load current.
+
+Figures from ``signoff sim signoff/kindly_load.toml model --corner CORNER``, and with ``--at iload=1e-3`` for 1 mA sourced, at commit 89ae994:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load current
+     - UGF error at 500 pF
+     - GM at 10 pF, model / extracted
+     - PM at 10 nF, model / extracted
+   * - typical
+     - none
+     - 3.4%
+     - 15.7 / 15.3 dB
+     - 50.2 / 50.7 deg (0.4)
+   * - typical
+     - 1 mA sourced
+     - no figure, three 0 dB crossings in both
+     - no figure, three 0 dB crossings in both
+     - 17.2 / 25.6 deg (8.4)
+   * - slow_cold
+     - none
+     - 2.5%
+     - 15.3 / 14.8 dB
+     - 53.7 / 53.9 deg (0.2)
+   * - slow_cold
+     - 1 mA sourced
+     - no figure, three 0 dB crossings in both
+     - no figure, three 0 dB crossings in both
+     - 13.1 / 25.5 deg (12.4)
+
+The same bench in ``make sweep`` gives 8.6 deg at slow_hot and 4.7 deg at fast_hot with 1 mA sourced, and 2.4 deg or less with 100 uA either way, 1 mA sunk or none at every corner. The row is missed at three corners and stands in signoff/pending. We did not tune the model to it.
+
+- Cause: with 1 mA sourced the loop at 10 nF crosses 0 dB near 440 kHz on the flank of a resonance, where the extracted core's phase turns by more than 50 deg between 300 and 600 kHz. Between 300 and 600 kHz the model's gain is within 0.8 dB and its phase within 8 deg of the transistors', and on that slope this is worth 8 to 12 deg of margin.
+- A scratch script that solves the loop on the stage runs' admittance matrix found where the model parts. The measured matrix gives 25.5 deg at typical (transistors 25.6) and the fitted model's own entries 17.4 deg. Putting back only the measured couplings from vo1, vo2 and vout into the PMOS cascode gate net vbp_cas gives 24.5 deg. At slow_cold the three figures are 26.1, 14.9 and 23.8 deg against the transistors' 25.5. The model carries only a capacitance from vo1 to vbp_cas. vbp_cas sits on a diode of about 2 uS and drives both cascodes at about 170 uS each, so the 30 fF or so that couple vout into it reach vo1 near 450 kHz. With no load current the same entries move the 10 nF margin by 0.4 deg.
+- Fix, not made: carry those couplings as admittances into vbp_cas in the model. It would move the figures of the three rows with no load current, so it is left for a change of its own.
+
 Dense load sweep
 ~~~~~~~~~~~~~~~~
 
-``make sweep`` (tools/model_sweep.py) fits the model at each corner, runs it at 60 loads from 0 to 100 nF and sets the extracted core's six loop runs beside it (build/sweep/margins.csv, doc/loop_margins.png). The model follows the six points within 4 deg and 2 dB up to 10 nF. At 100 nF it reads up to 6 deg high (slow_cold 54 against 48.5 deg), so it is not the judge of the heavy-load margin.
+``make sweep`` (tools/model_sweep.py) fits the model at each corner with 1 mA and 100 uA sunk, none, and 100 uA and 1 mA sourced. It runs each fit at 60 loads from 0 to 100 nF and sets the extracted core's six loop runs at the same load current beside it (build/sweep/margins.csv, which has a load-current column, and doc/loop_margins.png, one pair of panels for each current). A load with no figure is a gap in the plot and is counted in the summary, and a fit or run that fails makes the sweep exit non-zero.
+
+The run at commit 89ae994 (``make sweep``, 7 minutes on two ngspice processes) ended with no failure. Its worst phase margins, model over 60 loads and extracted core over six:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1 mA sunk
+     - 51.7 / 56.4 deg
+     - 52.3 / 54.5 deg
+     - 37.8 / 40.8 deg
+     - 52.1 / 59.3 deg
+   * - 100 uA sunk
+     - 50.1 / 51.3 deg
+     - 51.8 / 53.8 deg
+     - 49.4 / 51.0 deg
+     - 49.5 / 50.9 deg
+   * - none
+     - 47.4 / 50.7 deg
+     - 48.0 / 48.2 deg
+     - 46.6 / 48.7 deg
+     - 47.1 / 49.9 deg
+   * - 100 uA sourced
+     - 25.9 / 26.9 deg
+     - 5.6 / 18.4 deg
+     - 24.6 / 26.2 deg
+     - 35.0 / 36.5 deg
+   * - 1 mA sourced
+     - -18.6 / 9.1 deg
+     - -17.5 / 10.2 deg
+     - -16.4 / 9.1 deg
+     - -18.6 / 8.1 deg
+
+With 100 uA sourced the model has no figure at 8, 22, 4 and 1 of its 60 loads (in corner order) and the extracted core at 0, 3, 0 and 0 of six. With 1 mA sourced the counts are 29, 33, 23 and 27, and 3, 4, 1 and 3.
+
+At the six loads the model is within 2.3 deg and 3.2 dB of the extracted core, except in two places. With 100 uA sourced it reads 3.0 to 8.5 deg low at 1 nF, and with 1 mA sourced 4.7 to 12.7 deg low at 10 nF (the row above). At 100 nF it is within 1 deg at every load current.
+
+The sweep shows two faults of the circuit itself.
+
+- With 1 mA sourced the model has no phase margin between about 1.5 and 2.8 nF at every corner (-16 to -19 deg), between the six loads. Loop runs of the extracted core there give three 0 dB crossings at 1.9 and 2.3 nF and -2.0 deg at 2.8 nF at typical, and three crossings at all three loads at slow_cold (``signoff sim signoff/kindly_load.toml loop --corner typical,slow_cold --at cload=1.9e-9,2.3e-9,2.8e-9 --at iload=1e-3``).
+- With 1 mA sunk at slow_hot the extracted core has 40.8 deg at 100 nF.
 
 The sweep found a dip that the six loads missed. With Cc_miller at 20 pF the model's phase margin fell to 43.1 to 44.4 deg between 2.3 and 3.4 nF, where the crossing hands over from Cc_miller to the RD-CD branch. Loop runs on the extracted core at those loads confirmed it (``signoff sim signoff/kindly_load.toml loop --corner NAME --at cload=2.3e-9,3.4e-9,5e-9 --at iload=0``):
 

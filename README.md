@@ -132,7 +132,7 @@ The main configuration simulates this extracted netlist (capacitance only) for e
 | `make cosim` | compiles the control logic for ngspice's d_cosim (Icarus) into build/cosim |
 | `make test` | what CI runs: the pytest tests, `signoff run signoff/kindly_load_drawn.toml`, `signoff run signoff/kindly_load.toml` whole, and the schematic rows |
 | `make logic`, `make flow` | the logic's bench and reset test, and its OpenROAD flow, on their own |
-| `make sweep` | the model at 60 loads from 0 to 100 nF at each corner beside the extracted core's six (build/sweep/margins.csv, doc/loop_margins.png), outside CI |
+| `make sweep` | the model, fitted at 1 mA and 100 uA sunk, none, and 100 uA and 1 mA sourced, at 60 loads from 0 to 100 nF at each corner beside the extracted core's six at the same currents (build/sweep/margins.csv, doc/loop_margins.png), outside CI |
 | `make plots` | the datasheet's step and loop-gain curves in doc/, from the run folders of the last `make test` |
 | `make sketch` | the nodal small-signal sketch from schematic operating points (build/sketch/table.txt) |
 | `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI (build/crossings/table.rst) |
