@@ -2,6 +2,7 @@ import argparse
 import csv
 import math
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -43,6 +44,7 @@ def current_label(iload):
 def signoff_sim(bench, corner, out, *options):
     """Run one bench through signoff sim, its output in a log beside out. Rows left with no figure are expected."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out), "-j", "2", *options]
+    shutil.rmtree(out, ignore_errors=True)
     out.parent.mkdir(parents=True, exist_ok=True)
     with open(out.parent / f"{out.name}.log", "w") as log:
         subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT, timeout=TIMEOUT)
@@ -92,7 +94,7 @@ def model_rows(name, corner, iload, jobs, failures):
             return row(name, iload, "model", cload, model_point(folder, card, corner["vdd"], cload, iload))
         except RunError as error:
             failures.append(f"{name}, {current_label(iload)}, model at {cload:.3g} F: {error}")
-            return row(name, iload, "model", cload, failure="no run files")
+            return row(name, iload, "model", cload, failure=error.fault)
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         return list(pool.map(point, enumerate(LOADS)))
@@ -108,7 +110,7 @@ def extracted_rows(name, failures):
             rows.append(row(name, iload, "extracted", cload, loop_figures(folder)))
         except RunError as error:
             failures.append(f"{name}, {current_label(iload)}, extracted at {cload:.3g} F: {error}")
-            rows.append(row(name, iload, "extracted", cload, failure="no run files"))
+            rows.append(row(name, iload, "extracted", cload, failure=error.fault))
     expected = len(TRANSISTOR_LOADS) * len(LOAD_CURRENTS)
     if len(rows) != expected:
         failures.append(f"{name}: {len(rows)} loop runs of the extracted core, expected {expected}")
