@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 BIAS_CYCLES ?= 40
 
-.PHONY: all venv unit sim layout model cosim signoff drawn schematic-rows logic flow test crossings sketch sweep plots clean
+.PHONY: all venv unit sim layout model cosim signoff drawn schematic-rows logic flow test crossings sketch sweep load-sweep plots clean
 
 all: test
 
@@ -22,7 +22,7 @@ unit: venv
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the follower from power-up at the typical corner, at every load
-sim: venv
+sim: venv layout
 	signoff sim $(CONFIG) follow --corner typical
 
 # The core's GDS, drawn by a klayout.db script
@@ -65,7 +65,7 @@ flow: venv
 test: unit drawn signoff schematic-rows
 
 # Each block bench once at the crossing corners, outside CI
-crossings: venv cosim
+crossings: venv layout model cosim
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 # The nodal small-signal sketch's margins at each corner, from transistor operating points
@@ -76,8 +76,16 @@ sketch: venv
 sweep: venv model layout
 	$(PYTHON) tools/model_sweep.py --jobs 2
 
-plots: venv
+# The curves come from the run folders of the last make signoff, which is run first when there are none
+# Follower margins over DC load current at every load and corner, outside CI
+load-sweep: venv layout
+	$(PYTHON) tools/load_sweep.py --jobs $(JOBS)
+
+plots: venv layout build/signoff/kindly_load/spec/values.csv
 	$(PYTHON) doc/plots.py
+
+build/signoff/kindly_load/spec/values.csv:
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

@@ -24,8 +24,9 @@ REQUIRED_NETS = frozenset({
     "fold_out", "fold_mirror", "vo1", "vo2", "vout",
     "xin_tail",                        # input pair tail
     "xin_md", "xin_m4a", "xin_m4b",    # M4 mirror
-    "xmir_m6",                         # M6 mirror
-    "xmir_s5",                         # M5 source
+    "xmir_drive",                      # Mq drain, M7 mirror
+    "xmir_vq",                         # Mq source, vq follower
+    "xmir_fold",                       # vq follower's folding node
 })
 SIGNAL_NETS = REQUIRED_NETS | TWIN_NETS
 

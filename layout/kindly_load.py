@@ -33,7 +33,7 @@ PLACEMENT = {
     ],
     "input_stage": [
         ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
-        ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g: dABCDEFGd", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
+        ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g XM0h XM0i: dABCDEFGHId", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
     # The trim row sits right under the input stage, with the sign switches at its spine end, so
     # that the folding-node tracks and spines stay short. The follower sourcing 100 uA at slow_cold

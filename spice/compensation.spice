@@ -1,7 +1,7 @@
 .subckt compensation vss vout fold_out vo2 fold_mirror vo1
 
 * MILLER AND Q CAPACITORS
-XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=114 l=114   $ 26 pF, gm1 / Cc_miller sets the light-load crossing near 0.5 MHz; 20 pF left a 44 deg dip near 3 nF; bottom plate on vout
+XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=128 l=128   $ 32.8 pF, gm1 / Cc_miller sets the light-load crossing near 0.5 MHz and keeps it there with the nine-unit tail; bottom plate on vout
 XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF, with the M4 mirror near 7 MHz it damps the light-load pair
 
 * HEAVY-LOAD DAMPING

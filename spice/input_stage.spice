@@ -1,13 +1,15 @@
 .subckt input_stage vdd vss vinp vinn vbn vbn_cas vbp vbp_cas fold_out fold_mirror vo1
 
 * TAIL
-XM0a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ seven sink units, 7 Iu, for gm1 RD at the 100 nF crossing; a wider device falls in another width bin
+XM0a tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ nine sink units, 9 Iu: gm1 sets the size of the RD-CD tail after a 100 nF step; a wider device falls in another width bin
 XM0b tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0c tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0d tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0e tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0f tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM0g tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0h tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0i tail vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
 XM1a fold_mirror vinn tail vss sky130_fd_pr__nfet_01v8_lvt w=40 l=8 nf=2 ad=11.6 as=5.8 pd=81.16 ps=40.58   $ 320 um2 for 0.4 mV pair sigma, weak inversion for gm1

@@ -12,7 +12,7 @@ Xcas vdd vss vbcore vbn vbn_cas vbp vbp_cas cascode_bias
 
 * SIGNAL PATH
 Xin vdd vss vref vsense vbn vbn_cas vbp vbp_cas fold_out fold_mirror vo1 input_stage
-Xmir vdd vss vo1 vo2 vbn en_out mirror_stage
+Xmir vdd vss vbcore vbn vbn_cas vo1 vo2 vq_gate mirror_stage
 Xout vdd vss vo1 vo2 vout output_stage
 Xcomp vss vout fold_out_comp vo2 fold_mirror_comp vo1 compensation
 
@@ -20,6 +20,6 @@ Xcomp vss vout fold_out_comp vo2 fold_mirror_comp vo1 compensation
 Xtrim vdd vss vbn fold_out fold_mirror trim0 trim1 trim2 trim3 trim4 trim5 trim_dac
 
 * POWER-DOWN
-Xpd vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout power_down
+Xpd vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout vq_gate power_down
 
 .ends kindly_load_core

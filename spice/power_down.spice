@@ -1,4 +1,4 @@
-.subckt power_down vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout
+.subckt power_down vdd vss en_bias en_bias_b en_out vbcore vbn vbp vo1 vo2 vout vq_gate
 
 * ENABLE INVERTERS
 XMbias_inv_p en_bias_b en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ drives two switch gates, l=0.5 for leakage
@@ -13,8 +13,9 @@ XMoff_vbp vbp en_bias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 
 XMoff_vbn vbn en_bias_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ every sink unit off
 
 * OUTPUT STAGE SWITCHES
-XMoff_vo2 vo2 en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mp off against M7's 1.25 uA while the bias runs; a plain pfet leaks less into vo2
-XMoff_vo1 vo1 en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mn and M5 off, vo1 within about 10 mV of vss against M3b while the bias runs
+XMoff_vo2 vo2 en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mp off; a plain pfet leaks less into vo2
+XMoff_vq vq_gate en_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Ms off, so vq falls and Mq carries nothing
+XMoff_vo1 vo1 en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ Mn off, vo1 within about 10 mV of vss against M3b while the bias runs
 
 * RELEASED OUTPUT
 XMoff_vout vout en_out_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 4.1 to 4.6 kOhm at the three corners, discharges 100 nF in about 2 ms

@@ -6,12 +6,17 @@ from pathlib import Path
 import pytest
 
 from kindly_load.headroom import (
-    HeadroomError, MIN_CURRENT, Device, Margin, margins, read_devices, read_values, signal_devices, worst,
+    TWIN_NETS, HeadroomError, MIN_CURRENT, Device, Margin, margins, read_devices, read_values, signal_devices, worst,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "headroom"
 PREFIX = "xdut.xbuf"
+
+# The cases are cut from the second circuit, whose stage 2 was the M5-M6 mirror.
+CASE_REQUIRED_NETS = frozenset({"fold_out", "fold_mirror", "vo1", "vo2", "vout", "xin_tail", "xin_md", "xin_m4a",
+                                "xin_m4b", "xmir_m6", "xmir_s5"})
+CASE_SIGNAL_NETS = CASE_REQUIRED_NETS | TWIN_NETS
 
 
 def case(name):
@@ -19,7 +24,8 @@ def case(name):
 
 
 def signal_margins(netlist, values):
-    return margins(signal_devices(read_devices(case(netlist))), read_values(case(values)), PREFIX)
+    devices = signal_devices(read_devices(case(netlist)), CASE_SIGNAL_NETS, CASE_REQUIRED_NETS)
+    return margins(devices, read_values(case(values)), PREFIX)
 
 
 # NETLISTS
@@ -27,7 +33,7 @@ def signal_margins(netlist, values):
 def test_extracted_devices_are_found_by_their_nets():
     devices = read_devices(case("extracted.spice"))
     assert len(devices) == 21
-    signal = signal_devices(devices)
+    signal = signal_devices(devices, CASE_SIGNAL_NETS, CASE_REQUIRED_NETS)
     assert len(signal) == 18
     assert {device.name for device in devices} - {device.name for device in signal} == {"x0", "x5", "x21"}
     swapped = next(device for device in devices if device.name == "x11")
@@ -42,7 +48,7 @@ def test_schematic_nets_are_flattened():
     assert devices["xin/xm1a"].gate == "vsense"
     assert devices["xmir/xm5"].source == "xmir_s5"
     assert devices["xmnb"].drain == "vbn"
-    assert [device.name for device in signal_devices(devices.values())] == [
+    assert [device.name for device in signal_devices(devices.values(), CASE_SIGNAL_NETS, CASE_REQUIRED_NETS)] == [
         name for name in devices if name != "xmnb"]
 
 
@@ -56,8 +62,8 @@ def test_probe_names_follow_the_hierarchy():
 def test_project_schematic_parses():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     devices = read_devices(text)
-    assert len(devices) == 100
-    assert len(signal_devices(devices)) == 29  # the trim's sign switches and three power-down switches
+    assert len(devices) == 106
+    assert len(signal_devices(devices)) == 35  # the trim's sign switches and three power-down switches
 
 
 # WORST DEVICE
@@ -146,7 +152,7 @@ BAD_NETLISTS = {
 def test_bad_netlist_is_refused(fault):
     damage, message = BAD_NETLISTS[fault]
     with pytest.raises(HeadroomError, match=message):
-        signal_devices(read_devices(damage(case("extracted.spice"))))
+        signal_devices(read_devices(damage(case("extracted.spice"))), CASE_SIGNAL_NETS, CASE_REQUIRED_NETS)
 
 
 def test_schematic_port_count_mismatch_is_refused():
@@ -180,7 +186,7 @@ def test_bad_values_are_refused(fault):
 
 def test_missing_value_is_refused():
     text = "\n".join(line for line in case("extracted_op.txt").splitlines() if "x7." not in line or "[vdsat]" not in line)
-    devices = signal_devices(read_devices(case("extracted.spice")))
+    devices = signal_devices(read_devices(case("extracted.spice")), CASE_SIGNAL_NETS, CASE_REQUIRED_NETS)
     with pytest.raises(HeadroomError, match=r"no vdsat for x7 \(@m\.xdut\.xbuf\.x7\."):
         margins(devices, read_values(text), PREFIX)
 

@@ -16,9 +16,9 @@ from kindly_load.sketch import Sketch, figures  # noqa: E402
 LIMITS = ROOT / "signoff" / "kindly_load.limits.toml"
 SPICE = ROOT / "spice"
 OUT = ROOT / "build" / "sketch"
-CORNERS = ("typical", "slow_cold", "fast_hot")
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
 LOADS = (0.0, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
-LOAD_CURRENTS = (0.0, 1e-4, -1e-4)  # A drawn from vout, so negative is sunk
+LOAD_CURRENTS = (-1e-3, -1e-4, 0.0, 1e-4, 1e-3)  # A drawn from vout, so negative is sunk
 VREF = 1.0
 MAX_OFFSET = 5e-3  # V, as in the loop bench
 TIMEOUT = 120  # s for one .op
@@ -30,7 +30,7 @@ VALUE_LINE = re.compile(r"(\w+) = (\S+)")
 # DEVICES
 # Blocks are found by cell in kindly_load_core and devices by name in their own cell.
 TRANSISTORS = {
-    "input_stage": ["XM0a", "XM0b", "XM0c", "XM0d", "XM0e", "XM0f", "XM0g", "XM1a", "XM1b", "XM2a", "XM2b",
+    "input_stage": ["XM0a", "XM0b", "XM0c", "XM0d", "XM0e", "XM0f", "XM0g", "XM0h", "XM0i", "XM1a", "XM1b", "XM2a", "XM2b",
                     "XM3a", "XM3b", "XM4ca", "XM4cb", "XM4a", "XM4b"],
     "mirror_stage": ["XM5", "XM6a", "XM6b", "XM7", "XMc"],
     "output_stage": ["XMp", "XMn"],
@@ -261,7 +261,7 @@ def degenerated_diode(device, rs):
 
 def sketch_parameters(values):
     m = {name: Device(values, name) for names in TRANSISTORS.values() for name in names}
-    tail = [m[f"XM0{letter}"] for letter in "abcdefg"]
+    tail = [m[f"XM0{letter}"] for letter in "abcdefghi"]
 
     def near(name):
         return values[f"{name.lower()}_c0"]
