@@ -48,14 +48,14 @@ PLACEMENT = {
          "dABCDEFGHIJKLMNOPQd"],
     ],
     "mirror_stage": [
-        ["XM6a XM6b: dBABd", "XMr1", "XMc", "XMr2", "XM5", "XM7", "XMr3", "XMoff_vclamp", "XRs5: 2"],
+        ["XMq XMqr: dBBABBABBABBABBABBABBABBAd", "XMd", "XMs", "XMia XMi2: dABd", "XMnd XM7: dBBABBd", "XMnr", "XMir1 XMir2: dABd", "XMcg"],
     ],
     "output_stage": [
         ["XMp", "XMn"],
     ],
     "power_down": [
-        ["XMbias_inv_p XMout_inv_p XMoff_vbcore XMoff_vbp XMoff_vo2: ABCDE",
-         "XMbias_inv_n XMout_inv_n XMoff_vbn XMoff_vo1: ABCD", "XMoff_vout"],
+        ["XMbias_inv_p XMout_nand_pa XMout_nand_pb XMout_inv_p XMoff_vbcore XMoff_vbp XMoff_vo2 XMoff_vq: ABCDEFGH",
+         "XMbias_inv_n XMout_nand_na XMout_nand_nb XMout_inv_n XMoff_vbn XMoff_vo1: ABCDEF", "XMoff_vout"],
     ],
     "compensation": [
         ["XRd: 40", "XRl: 2"],
@@ -73,7 +73,8 @@ CAPACITORS = [
     ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
     ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
     ("XCl", "square"),   # bottom plate on vss
-    ("XCs5", "square"),  # bottom plate on vss; M5's source is the top plate
+    ("XCv", "square"),   # bottom plate on vss
+    ("XCs", "square"),   # bottom plate on vdd
 ]
 
 # Spine order from the left, each folding node beside its compensation twin, the trim inputs

@@ -2,11 +2,11 @@
 
 * MILLER AND Q CAPACITORS
 XCm fold_out vout sky130_fd_pr__cap_mim_m3_1 w=128 l=128   $ 32.8 pF, gm1 / Cc_miller sets the light-load crossing near 0.5 MHz and keeps it there with the nine-unit tail; bottom plate on vout
-XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=38 l=38   $ 2.9 pF, with the M4 mirror near 7 MHz it damps the light-load pair
+XCq vo2 fold_mirror sky130_fd_pr__cap_mim_m3_1 w=33 l=33   $ 2.2 pF, with the M4 mirror near 7 MHz it damps the light-load pair; its Miller load on vo1 sets the 10 nF margin
 
 * HEAVY-LOAD DAMPING
-XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=301.2   $ 280 kOhm, vo1 resistive above 1 / (RD CD)
-XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=150 l=150   $ 45 pF, doublet near 13 kHz, a third of the 100 nF crossing
+XRd vo1 nd vss sky130_fd_pr__res_high_po w=0.35 l=258   $ 240 kOhm, vo1 resistive above 1 / (RD CD); lower than before because G at idle grew to gmf + gm3
+XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=161 l=161   $ 52 pF, keeps the RD-CD doublet near 13 kHz
 
 * LIGHT-LOAD DAMPING
 XRl vo1 nl vss sky130_fd_pr__res_high_po w=0.35 l=13.33   $ 14 kOhm, damps vo1 at 30 to 60 MHz, above what Cc_q reaches through M4

@@ -62,7 +62,7 @@ def test_probe_names_follow_the_hierarchy():
 def test_project_schematic_parses():
     text = "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
     devices = read_devices(text)
-    assert len(devices) == 106
+    assert len(devices) == 110
     assert len(signal_devices(devices)) == 35  # the trim's sign switches and three power-down switches
 
 
