@@ -192,7 +192,7 @@ Before the second circuit was sized, a fresh review worked the changed plan (fas
 Review of the trim, power-down and logic
 ----------------------------------------
 
-The offset trim, the power-down switches and the control logic were sized before their plan had a fresh review, because the three parts were built in parallel. The review came afterwards. It read only the specification and a short plan of the three parts and the model, worked cases through by hand and ran no circuit simulation. Its findings are below, with what we did about each.
+The offset trim, the power-down switches and the control logic were sized before their plan had a fresh review, because the three parts were built in parallel. The review came afterwards. It read only the specification and a short plan of the three parts and the model, and computed its cases from the figures that plan states (for example the trim step as Iu/64 over gm1 at each corner, and the ladder's headroom from its device voltages). It ran no circuit simulation. Its findings are below, with what we did about each.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ The offset trim, the power-down switches and the control logic were sized before
      - Fix, or reason for none
      - Covered by
    * - P1
-     - Trim over temperature. The step is Iu/64 over gm1 and rises about 1.5 times from -40 to 85 C (0.18 to 0.28 mV across the corners). A part trimmed once at 27 C to code 8 is left about 0.4 mV off at -40 C and -0.36 mV at 85 C, so about 15% of parts miss the 0.3 mV residual at the ends (hand estimate from the corner steps).
+     - Trim over temperature. The step is Iu/64 over gm1 and rises about 1.5 times from -40 to 85 C (0.18 to 0.28 mV across the corners). A part trimmed once at 27 C to code 8 is left about 0.4 mV off at -40 C and -0.36 mV at 85 C, so about 15% of parts miss the 0.3 mV residual at the ends (estimate from the corner steps, no run).
      - serious
      - Open. The trim search trims at each corner, which hides it. A step that tracks the offset's own temperature behaviour needs a reworked reference for the ladder. Listed in signoff/pending (trim_temperature).
      - trim rows (step at each corner, CI run); no run of a fixed code over temperature yet
