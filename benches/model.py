@@ -1,4 +1,4 @@
-"""The Verilog-A model against the extracted transistors, fitted from stage runs at this corner and load current."""
+"""The Verilog-A model against the transistors, fitted from stage runs at this corner and load current."""
 
 import os
 import re
@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 
 from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
-from kindly_load.model_deck import (BUFFER_LINE, MODEL_LINE, DeckError, compared, load_current, loop_deck,  # noqa: E402
-                                     model_preamble)
+from kindly_load.model_deck import (BUFFER_LINE, MODEL_LINE, DeckError, compared, flat_core, load_current,  # noqa: E402
+                                     loop_deck, model_preamble)
 from kindly_load.model_fit import NODES, FitError, admittance, fit, model_card  # noqa: E402
 
 OSDI = ROOT / "build" / "model" / "kindly_load.osdi"
@@ -25,8 +25,8 @@ LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current
 
 # Circuit nets of the model's nodes in the extracted core
 NETS = {"vref": "vref", "vsense": "vsense", "fold_out": "fold_out", "fold_mirror": "fold_mirror",
-        "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl", "s5": "xmir_s5",
-        "m6": "xmir_m6", "vo2": "vo2", "vout": "vout"}
+        "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl", "drive": "xmir_drive",
+        "vq": "xmir_vq", "vq_gate": "vq_gate", "vo2": "vo2", "vout": "vout"}
 
 # Core ports in the runs: powered, untrimmed, both folding-node pairs joined
 PORTS = {"vdd": "vdd", "vss": "0", "vref": "vref", "vout": "vout", "vsense": "vsense",
@@ -50,12 +50,16 @@ def core_ports(netlist):
 
 def probed_netlist(netlist):
     """The core with its model nodes brought out as ports, and the input pair's tail current through a 0 V source."""
+    try:
+        netlist = flat_core(netlist, CELL)
+    except DeckError as error:
+        fail(str(error))
     ports = core_ports(netlist)
     extra = [net for net in NETS.values() if net not in ports]
     body = netlist
     for net in extra:
         if not re.search(rf"\s{re.escape(net)}(\s|$)", body, re.MULTILINE):
-            fail(f"net {net} is not in the cell netlist; the model bench needs the extracted core")
+            fail(f"net {net} is not in the cell netlist")
 
     # The pair's sources move to their own net, so that Vtail measures the tail current.
     pair = 0

@@ -2,6 +2,8 @@ import math
 import re
 from pathlib import Path
 
+from kindly_load.netlist import NetlistError, read_subcircuits
+
 ROOT = Path(__file__).resolve().parent.parent
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 BUFFER_LINE = "xdut vdd 0 ref vout vsense kindly_load"
@@ -39,6 +41,58 @@ def loop_deck(preamble, device, cload, iload=0.0):
     body = body.replace(BUFFER_LINE, device)
     body = LOAD_PARAMETER.sub(f".param iload={iload:.6g}", body)
     return f"* kindly_load loop gain, {device.split()[-1]}\n{preamble}\n.param cload={cload:.6g}\n{body}\n"
+
+
+# CELL NETLIST
+
+def _nodes_and_model(tokens):
+    count = {"r": 2, "c": 2, "d": 2, "m": 4}.get(tokens[0][0])
+    positional = [token for token in tokens[1:] if "=" not in token]
+    if count is None:
+        return positional[:-1], positional[-1] if positional else ""
+    return positional[:count], positional[count] if len(positional) > count else ""
+
+
+def flat_core(netlist, cell):
+    """The netlist with cell's blocks expanded in place, net n of instance xmir named xmir_n as in the extraction.
+
+    An extracted cell is flat already and comes back unchanged.
+    """
+    try:
+        subcircuits = read_subcircuits(netlist, lower=True)
+    except NetlistError as error:
+        raise DeckError(str(error)) from None
+    if cell not in subcircuits:
+        raise DeckError(f"no .subckt {cell} in the cell netlist")
+    ports, elements = subcircuits[cell]
+    if not any(tokens[0][0] == "x" and _nodes_and_model(tokens)[1] in subcircuits for _, tokens in elements):
+        return netlist
+
+    lines = []
+
+    def expand(name, path, nets, stack):
+        for _, tokens in subcircuits[name][1]:
+            nodes, model = _nodes_and_model(tokens)
+            mapped = [nets.get(net, net if net == "0" or not path else f"{'_'.join(path)}_{net}") for net in nodes]
+            if tokens[0][0] == "x" and model in subcircuits:
+                if model in stack:
+                    raise DeckError(f"{model} is instantiated inside itself")
+                child_ports = subcircuits[model][0]
+                if len(mapped) != len(child_ports):
+                    raise DeckError(f"{tokens[0]} has {len(mapped)} nodes, {model} has {len(child_ports)} ports")
+                expand(model, path + [tokens[0]], dict(zip(child_ports, mapped)), stack + [model])
+            else:
+                # The element keeps its kind letter, so a resistor in xcomp stays an R element.
+                element = tokens[0][0] + "_".join(path + [tokens[0]]) if path else tokens[0]
+                lines.append(" ".join([element] + mapped + tokens[1 + len(nodes):]))
+
+    expand(cell, [], {}, [cell])
+    flat = "\n".join([f".subckt {cell} {' '.join(ports)}"] + lines + [f".ends {cell}"])
+    start = netlist.lower().index(f".subckt {cell}")
+    end = re.compile(rf"^\.ends(\s+{cell})?\s*$", re.MULTILINE | re.IGNORECASE).search(netlist, start)
+    if not end:
+        raise DeckError(f"no .ends for {cell}")
+    return netlist[:start] + flat + netlist[end.end():]
 
 
 def model_preamble(osdi, card):

@@ -5,23 +5,29 @@ import numpy as np
 
 # Model nodes, each forced in turn by an AC source through a large capacitor while the others are
 # held at AC ground, so that one run gives one column of the nodal admittance matrix.
-NODES = ("vref", "vsense", "fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "nd", "nl", "s5", "m6",
-         "vo2", "vout")
+NODES = ("vref", "vsense", "fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "nd", "nl", "drive", "vq",
+         "vq_gate", "vo2", "vout")
 
-# Capacitances between model nodes that the model carries, by parameter name
+# Capacitances between model nodes that the model carries, by parameter name. A pair that is
+# the gate and drain of a transconductance is written gate first.
 COUPLINGS = {("vout", "fold_out"): "cc_miller", ("vo2", "fold_mirror"): "cc_q",
              ("vo1", "vout"): "c_vo1_out", ("vo2", "vout"): "c_vo2_out",
              ("fold_out", "vbp_cas"): "c_gs_out", ("vo1", "vbp_cas"): "c_gd_out",
              ("fold_mirror", "vbp_cas"): "c_gs_mirror", ("md", "vbp_cas"): "c_gd_mirror",
-             ("vo1", "vbn_cas"): "c_vbn_vo1", ("md", "vbn_cas"): "c_vbn_md"}
+             ("vo1", "vbn_cas"): "c_vbn_vo1", ("md", "vbn_cas"): "c_vbn_md",
+             ("vo1", "vq"): "c_gs_q", ("vo1", "drive"): "c_gd_q", ("drive", "vo2"): "c_gd7"}
+
+# Transcapacitances of the large devices by (drain, gate), the lag of each drain current behind its gate
+TRANSCAPACITANCES = {("vout", "vo2"): "cm3", ("vout", "vo1"): "cmf", ("drive", "vo1"): "cmq", ("vo2", "drive"): "cm7"}
 
 CONDUCTANCE_HZ = 10.0  # G from the real part here
 CAPACITANCE_HZ = 1e6  # C from the imaginary part here
 MIN_POINTS = 5
 
 # Parameters that must come out positive for the model to mean anything
-POSITIVE = ("gm_pair", "gmc_out", "gmc_mirror", "g_vbp_cas", "g_vbn_cas", "g_md", "gm4", "rd", "rl", "gm5", "gm5_source", "g_s5",
-            "g_m6", "gm6", "g_vo2", "gm3", "gmf", "g_out", "cc_miller", "cc_q", "cd", "cl")
+POSITIVE = ("gm_pair", "gmc_out", "gmc_mirror", "g_vbp_cas", "g_vbn_cas", "g_md", "gm4", "rd", "rl", "gmq", "gmq_source",
+            "g_drive", "gm7", "g_vo2", "gms", "gm_fold", "g_vq", "g_vq_gate", "c_vq", "gm3", "gmf", "g_out", "cc_miller",
+            "cc_q", "cd", "cl")
 
 
 class FitError(ValueError):
@@ -114,6 +120,9 @@ def fit(frequency, matrix, nodes=NODES):
         return float(-C[index[row], index[column]])
 
     def coupling(a, b):
+        # The gate row holds the plain gate-drain capacitance, as the drain row adds the transcapacitance.
+        if (b, a) in TRANSCAPACITANCES:
+            return float(-C[index[a], index[b]])
         return float(-(C[index[a], index[b]] + C[index[b], index[a]]) / 2)
 
     p = {}
@@ -146,12 +155,21 @@ def fit(frequency, matrix, nodes=NODES):
     p["g_vo1"] = g("vo1", "vo1") - p["gdsc_out"] - 1.0 / p["rd"] - 1.0 / p["rl"]
 
     # STAGE 2
-    p["gm5"] = g("m6", "vo1")
-    p["gm5_source"] = -g("m6", "s5")
-    p["g_s5"] = g("s5", "s5") - p["gm5_source"]
-    p["g_m6"] = g("m6", "m6")
-    p["gm6"] = g("vo2", "m6")
+    p["gdsq"] = max(-g("vq", "drive"), 0.0)
+    p["gmq"] = g("drive", "vo1")
+    p["gmq_source"] = -g("drive", "vq") - p["gdsq"]
+    p["g_drive"] = g("drive", "drive") - p["gdsq"]
+    p["gm7"] = g("vo2", "drive")
     p["g_vo2"] = g("vo2", "vo2")
+
+    # VQ FOLLOWER
+    p["g_vq"] = g("vq", "vq") - p["gmq_source"] - p["gdsq"]
+    p["gms"] = g("vq", "vq_gate")
+    p["gm_fold"] = -g("vq_gate", "vq")
+    p["g_vq_gate"] = g("vq_gate", "vq_gate")
+    # Ms gives the vq_gate to vq coupling, and the rest of the reverse term is the fold node's lag.
+    p["c_gd_s"] = -float(C[index["vq"], index["vq_gate"]])
+    p["cm_fold"] = float(C[index["vq_gate"], index["vq"]]) + p["c_gd_s"]
 
     # OUTPUT STAGE
     p["gm3"] = g("vout", "vo2")
@@ -162,17 +180,19 @@ def fit(frequency, matrix, nodes=NODES):
     couplings = COUPLINGS
     for (a, b), name in couplings.items():
         p[name] = coupling(a, b)
+    for (drain, gate), name in TRANSCAPACITANCES.items():
+        p[name] = float(C[index[gate], index[drain]] - C[index[drain], index[gate]])
 
     # NODE CAPACITANCES
     # Couplings the model leaves out count as capacitance to ground.
     modelled = {node: 0.0 for node in nodes}
-    for (a, b), name in couplings.items():
+    for (a, b), name in list(couplings.items()) + [(("vq", "vq_gate"), "c_gd_s")]:
         modelled[a] += p[name]
         modelled[b] += p[name]
     ground = {node: float(C[index[node], index[node]]) - modelled[node] for node in nodes}
     p["cd"] = ground["nd"]
     p["cl"] = ground["nl"]
-    for node in ("fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "s5", "m6", "vo2"):
+    for node in ("fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "drive", "vq", "vq_gate", "vo2"):
         p[f"c_{node}"] = ground[node]
     p["c_out"] = ground["vout"]
 
@@ -180,7 +200,7 @@ def fit(frequency, matrix, nodes=NODES):
         if not p[name] > 0:
             raise FitError(f"{name} = {p[name]:.4g} from the stage runs, expected a positive value")
     for name, value in p.items():
-        if name not in POSITIVE:
+        if name not in POSITIVE and name not in TRANSCAPACITANCES.values():
             # Small negative leftovers of a subtraction are rounding; keep the model's ranges.
             p[name] = max(value, 0.0)
     p["g_vo1"] = max(p["g_vo1"], 1e-12)

@@ -6,7 +6,7 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     electrical vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5;
 
     // Internal nodes hold the small-signal voltage of the matching circuit node about its operating point.
-    electrical fold_out, fold_mirror, vbp_cas, md, vbn_cas, vo1, nd, nl, s5, m6, vo2;
+    electrical fold_out, fold_mirror, vbp_cas, md, vbn_cas, vo1, nd, nl, drive, vq, vq_gate, vo2;
 
     // INPUT PAIR
     parameter real gm_pair = 20e-6 from (0:inf);        // current into each folding node per volt of vref - vsense
@@ -52,15 +52,27 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real g_nl = 0.0 from [0:inf);
 
     // STAGE 2
-    parameter real gm5 = 20e-6 from [0:inf);            // M5 gate, current drawn from m6
-    parameter real gm5_source = 20e-6 from [0:inf);     // M5 source, current pushed into m6
-    parameter real g_s5 = 20e-6 from (0:inf);           // Rs5 and M5 at its source
-    parameter real c_s5 = 1e-12 from [0:inf);
-    parameter real g_m6 = 20e-6 from (0:inf);           // M6a diode
-    parameter real c_m6 = 0.1e-12 from [0:inf);
-    parameter real gm6 = 40e-6 from [0:inf);            // M6b, current pushed into vo2
-    parameter real g_vo2 = 20e-6 from (0:inf);          // M7 and the soft clamp
+    parameter real gmq = 100e-6 from [0:inf);           // Mq gate, current into drive per volt of fall of vo1
+    parameter real gmq_source = 120e-6 from [0:inf);    // Mq source, current into drive per volt of vq
+    parameter real gdsq = 0.0 from [0:inf);
+    parameter real g_drive = 100e-6 from (0:inf);       // Mnd diode
+    parameter real c_drive = 0.1e-12 from [0:inf);
+    parameter real gm7 = 200e-6 from [0:inf);           // M7, current drawn from vo2
+    parameter real g_vo2 = 200e-6 from (0:inf);         // Md diode
     parameter real c_vo2 = 0.1e-12 from [0:inf);
+    parameter real c_gs_q = 0.0 from [0:inf);
+    parameter real c_gd_q = 0.0 from [0:inf);
+    parameter real c_gd7 = 0.0 from [0:inf);
+
+    // VQ FOLLOWER
+    parameter real g_vq = 1e-3 from (0:inf);            // Mqr and Ms at vq, vq_gate held
+    parameter real c_vq = 4e-12 from [0:inf);           // Cv
+    parameter real gms = 1e-3 from [0:inf);             // Ms, current drawn from vq per volt of vq_gate
+    parameter real gm_fold = 100e-6 from [0:inf);       // Mqr through Mcg, current into vq_gate per volt of vq
+    parameter real cm_fold = 0.0 from [0:inf);          // lag of the fold node
+    parameter real g_vq_gate = 1e-7 from (0:inf);       // Mi2 and Mcg
+    parameter real c_vq_gate = 0.5e-12 from [0:inf);    // Cs
+    parameter real c_gd_s = 0.0 from [0:inf);
 
     // OUTPUT STAGE
     parameter real gm3 = 300e-6 from [0:inf);           // Mp
@@ -78,6 +90,13 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real cc_q = 2.9e-12 from [0:inf);         // vo2 to fold_mirror
     parameter real c_vo1_out = 0.0 from [0:inf);        // Mn gate to drain
     parameter real c_vo2_out = 0.0 from [0:inf);        // Mp gate to drain
+
+    // TRANSCAPACITANCES
+    // Each drain current lags its gate by cm / gm. The fit can return either sign.
+    parameter real cm3 = 0.0;                           // Mp
+    parameter real cmf = 0.0;                           // Mn
+    parameter real cmq = 0.0;                           // Mq
+    parameter real cm7 = 0.0;                           // M7
 
     real logic_high, bias_on, output_on, code, vd, i_pair, i_drive;
 
@@ -141,17 +160,27 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
         I(nl, vss) <+ g_nl * V(nl, vss) + cl * ddt(V(nl, vss));
 
         // STAGE 2
-        I(m6, s5) <+ bias_on * (gm5 * V(vo1, vss) - gm5_source * V(s5, vss));
-        I(s5, vss) <+ g_s5 * V(s5, vss) + c_s5 * ddt(V(s5, vss));
-        I(m6, vss) <+ g_m6 * V(m6, vss) + c_m6 * ddt(V(m6, vss));
-        I(vo2, vss) <+ bias_on * gm6 * V(m6, vss);
+        I(vq, drive) <+ bias_on * (gmq_source * V(vq, vss) - gmq * V(vo1, vss)) + gdsq * V(vq, drive);
+        I(drive, vss) <+ g_drive * V(drive, vss) + c_drive * ddt(V(drive, vss));
+        I(drive, vss) <+ -bias_on * cmq * ddt(V(vo1, vss));
+        I(vo2, vss) <+ bias_on * (gm7 * V(drive, vss) - cm7 * ddt(V(drive, vss)));
         I(vo2, vss) <+ g_vo2 * V(vo2, vss) + c_vo2 * ddt(V(vo2, vss));
+        I(vo1, vq) <+ c_gs_q * ddt(V(vo1, vq));
+        I(vo1, drive) <+ c_gd_q * ddt(V(vo1, drive));
+        I(drive, vo2) <+ c_gd7 * ddt(V(drive, vo2));
+
+        // VQ FOLLOWER
+        I(vq, vss) <+ g_vq * V(vq, vss) + c_vq * ddt(V(vq, vss)) + bias_on * gms * V(vq_gate, vss);
+        I(vq_gate, vss) <+ bias_on * (-gm_fold * V(vq, vss) + cm_fold * ddt(V(vq, vss)));
+        I(vq_gate, vss) <+ g_vq_gate * V(vq_gate, vss) + c_vq_gate * ddt(V(vq_gate, vss));
+        I(vq, vq_gate) <+ c_gd_s * ddt(V(vq, vq_gate));
 
         // OUTPUT STAGE
         // Current drawn from vout, so a fall of vo2 or vo1 sources current into the load. The limit is
         // centred on the fit's load current, so that its slope there is exactly gm3 and gmf.
         i_drive = limit(gm3 * V(vo2, vss) + gmf * V(vo1, vss), i_source - i_load, i_sink + i_load) - i_load;
-        I(vout, vss) <+ output_on * (i_drive + g_out * (V(vout, vss) - vout_op))
+        I(vout, vss) <+ output_on * (i_drive + g_out * (V(vout, vss) - vout_op)
+                                     - cm3 * ddt(V(vo2, vss)) - cmf * ddt(V(vo1, vss)))
                       + (1.0 - output_on) * g_discharge * V(vout, vss) + c_out * ddt(V(vout, vss));
 
         // COUPLING CAPACITORS

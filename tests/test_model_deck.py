@@ -2,7 +2,7 @@ import pytest
 
 from kindly_load import model_deck
 from kindly_load.loopgain import Margins
-from kindly_load.model_deck import BUFFER_LINE, MODEL_LINE, DeckError, compared, load_current, loop_deck
+from kindly_load.model_deck import BUFFER_LINE, MODEL_LINE, DeckError, compared, flat_core, load_current, loop_deck
 
 STABLE_MODEL = Margins(pm_deg=17.2, gm_db=2.3, ugf_hz=4.37e5)
 STABLE_TRANSISTORS = Margins(pm_deg=25.6, gm_db=3.4, ugf_hz=4.40e5)
@@ -53,6 +53,48 @@ def test_loop_deck_without_a_load_current_parameter_fails(tmp_path, monkeypatch)
     monkeypatch.setattr(model_deck, "LOOP_DECK", deck)
     with pytest.raises(DeckError, match="iload"):
         loop_deck("* preamble", MODEL_LINE, 1e-8, 1e-3)
+
+
+# CELL NETLIST
+
+BLOCKS = """.subckt mirror vdd vss vo1 vo2
+XMq drive vo1 vq vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5
+XMnd drive drive vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+XCv vq vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+.ends mirror
+.subckt damping vss vo1
+R1 vo1 nd 240k
+XCd nd vss sky130_fd_pr__cap_mim_m3_1 w=161 l=161
+.ends damping
+"""
+
+
+def test_leaf_blocks_are_expanded_with_the_extracted_net_names():
+    text = BLOCKS + ".subckt core vdd vss vo1 vo2\nXmir vdd vss vo1 vo2 mirror\nXcomp 0 vo1 damping\n.ends core\n"
+    core = flat_core(text, "core").split(".subckt core")[1].splitlines()
+    assert core == [" vdd vss vo1 vo2",
+                    "xxmir_xmq xmir_drive vo1 xmir_vq vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5",
+                    "xxmir_xmnd xmir_drive xmir_drive vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5",
+                    "xxmir_xcv xmir_vq vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44",
+                    "rxcomp_r1 vo1 xcomp_nd 240k",
+                    "xxcomp_xcd xcomp_nd 0 sky130_fd_pr__cap_mim_m3_1 w=161 l=161",
+                    ".ends core"]
+
+
+def test_a_flat_cell_comes_back_unchanged():
+    text = ".subckt core vdd vss vo1\nXMn vo1 vo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\nC1 vo1 vss 1f\n.ends core\n"
+    assert flat_core(text, "core") == text
+
+
+def test_a_block_with_a_missing_port_fails():
+    text = BLOCKS + ".subckt core vdd vss vo1 vo2\nXmir vdd vss vo1 mirror\n.ends core\n"
+    with pytest.raises(DeckError, match="xmir has 3 nodes, mirror has 4 ports"):
+        flat_core(text, "core")
+
+
+def test_a_netlist_without_the_cell_fails():
+    with pytest.raises(DeckError, match="no .subckt core"):
+        flat_core(BLOCKS, "core")
 
 
 # FIGURES

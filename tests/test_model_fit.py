@@ -13,10 +13,13 @@ KNOWN = dict(gm_pair=38e-6, cm_pair=0.25e-12, gmc_out=210e-6, gdsc_out=8e-6, g_f
              c_fold_mirror=0.4e-12, g_vbp_cas=4e-6, c_vbp_cas=1.5e-12, c_gs_out=0.2e-12, c_gd_out=0.05e-12,
              c_gs_mirror=0.2e-12, c_gd_mirror=0.05e-12, g_md=94e-6, c_md=2.9e-12, gm4=93e-6, cm4=0.4e-12,
              g_vbn_cas=3e-6, c_vbn_cas=1e-12, c_vbn_vo1=0.03e-12, c_vbn_md=0.03e-12, g_vo1=1e-8,
-             c_vo1=1.6e-12, rd=300e3, cd=47e-12, g_nd=0.0, rl=14e3, cl=1.06e-12, g_nl=0.0, gm5=42e-6,
-             gm5_source=49e-6, g_s5=18e-6, c_s5=1.1e-12, g_m6=23e-6, c_m6=0.08e-12, gm6=43e-6, g_vo2=31e-6,
-             c_vo2=0.24e-12, gm3=279e-6, gmf=394e-6, g_out=15e-6, c_out=0.44e-12, cc_miller=20.8e-12,
-             cc_q=2.9e-12, c_vo1_out=0.13e-12, c_vo2_out=0.02e-12)
+             c_vo1=1.6e-12, rd=240e3, cd=52e-12, g_nd=0.0, rl=14e3, cl=1.06e-12, g_nl=0.0, gmq=9.3e-6,
+             gmq_source=10.9e-6, gdsq=0.4e-6, g_drive=10.3e-6, c_drive=0.045e-12, gm7=52e-6, g_vo2=35e-6,
+             c_vo2=0.08e-12, c_gs_q=0.026e-12, c_gd_q=0.007e-12, c_gd7=0.011e-12, g_vq=30e-6, c_vq=3.9e-12,
+             gms=22.6e-6, gm_fold=29e-6, cm_fold=0.057e-12, g_vq_gate=29e-9, c_vq_gate=0.54e-12,
+             c_gd_s=0.015e-12, gm3=279e-6, gmf=394e-6, g_out=15e-6, c_out=0.44e-12, cc_miller=32.8e-12,
+             cc_q=2.2e-12, c_vo1_out=0.007e-12, c_vo2_out=0.0015e-12, cm3=0.057e-12, cmf=0.005e-12, cmq=0.01e-12,
+             cm7=-0.004e-12)
 
 
 def stamp(p):
@@ -47,17 +50,31 @@ def stamp(p):
     net.capacitance("nd", None, p["cd"])
     net.conductance("vo1", "nl", 1 / p["rl"])
     net.capacitance("nl", None, p["cl"])
-    net.transconductance("m6", "s5", "vo1", None, p["gm5"])
-    net.transconductance("m6", "s5", "s5", None, -p["gm5_source"])
-    net.conductance("s5", None, p["g_s5"])
-    net.capacitance("s5", None, p["c_s5"])
-    net.conductance("m6", None, p["g_m6"])
-    net.capacitance("m6", None, p["c_m6"])
-    net.transconductance("vo2", None, "m6", None, p["gm6"])
+    net.transconductance("vq", "drive", "vq", None, p["gmq_source"])
+    net.transconductance("vq", "drive", None, "vo1", p["gmq"])
+    net.conductance("vq", "drive", p["gdsq"])
+    net.conductance("drive", None, p["g_drive"])
+    net.capacitance("drive", None, p["c_drive"])
+    net.transconductance("vo2", None, "drive", None, p["gm7"])
+    net.transcapacitance("vo2", None, "drive", None, -p["cm7"])
+    net.transcapacitance("drive", None, "vo1", None, -p["cmq"])
     net.conductance("vo2", None, p["g_vo2"])
     net.capacitance("vo2", None, p["c_vo2"])
+    net.capacitance("vo1", "vq", p["c_gs_q"])
+    net.capacitance("vo1", "drive", p["c_gd_q"])
+    net.capacitance("drive", "vo2", p["c_gd7"])
+    net.conductance("vq", None, p["g_vq"])
+    net.capacitance("vq", None, p["c_vq"])
+    net.transconductance("vq", None, "vq_gate", None, p["gms"])
+    net.transconductance("vq_gate", None, "vq", None, -p["gm_fold"])
+    net.transcapacitance("vq_gate", None, "vq", None, p["cm_fold"])
+    net.conductance("vq_gate", None, p["g_vq_gate"])
+    net.capacitance("vq_gate", None, p["c_vq_gate"])
+    net.capacitance("vq", "vq_gate", p["c_gd_s"])
     net.transconductance("vout", None, "vo2", None, p["gm3"])
     net.transconductance("vout", None, "vo1", None, p["gmf"])
+    net.transcapacitance("vout", None, "vo2", None, -p["cm3"])
+    net.transcapacitance("vout", None, "vo1", None, -p["cmf"])
     net.conductance("vout", None, p["g_out"])
     net.capacitance("vout", None, p["c_out"])
     net.capacitance("vout", "fold_out", p["cc_miller"])
@@ -67,10 +84,10 @@ def stamp(p):
     return net
 
 
-def write_columns(folder, net, frequency=FREQUENCY):
+def write_columns(folder, net, frequency=FREQUENCY, nodes=NODES):
     """Column files as the stage runs write them: i(vforce_NODE) is minus the driven current."""
-    header = ["frequency"] + [name for node in NODES for name in (f"i(vforce_{node})",) * 2]
-    for column, node in enumerate(NODES):
+    header = ["frequency"] + [name for node in nodes for name in (f"i(vforce_{node})",) * 2]
+    for column, node in enumerate(nodes):
         rows = [" ".join(header)]
         for hertz in frequency:
             currents = -(net.G[:, column] + 2j * math.pi * hertz * net.C[:, column])
@@ -102,6 +119,28 @@ def test_a_reversed_pair_fails(tmp_path):
         fit(*admittance(tmp_path))
 
 
+def test_a_doubled_follower_capacitor_stays_on_vq(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, c_vq=2 * KNOWN["c_vq"])))
+    fitted = fit(*admittance(tmp_path))
+    assert fitted["c_vq"] == pytest.approx(2 * KNOWN["c_vq"], rel=0.02)
+    assert fitted["c_vq_gate"] == pytest.approx(KNOWN["c_vq_gate"], rel=0.02)
+    assert fitted["gmq_source"] == pytest.approx(KNOWN["gmq_source"], rel=0.02)
+
+
+def test_the_output_transcapacitance_is_kept_apart_from_the_gate_drain_capacitance(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, cm3=-KNOWN["cm3"])))
+    fitted = fit(*admittance(tmp_path))
+    assert fitted["cm3"] == pytest.approx(-KNOWN["cm3"], rel=0.02)
+    assert fitted["c_vo2_out"] == pytest.approx(KNOWN["c_vo2_out"], rel=0.02)
+
+
+@pytest.mark.parametrize("name", ["gmq", "gm7", "gms", "gm_fold"])
+def test_a_reversed_stage_2_device_fails(tmp_path, name):
+    write_columns(tmp_path, stamp(dict(KNOWN, **{name: -KNOWN[name]})))
+    with pytest.raises(FitError, match=f"^{name} = "):
+        fit(*admittance(tmp_path))
+
+
 def test_model_card_names_every_parameter():
     card = model_card({"gm3": 2.5e-4, "cc_q": 2.9e-12})
     assert card == ".model kindly_load_fit kindly_load_model gm3=2.500000e-04 cc_q=2.900000e-12"
@@ -109,10 +148,18 @@ def test_model_card_names_every_parameter():
 
 # BROKEN RUN FILES
 
-def test_a_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("node", ["vo2", "drive", "vq_gate"])
+def test_a_missing_column_fails(tmp_path, node):
     write_columns(tmp_path, stamp(KNOWN))
-    (tmp_path / "column_vo2.dat").unlink()
-    with pytest.raises(FitError, match="column_vo2.dat: no such file"):
+    (tmp_path / f"column_{node}.dat").unlink()
+    with pytest.raises(FitError, match=f"column_{node}.dat: no such file"):
+        admittance(tmp_path)
+
+
+def test_columns_from_the_old_stage_2_fail(tmp_path):
+    old = tuple("s5" if node == "drive" else node for node in NODES)
+    write_columns(tmp_path, stamp(KNOWN), nodes=old)
+    with pytest.raises(FitError, match="is i\\(vforce_s5\\), expected i\\(vforce_drive\\)"):
         admittance(tmp_path)
 
 

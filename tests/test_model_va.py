@@ -1,11 +1,14 @@
+import math
 import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
+from test_model_fit import KNOWN, stamp
 
 from kindly_load.model_deck import MODEL_LINE, model_preamble
-from kindly_load.model_fit import model_card
+from kindly_load.model_fit import NODES, model_card
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "kindly_load.va"
@@ -54,3 +57,62 @@ def test_the_limits_hold_whatever_the_load_current(osdi, tmp_path):
         source, sink = sourced(osdi, tmp_path, i_load, [0.8, 1.2])
         assert source == pytest.approx(CARD["i_source"], rel=1e-3), i_load
         assert -sink == pytest.approx(CARD["i_sink"], rel=1e-3), i_load
+
+
+# SMALL-SIGNAL EQUATIONS
+
+def open_loop(osdi, folder, card):
+    """Frequency and vout per volt of vref, 1 kHz to 100 MHz, vsense held at 1 V and vout loaded by the model alone."""
+    device = MODEL_LINE.replace(" ref vout vsense ", " vref vout vsense ")
+    deck = f"""* kindly_load model, open loop
+{model_preamble(osdi, model_card(card))}
+Vsupply vdd 0 1.8
+Vref vref 0 dc 1.0 ac 1
+Vsense vsense 0 dc 1.0
+{device}
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 2 1k 100meg
+wrdata gain.dat v(vout)
+.endc
+.end
+"""
+    (folder / "run.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0 or not (folder / "gain.dat").is_file():
+        raise RuntimeError(result.stdout + result.stderr)
+    rows = [line.split() for line in (folder / "gain.dat").read_text().splitlines()[1:] if line.strip()]
+    data = np.array([[float(field) for field in row] for row in rows])
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def expected(card, frequency):
+    net = stamp(card)
+    driven = [net.index["vref"], net.index["vsense"]]
+    free = [number for number in range(len(NODES)) if number not in driven]
+    gains = []
+    for hertz in frequency:
+        admittance = net.G + 2j * math.pi * hertz * net.C
+        voltages = np.linalg.solve(admittance[np.ix_(free, free)], -admittance[free, net.index["vref"]])
+        gains.append(voltages[free.index(net.index["vout"])])
+    return np.array(gains)
+
+
+# The Miller and Q capacitors are left out, so that the gain follows stage 2 and the vq follower.
+OPEN = dict(KNOWN, cc_miller=0.0, cc_q=0.0, i_tail=5e-6, i_source=3e-3, i_sink=2e-3, vout_op=1.0)
+
+
+def test_the_model_solves_the_equations_that_the_fit_assumes(osdi, tmp_path):
+    card = OPEN
+    frequency, measured = open_loop(osdi, tmp_path, card)
+    assert len(frequency) >= 9
+    assert measured == pytest.approx(expected(card, frequency), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["gmq", "gmq_source", "gm7", "g_vo2", "gms", "gm_fold", "c_vq", "g_drive"])
+def test_a_doubled_stage_2_element_shows_in_the_gain(osdi, tmp_path, name):
+    frequency, measured = open_loop(osdi, tmp_path, dict(OPEN, **{name: 2 * OPEN[name]}))
+    assert np.max(np.abs(measured / expected(OPEN, frequency) - 1)) > 0.05
+
