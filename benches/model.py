@@ -25,8 +25,8 @@ LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current
 
 # Circuit nets of the model's nodes in the extracted core
 NETS = {"vref": "vref", "vsense": "vsense", "fold_out": "fold_out", "fold_mirror": "fold_mirror",
-        "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl", "drive": "xmir_drive",
-        "vq": "xmir_vq", "vq_gate": "vq_gate", "vo2": "vo2", "vout": "vout"}
+        "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl",
+        "drive": "xmir_drive", "vq": "xmir_vq", "vq_gate": "vq_gate", "vo2": "vo2", "vout": "vout"}
 
 # Core ports in the runs: powered, untrimmed, both folding-node pairs joined
 PORTS = {"vdd": "vdd", "vss": "0", "vref": "vref", "vout": "vout", "vsense": "vsense",

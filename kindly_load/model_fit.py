@@ -25,9 +25,9 @@ CAPACITANCE_HZ = 1e6  # C from the imaginary part here
 MIN_POINTS = 5
 
 # Parameters that must come out positive for the model to mean anything
-POSITIVE = ("gm_pair", "gmc_out", "gmc_mirror", "g_vbp_cas", "g_vbn_cas", "g_md", "gm4", "rd", "rl", "gmq", "gmq_source",
-            "g_drive", "gm7", "g_vo2", "gms", "gm_fold", "g_vq", "g_vq_gate", "c_vq", "gm3", "gmf", "g_out", "cc_miller",
-            "cc_q", "cd", "cl")
+POSITIVE = ("gm_pair", "gmc_out", "gmc_mirror", "g_vbp_cas", "g_vbn_cas", "g_md", "gm4", "rd", "rl", "gmq",
+            "gmq_source", "g_drive", "gm7", "g_vo2", "gms", "gm_fold", "g_vq", "g_vq_gate", "c_vq", "gm3", "gmf", "g_out",
+            "cc_miller", "cc_q", "cd", "cl")
 
 
 class FitError(ValueError):
