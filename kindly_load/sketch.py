@@ -5,8 +5,8 @@ from scipy.linalg import eig
 
 from kindly_load.loopgain import margins
 
-NODES = ("vsense", "tail", "fold_out", "fold_mirror", "vbp_cas", "md", "m4a", "m4b", "vbn_cas",
-         "vo1", "nd", "nl", "s5", "m6", "vo2", "vout")
+NODES = ("vsense", "vref", "tail", "fold_out", "fold_mirror", "vbp_cas", "md", "m4a", "m4b", "vbn_cas",
+         "vo1", "nd", "nl", "drive", "vq", "ref_n", "fold", "vq_gate", "vo2", "vout")
 
 # Nodes without capacitance give eigenvalues near infinity rather than at it.
 POLE_CEILING_HZ = 1e13
@@ -26,12 +26,14 @@ class Sketch:
     Cgb1: float
     g_tail: float
     C_tail: float
+    g_ref: float  # source behind vref
 
     # FOLDING NODES
     g2: float  # M2 with its degeneration
     gmC: float  # M3 cascode
     gmbC: float
     gdsC: float
+    CmC: float
     CgsC: float
     CgdC: float
     C_fold_out: float
@@ -44,6 +46,7 @@ class Sketch:
     gm4c: float  # M4 cascode
     gmb4c: float
     gds4c: float
+    Cm4c: float
     Cgs4c: float
     Cgd4c: float
     C_md: float
@@ -63,24 +66,57 @@ class Sketch:
     CL: float
 
     # STAGE 2
-    gm5: float
-    gmb5: float
-    gds5: float
-    RS5: float
-    CS5: float
-    gm6: float  # M6a diode
-    gds6: float
-    gm6b: float
-    gds6b: float
-    C_m6: float
-    g_vo2: float  # M7 and the Mc clamp
+    gmq: float  # Mq
+    gmbq: float
+    gdsq: float
+    Cmq: float
+    Cgsq: float
+    Cgdq: float
+    gm_nd: float  # Mnd diode
+    gds_nd: float
+    Cm_nd: float
+    C_drive: float
+    gm7: float
+    gds7: float
+    Cm7: float
+    Cgd7: float
+    gmd: float  # Md diode
+    gdsd: float
+    Cmd: float
     C_vo2: float
+
+    # VQ FOLLOWER
+    gmqr: float  # Mqr
+    gmbqr: float
+    gdsqr: float
+    Cmqr: float
+    Cgsqr: float
+    Cgdqr: float
+    g_ref_n: float  # Mnr diode and Mia
+    C_ref_n: float
+    g_fold: float  # Mir1 and Mir2
+    C_fold: float
+    gmcg: float  # Mcg
+    gmbcg: float
+    gdscg: float
+    Cmcg: float
+    Cgscg: float
+    Cgdcg: float
+    g_vq_gate: float  # Mi2
+    C_vq_gate: float
+    gms: float  # Ms
+    gdss: float
+    Cms: float
+    Cgds: float
+    C_vq: float
 
     # OUTPUT STAGE
     gm3: float  # Mp
     gds3: float
+    Cm3: float
     gmf: float  # Mn
     gdsf: float
+    Cmf: float
     Cgd3: float
     Cgdf: float
     C_vout: float
@@ -141,7 +177,7 @@ class Network:
 
 
 # SMALL-SIGNAL SKETCH
-# vdd, vss, vref, vbp and vbn are AC ground.
+# vdd, vss, vbp, vbn and vbcore are AC ground.
 
 def stamp(p, cload):
     net = Network()
@@ -149,20 +185,22 @@ def stamp(p, cload):
     # INPUT PAIR
     # The long pair's drain current lags its gate by about -Cm1 / gm1, 7 ns at typical.
     net.mosfet("fold_mirror", "vsense", "tail", p.gm1, p.gmb1, p.gds1, p.Cm1)  # M1a
-    net.mosfet("fold_out", None, "tail", p.gm1, p.gmb1, p.gds1, p.Cm1)  # M1b, gate on vref
-    net.capacitance("vsense", "tail", p.Cgs1)
-    net.capacitance("vsense", "fold_mirror", p.Cgd1)
-    net.capacitance("vsense", None, p.Cgb1)
-    net.capacitance("tail", None, p.Cgs1)
-    net.capacitance("fold_out", None, p.Cgd1)
+    net.mosfet("fold_out", "vref", "tail", p.gm1, p.gmb1, p.gds1, p.Cm1)  # M1b
+    for gate, drain in (("vsense", "fold_mirror"), ("vref", "fold_out")):
+        net.capacitance(gate, "tail", p.Cgs1)
+        net.capacitance(gate, drain, p.Cgd1)
+        net.capacitance(gate, None, p.Cgb1)
     net.conductance("tail", None, p.g_tail)
     net.capacitance("tail", None, p.C_tail)
 
+    # The loop bench feeds vref through a few kOhm, so above some 20 MHz M1b's gate follows the tail.
+    net.conductance("vref", None, p.g_ref)
+
     # FOLDING NODES
-    for fold, drain in (("fold_out", "vo1"), ("fold_mirror", "md")):  # M3b, M3a
-        net.conductance(fold, None, p.g2)
-        net.mosfet(drain, "vbp_cas", fold, p.gmC, p.gmbC, p.gdsC)
-        net.capacitance("vbp_cas", fold, p.CgsC)
+    for source, drain in (("fold_out", "vo1"), ("fold_mirror", "md")):  # M3b, M3a
+        net.conductance(source, None, p.g2)
+        net.mosfet(drain, "vbp_cas", source, p.gmC, p.gmbC, p.gdsC, p.CmC)
+        net.capacitance("vbp_cas", source, p.CgsC)
         net.capacitance("vbp_cas", drain, p.CgdC)
     net.capacitance("fold_out", None, p.C_fold_out)
     net.capacitance("fold_mirror", None, p.C_fold_mirror)
@@ -170,7 +208,7 @@ def stamp(p, cload):
     # M4 MIRROR
     for drain, source in (("md", "m4a"), ("vo1", "m4b")):
         net.mosfet(source, "md", None, p.gm4, gds=p.gds4, cm=p.Cm4)
-        net.mosfet(drain, "vbn_cas", source, p.gm4c, p.gmb4c, p.gds4c)
+        net.mosfet(drain, "vbn_cas", source, p.gm4c, p.gmb4c, p.gds4c, p.Cm4c)
         net.capacitance("vbn_cas", source, p.Cgs4c)
         net.capacitance("vbn_cas", drain, p.Cgd4c)
         net.capacitance(source, None, p.C_m4)
@@ -192,19 +230,38 @@ def stamp(p, cload):
     net.capacitance("nl", None, p.CL)
 
     # STAGE 2
-    # M5's source node gives the transconductance gm5 / (1 + gm5 Zs), with Zs = RS5 || 1/(s CS5).
-    net.mosfet("m6", "vo1", "s5", p.gm5, p.gmb5, p.gds5)
-    net.conductance("s5", None, 1.0 / p.RS5)
-    net.capacitance("s5", None, p.CS5)
-    net.mosfet("m6", "m6", None, p.gm6, gds=p.gds6)
-    net.capacitance("m6", None, p.C_m6)
-    net.mosfet("vo2", "m6", None, p.gm6b, gds=p.gds6b)
-    net.conductance("vo2", None, p.g_vo2)
+    net.mosfet("drive", "vo1", "vq", p.gmq, p.gmbq, p.gdsq, p.Cmq)  # Mq
+    net.capacitance("vo1", "vq", p.Cgsq)
+    net.capacitance("vo1", "drive", p.Cgdq)
+    net.mosfet("drive", "drive", None, p.gm_nd, gds=p.gds_nd, cm=p.Cm_nd)  # Mnd
+    net.capacitance("drive", None, p.C_drive)
+    net.mosfet("vo2", "drive", None, p.gm7, gds=p.gds7, cm=p.Cm7)
+    net.capacitance("drive", "vo2", p.Cgd7)
+    net.mosfet("vo2", "vo2", None, p.gmd, gds=p.gdsd, cm=p.Cmd)  # Md
     net.capacitance("vo2", None, p.C_vo2)
 
+    # VQ FOLLOWER
+    # Mqr's current reaches vq_gate through Mcg, and Ms closes the loop onto vq. Cs and Cv give the
+    # follower two poles, so its output impedance peaks at a few MHz.
+    net.mosfet("fold", "ref_n", "vq", p.gmqr, p.gmbqr, p.gdsqr, p.Cmqr)  # Mqr
+    net.capacitance("ref_n", "vq", p.Cgsqr)
+    net.capacitance("ref_n", "fold", p.Cgdqr)
+    net.conductance("ref_n", None, p.g_ref_n)
+    net.capacitance("ref_n", None, p.C_ref_n)
+    net.conductance("fold", None, p.g_fold)
+    net.capacitance("fold", None, p.C_fold)
+    net.mosfet("vq_gate", "vbn_cas", "fold", p.gmcg, p.gmbcg, p.gdscg, p.Cmcg)  # Mcg
+    net.capacitance("vbn_cas", "fold", p.Cgscg)
+    net.capacitance("vbn_cas", "vq_gate", p.Cgdcg)
+    net.conductance("vq_gate", None, p.g_vq_gate)
+    net.capacitance("vq_gate", None, p.C_vq_gate)
+    net.mosfet("vq", "vq_gate", None, p.gms, gds=p.gdss, cm=p.Cms)  # Ms
+    net.capacitance("vq_gate", "vq", p.Cgds)
+    net.capacitance("vq", None, p.C_vq)
+
     # OUTPUT STAGE
-    net.mosfet("vout", "vo2", None, p.gm3, gds=p.gds3)  # Mp
-    net.mosfet("vout", "vo1", None, p.gmf, gds=p.gdsf)  # Mn
+    net.mosfet("vout", "vo2", None, p.gm3, gds=p.gds3, cm=p.Cm3)  # Mp
+    net.mosfet("vout", "vo1", None, p.gmf, gds=p.gdsf, cm=p.Cmf)  # Mn
     net.capacitance("vo2", "vout", p.Cgd3)
     net.capacitance("vo1", "vout", p.Cgdf)
     net.capacitance("vout", None, p.C_vout + cload)

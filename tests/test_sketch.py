@@ -1,14 +1,14 @@
 import math
 import re
 import sys
-from dataclasses import fields
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kindly_load.loopgain import margins
-from kindly_load.sketch import Network, Pole, Sketch, closed_loop_poles, figures, loop_gain, worst_pole
+from kindly_load.loopgain import Margins, margins
+from kindly_load.sketch import Network, Pole, Sketch, closed_loop_poles, figures, loop_gain, stamp, worst_pole
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
@@ -101,10 +101,10 @@ def loaded_gain(net, load=1e-4, frequency=(1.0, 1e6, 1e8)):
 
 def test_degenerated_transconductance():
     gm, rs, cs = 4e-5, 50e3, 1e-12
-    net = Network(("s5", "vout", "vsense"))
-    net.mosfet("vout", "vsense", "s5", gm)
-    net.conductance("s5", None, 1 / rs)
-    net.capacitance("s5", None, cs)
+    net = Network(("s", "vout", "vsense"))
+    net.mosfet("vout", "vsense", "s", gm)
+    net.conductance("s", None, 1 / rs)
+    net.capacitance("s", None, cs)
     frequency = np.array([1.0, 1e6, 1e8])
     zs = 1 / (1 / rs + 2j * math.pi * frequency * cs)
     assert loaded_gain(net) == pytest.approx(gm / (1 + gm * zs), rel=1e-9)
@@ -124,6 +124,78 @@ def test_body_transconductance_opposes_source():
     net.mosfet("vout", "vsense", "s", gm, gmb)
     net.conductance("s", None, 1 / rs)
     assert loaded_gain(net, frequency=[1.0])[0].real == pytest.approx(gm / (1 + (gm + gmb) * rs), rel=1e-9)
+
+
+# STAGE 2 AND VQ FOLLOWER STAMPS
+# Every field gets its own value, so an entry that picks up the wrong field, a doubled term or a
+# swapped sign shows.
+
+def distinct_sketch():
+    return Sketch(**{field.name: (number + 2) * 1e-6 for number, field in enumerate(fields(Sketch))})
+
+
+@pytest.fixture
+def entries():
+    p = distinct_sketch()
+    net = stamp(p, 0.0)
+
+    def entry(matrix, row, column):
+        return getattr(net, matrix)[net.index[row], net.index[column]]
+    return p, entry
+
+
+def test_mq_drives_mnd(entries):
+    p, entry = entries
+    assert entry("G", "drive", "vo1") == pytest.approx(p.gmq)
+    assert entry("G", "drive", "vq") == pytest.approx(-(p.gmq + p.gmbq + p.gdsq))
+    assert entry("G", "drive", "drive") == pytest.approx(p.gdsq + p.gm_nd + p.gds_nd)
+    assert entry("C", "drive", "drive") == pytest.approx(p.C_drive + p.Cgdq + p.Cgd7 + p.Cm_nd)
+    assert entry("C", "drive", "vo1") == pytest.approx(p.Cmq - p.Cgdq)
+
+
+def test_m7_drives_md_and_mp(entries):
+    p, entry = entries
+    assert entry("G", "vo2", "drive") == pytest.approx(p.gm7)
+    assert entry("G", "vo2", "vo2") == pytest.approx(p.gds7 + p.gmd + p.gdsd)
+    assert entry("C", "vo2", "drive") == pytest.approx(p.Cm7 - p.Cgd7)
+    assert entry("C", "vo2", "fold_mirror") == pytest.approx(-p.Cc_q)
+    assert entry("G", "vout", "vo2") == pytest.approx(p.gm3)
+    assert entry("G", "vout", "vo1") == pytest.approx(p.gmf)
+
+
+def test_vq_node(entries):
+    p, entry = entries
+    assert entry("G", "vq", "vq") == pytest.approx(p.gmq + p.gmbq + p.gdsq + p.gmqr + p.gmbqr + p.gdsqr + p.gdss)
+    assert entry("G", "vq", "vo1") == pytest.approx(-p.gmq)
+    assert entry("G", "vq", "vq_gate") == pytest.approx(p.gms)
+    assert entry("G", "vq", "ref_n") == pytest.approx(-p.gmqr)
+    assert entry("C", "vq", "vq") == pytest.approx(p.C_vq + p.Cgsq + p.Cgsqr + p.Cgds + p.Cmq + p.Cmqr)
+
+
+def test_follower_loop(entries):
+    p, entry = entries
+    assert entry("G", "fold", "ref_n") == pytest.approx(p.gmqr)
+    assert entry("G", "fold", "fold") == pytest.approx(p.gdsqr + p.g_fold + p.gmcg + p.gmbcg + p.gdscg)
+    assert entry("G", "vq_gate", "vbn_cas") == pytest.approx(p.gmcg)
+    assert entry("G", "vq_gate", "vq_gate") == pytest.approx(p.gdscg + p.g_vq_gate)
+    assert entry("G", "ref_n", "ref_n") == pytest.approx(p.g_ref_n)
+    assert entry("C", "vq_gate", "vq_gate") == pytest.approx(p.C_vq_gate + p.Cgdcg + p.Cgds)
+
+
+def test_reference_node(entries):
+    p, entry = entries
+    assert entry("G", "vref", "vref") == pytest.approx(p.g_ref)
+    assert entry("G", "fold_out", "vref") == pytest.approx(p.gm1)
+    assert entry("C", "vref", "tail") == pytest.approx(-p.Cgs1)
+    assert entry("C", "vref", "vref") == pytest.approx(p.Cgs1 + p.Cgd1 + p.Cgb1)
+
+
+def test_every_field_is_stamped():
+    # Doubling any one value must move some matrix entry.
+    base = stamp(distinct_sketch(), 0.0)
+    for field in fields(Sketch):
+        changed = stamp(replace(distinct_sketch(), **{field.name: 2 * getattr(distinct_sketch(), field.name)}), 0.0)
+        assert not (np.array_equal(changed.G, base.G) and np.array_equal(changed.C, base.C)), field.name
 
 
 # WORST POLE
@@ -146,6 +218,80 @@ def test_unstable_pole_is_worst_in_either_order(order):
 
 def test_all_real_poles_give_none():
     assert worst_pole(np.array([-1e3 + 0j, -1e6 + 0j])) is None
+
+
+# LOWEST MARGINS
+
+def point(pm_deg, gm_db, cload=0.0, failures=()):
+    if failures:
+        result = Margins(None, None, None, failures=failures)
+    else:
+        result = Margins(pm_deg, gm_db, 1e5)
+    return sketch_params.Point("typical", 1e-4, cload, result, None)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_margins_in_either_order(order):
+    points = [point(62.0, 9.0, 1e-9), point(48.0, 20.0, 1e-8), point(None, None, 1e-11, ("3 0 dB crossings",))]
+    assert sketch_params.lowest(points[::order]) == [
+        "lowest phase margin: 48.0 deg at typical, +100 uA, 10n",
+        "lowest gain margin: 9.0 dB at typical, +100 uA, 1n",
+        "no figure at 1 of 3 points: typical, +100 uA, 10p",
+    ]
+
+
+def test_lowest_with_no_figures():
+    assert sketch_params.lowest([point(None, None, failures=("no 0 dB crossing",))]) == [
+        "no figure at 1 of 1 points: typical, +100 uA, 0"]
+
+
+def test_failed_point_keeps_its_reason():
+    row = sketch_params.table_rows([point(None, None, 1e-10, ("3 0 dB crossings, at 1 Hz",))])[0]
+    assert row == ["typical", "+100", "100p", "-", "-", "-", "real", "-", "no figure: 3 0 dB crossings, at 1 Hz"]
+
+
+# CORNERS AND REFERENCE SOURCE
+
+CORNER = '[[corner]]\nname = "{name}"\nprocess = "tt"\nvdd = 1.8\ntemp = 27\n'
+
+
+def test_corners_follow_the_limits_file():
+    assert list(sketch_params.read_corners()) == ["typical", "slow_cold", "slow_hot", "fast_hot"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no [[corner]] tables"),
+    (CORNER.format(name="a").replace("temp = 27\n", ""), "corner 1 has no temp"),
+    (CORNER.format(name="a") + CORNER.format(name="a"), "corner a is listed twice"),
+    (CORNER.format(name="a").replace("vdd = 1.8", "vdd = "), "Invalid value"),
+])
+def test_bad_corner_list_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(sketch_params.OperatingPointError, match=re.escape(message)):
+        sketch_params.read_corners(path)
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(sketch_params.OperatingPointError, match="cannot be read"):
+        sketch_params.read_corners(tmp_path / "none.toml")
+
+
+def test_reference_source_is_the_loop_bench_rref():
+    assert sketch_params.reference_source() == "Rref refsrc ref 5k"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("* bench\nVref refsrc 0 1.0\n", "0 Rref lines, expected one"),
+    ("Rref refsrc ref 5k\nRref refsrc ref 5k\n", "2 Rref lines, expected one"),
+    ("Rref ref refsrc 5k\n", "Rref is not a resistor from refsrc to ref"),
+    ("Rref refsrc ref\n", "Rref is not a resistor from refsrc to ref"),
+])
+def test_bad_reference_source_fails(tmp_path, text, message):
+    path = tmp_path / "loop.sp"
+    path.write_text(text)
+    with pytest.raises(sketch_params.OperatingPointError, match=re.escape(message)):
+        sketch_params.reference_source(path)
 
 
 # OPERATING POINT OUTPUT
@@ -188,10 +334,19 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
         sketch_params.run("* empty\n.end\n", tmp_path / "run")
 
 
-def test_missing_device_fails():
+@pytest.mark.parametrize("cell, name", [("input_stage", "XM3b"), ("mirror_stage", "XMqr"),
+                                        ("mirror_stage", "XCv")])
+def test_missing_device_fails(cell, name):
     cells = sketch_params.read_netlist()
-    del cells["input_stage"]["XM3b"]
-    with pytest.raises(sketch_params.OperatingPointError, match="no XM3b in cell input_stage"):
+    del cells[cell][name]
+    with pytest.raises(sketch_params.OperatingPointError, match=f"no {name} in cell {cell}"):
+        sketch_params.deck(sketch_params.read_corners()["typical"], 0.0, cells)
+
+
+def test_resistor_in_place_of_mos_fails():
+    cells = sketch_params.read_netlist()
+    cells["mirror_stage"]["XMs"] = ("sky130_fd_pr__res_high_po", {"w": "0.35", "l": "10"})
+    with pytest.raises(sketch_params.OperatingPointError, match="mirror_stage XMs is a sky130_fd_pr__res_high_po"):
         sketch_params.deck(sketch_params.read_corners()["typical"], 0.0, cells)
 
 
@@ -217,12 +372,22 @@ def test_header_of_unknown_process_fails(tmp_path):
 
 def test_typical_operating_point_maps(tmp_path):
     corner = sketch_params.read_corners()["typical"]
-    parameters = sketch_params.sketch_parameters(sketch_params.operating_point(corner, 0.0, tmp_path))
+    values = sketch_params.operating_point(corner, 0.0, tmp_path)
+    parameters = sketch_params.sketch_parameters(values)
     for field in fields(Sketch):
         value = getattr(parameters, field.name)
         assert math.isfinite(value) and (value < 0 if field.name.startswith("Cm") else value > 0), field.name
+    assert parameters.g_ref == pytest.approx(1 / 5e3, rel=1e-6)
+    assert parameters.Cc_miller == pytest.approx(32.8e-12, rel=0.05)
     result, pole = figures(parameters, 1e-7)
     assert not result.failures and pole.q < math.inf
+
+
+@pytest.mark.parametrize("load_current", [1e-3, -1e-3])
+def test_load_current_is_drawn_from_vout(tmp_path, load_current):
+    # A positive load current is sourced by Mp, so Mp carries that much more than Mn.
+    values = sketch_params.operating_point(sketch_params.read_corners()["typical"], load_current, tmp_path)
+    assert abs(values["xmp_id"]) - abs(values["xmn_id"]) == pytest.approx(load_current, rel=0.01)
 
 
 def test_device_capacitances_match_ac(tmp_path):

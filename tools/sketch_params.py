@@ -5,18 +5,21 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kindly_load.netlist import NetlistError, read_subcircuits, split_instance  # noqa: E402
-from kindly_load.sketch import Sketch, figures  # noqa: E402
+from kindly_load.netlist import NetlistError, logical_lines, read_subcircuits, split_instance  # noqa: E402
+from kindly_load.loopgain import Margins  # noqa: E402
+from kindly_load.sketch import Pole, Sketch, figures  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "kindly_load.limits.toml"
 SPICE = ROOT / "spice"
+LOOP_BENCH = ROOT / "benches" / "loop.sp"
 OUT = ROOT / "build" / "sketch"
-CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
+CORNER_KEYS = ("name", "process", "vdd", "temp")
 LOADS = (0.0, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
 LOAD_CURRENTS = (-1e-3, -1e-4, 0.0, 1e-4, 1e-3)  # A drawn from vout, so negative is sunk
 VREF = 1.0
@@ -32,13 +35,13 @@ VALUE_LINE = re.compile(r"(\w+) = (\S+)")
 TRANSISTORS = {
     "input_stage": ["XM0a", "XM0b", "XM0c", "XM0d", "XM0e", "XM0f", "XM0g", "XM0h", "XM0i", "XM1a", "XM1b", "XM2a", "XM2b",
                     "XM3a", "XM3b", "XM4ca", "XM4cb", "XM4a", "XM4b"],
-    "mirror_stage": ["XM5", "XM6a", "XM6b", "XM7", "XMc"],
+    "mirror_stage": ["XMq", "XMnd", "XM7", "XMd", "XMia", "XMnr", "XMqr", "XMir1", "XMir2", "XMcg", "XMi2",
+                     "XMs"],
     "output_stage": ["XMp", "XMn"],
     "cascode_bias": ["XMpc", "XMnc", "XMsc", "XMpk", "XMpcs"],
 }
-CAPACITORS = {"mirror_stage": ["XCs5"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
-RESISTORS = {"input_stage": ["XR2b"], "mirror_stage": ["XRs5"], "compensation": ["XRd", "XRl"],
-             "cascode_bias": ["XRnc", "XRpc"]}
+CAPACITORS = {"mirror_stage": ["XCs", "XCv"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
+RESISTORS = {"input_stage": ["XR2b"], "compensation": ["XRd", "XRl"], "cascode_bias": ["XRnc", "XRpc"]}
 
 
 class OperatingPointError(RuntimeError):
@@ -48,9 +51,26 @@ class OperatingPointError(RuntimeError):
 # KIT HEADER
 
 def read_corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    return {corner["name"]: corner for corner in corners}
+    """name -> corner table, in the order of the limits file."""
+    try:
+        with open(path, "rb") as handle:
+            listed = tomllib.load(handle).get("corner", [])
+    except OSError as error:
+        raise OperatingPointError(f"{path}: cannot be read ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise OperatingPointError(f"{path}: {error}") from None
+    if not listed:
+        raise OperatingPointError(f"{path}: no [[corner]] tables")
+
+    corners = {}
+    for number, corner in enumerate(listed, 1):
+        missing = [key for key in CORNER_KEYS if key not in corner]
+        if missing:
+            raise OperatingPointError(f"{path}: corner {number} has no {', '.join(missing)}")
+        if corner["name"] in corners:
+            raise OperatingPointError(f"{path}: corner {corner['name']} is listed twice")
+        corners[corner["name"]] = corner
+    return corners
 
 
 def header(corner, library=None):
@@ -109,6 +129,21 @@ def instance(cells, cell, name):
         raise OperatingPointError(f"no {name} in cell {cell} of {SPICE}") from None
 
 
+def reference_source(path=LOOP_BENCH):
+    """The loop bench's Rref line, which the operating point copies so that vref sees the same source."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise OperatingPointError(f"{path}: cannot be read ({error.strerror})") from None
+    found = [tokens for _, tokens in logical_lines(text) if tokens[0].lower() == "rref"]
+    if len(found) != 1:
+        raise OperatingPointError(f"{path}: {len(found)} Rref lines, expected one")
+    tokens = found[0]
+    if len(tokens) < 4 or [node.lower() for node in tokens[1:3]] != ["refsrc", "ref"]:
+        raise OperatingPointError(f"{path}: Rref is not a resistor from refsrc to ref")
+    return " ".join(tokens)
+
+
 def block_paths(cells):
     if "kindly_load_core" not in cells:
         raise OperatingPointError(f"no cell kindly_load_core in {SPICE}")
@@ -123,13 +158,14 @@ def block(blocks, cell):
     return blocks[cell]
 
 
-def deck(corner, load_current, cells):
+def deck(corner, load_current, cells, reference=None):
     blocks = block_paths(cells)
     lines = [f"* kindly_load operating point, {corner['name']}, {load_current:g} A drawn from vout",
              header(corner)]
     lines += [f".include {path}" for path in sorted(SPICE.glob("*.spice"))]
-    lines += [f"Vsupply supply 0 {corner['vdd']}", "Rsupply supply vdd 1", f"Vref ref 0 {VREF}",
-              "xdut vdd 0 ref vout vout kindly_load", f"Iload vout 0 dc {load_current}"]
+    lines += [f"Vsupply supply 0 {corner['vdd']}", "Rsupply supply vdd 1", f"Vref refsrc 0 {VREF}",
+              reference or reference_source(), "xdut vdd 0 ref vout vout kindly_load",
+              f"Iload vout 0 dc {load_current}"]
 
     # ngspice reports a resistor's value before its temperature coefficients, so a copy of each is
     # measured alone at the corner's temperature.
@@ -139,7 +175,7 @@ def deck(corner, load_current, cells):
             lines.append(f"{name}_probe probe_{name} 0 0 {model} w={parameters['w']} l={parameters['l']}")
             lines.append(f"Vprobe_{name} probe_{name} 0 1")
 
-    values = {"op_vout": "v(vout)", "op_vref": "v(ref)"}
+    values = {"op_vout": "v(vout)", "op_vref": "v(ref)", "rref_r": "@rref[resistance]"}
     for cell, names in TRANSISTORS.items():
         for name in names:
             model = instance(cells, cell, name)[0]
@@ -259,6 +295,10 @@ def degenerated_diode(device, rs):
     return (device.gm + device.gds) / (1.0 + (device.gm + device.gmbs + device.gds) * rs)
 
 
+def diode(device):
+    return device.gate - device.Cgd + device.capbd
+
+
 def sketch_parameters(values):
     m = {name: Device(values, name) for names in TRANSISTORS.values() for name in names}
     tail = [m[f"XM0{letter}"] for letter in "abcdefghi"]
@@ -266,23 +306,25 @@ def sketch_parameters(values):
     def near(name):
         return values[f"{name.lower()}_c0"]
 
-    # Estimated rather than read: a gate outside M1 is counted whole on one node, vdd, vss, vbp and
-    # vbn are AC ground, M5's gate-source part sits on vo1 though s5 moves below a few MHz, and only
-    # the long M1 and M4 keep their transcapacitance. Wells and wiring are left out because the
-    # schematic that the loop bench runs has neither.
+    # Estimated rather than read: vdd, vss, vbp, vbn and vbcore are AC ground, a diode's gate-drain
+    # part is dropped, the power-down switches are left out, and the bias devices outside the vq
+    # follower count only as conductances. Wells and wiring are left out because the schematic that the
+    # loop bench runs has neither.
     return Sketch(
         gm1=m["XM1b"].gm, gmb1=m["XM1b"].gmbs, gds1=m["XM1b"].gds, Cm1=m["XM1b"].Cm,
         Cgs1=m["XM1a"].Cgs, Cgd1=m["XM1a"].Cgd, Cgb1=m["XM1a"].Cgb,
         g_tail=sum(device.gds for device in tail),
         C_tail=sum(device.drain for device in tail) + m["XM1a"].capbs + m["XM1b"].capbs,
+        g_ref=1.0 / values["rref_r"],
 
-        gmC=m["XM3b"].gm, gmbC=m["XM3b"].gmbs, gdsC=m["XM3b"].gds, CgsC=m["XM3b"].Cgs, CgdC=m["XM3b"].Cgd,
+        gmC=m["XM3b"].gm, gmbC=m["XM3b"].gmbs, gdsC=m["XM3b"].gds, CmC=m["XM3b"].Cm,
+        CgsC=m["XM3b"].Cgs, CgdC=m["XM3b"].Cgd,
         g2=degenerated(m["XM2b"], values["xr2b_r"]),
         C_fold_out=m["XM1b"].capbd + m["XM2b"].drain + m["XM3b"].capbs,
         C_fold_mirror=m["XM1a"].capbd + m["XM2a"].drain + m["XM3a"].capbs,
 
         gm4=m["XM4b"].gm, gds4=m["XM4b"].gds, Cm4=m["XM4b"].Cm,
-        gm4c=m["XM4cb"].gm, gmb4c=m["XM4cb"].gmbs, gds4c=m["XM4cb"].gds,
+        gm4c=m["XM4cb"].gm, gmb4c=m["XM4cb"].gmbs, gds4c=m["XM4cb"].gds, Cm4c=m["XM4cb"].Cm,
         Cgs4c=m["XM4cb"].Cgs, Cgd4c=m["XM4cb"].Cgd,
         C_md=m["XM3a"].capbd + m["XM4ca"].capbd + m["XM4a"].gate + m["XM4b"].gate,
         C_m4=m["XM4b"].capbd + m["XM4cb"].capbs,
@@ -291,23 +333,36 @@ def sketch_parameters(values):
         C_vbp_cas=(m["XM3a"].Cgb + m["XM3b"].Cgb + m["XMpk"].gate + m["XMpcs"].gate + m["XMpcs"].capbd
                    + m["XMsc"].drain),
         g_vbn_cas=degenerated_diode(m["XMnc"], values["xrnc_r"]) + m["XMpc"].gds,
-        C_vbn_cas=m["XM4ca"].Cgb + m["XM4cb"].Cgb + m["XMnc"].gate + m["XMnc"].capbd + m["XMpc"].drain,
+        C_vbn_cas=(m["XM4ca"].Cgb + m["XM4cb"].Cgb + m["XMcg"].Cgb + m["XMnc"].gate + m["XMnc"].capbd
+                   + m["XMpc"].drain),
 
-        C_vo1=(m["XM3b"].capbd + m["XM4cb"].capbd + m["XM5"].gate + m["XMn"].gate - m["XMn"].Cgd
+        C_vo1=(m["XM3b"].capbd + m["XM4cb"].capbd + m["XMq"].Cgb + m["XMn"].gate - m["XMn"].Cgd
                + near("XRd") + near("XRl")),
         RD=values["xrd_r"], CD=values["xcd_c"] + values["xrd_c1"],
         RL=values["xrl_r"], CL=values["xcl_c"] + values["xrl_c1"],
 
-        gm5=m["XM5"].gm, gmb5=m["XM5"].gmbs, gds5=m["XM5"].gds,
-        RS5=values["xrs5_r"], CS5=values["xcs5_c"] + m["XM5"].capbs + near("XRs5"),
-        gm6=m["XM6a"].gm, gds6=m["XM6a"].gds, gm6b=m["XM6b"].gm, gds6b=m["XM6b"].gds,
-        C_m6=m["XM5"].drain + m["XM6a"].gate + m["XM6a"].capbd + m["XM6b"].gate,
-        # Mc's source and body are both vo2, so its body effect does not act.
-        g_vo2=m["XM7"].gds + m["XMc"].gm + m["XMc"].gds,
-        C_vo2=(m["XM6b"].drain + m["XM7"].drain + m["XMc"].gate + m["XMc"].capbs
-               + m["XMp"].gate - m["XMp"].Cgd),
+        gmq=m["XMq"].gm, gmbq=m["XMq"].gmbs, gdsq=m["XMq"].gds, Cmq=m["XMq"].Cm,
+        Cgsq=m["XMq"].Cgs, Cgdq=m["XMq"].Cgd,
+        gm_nd=m["XMnd"].gm, gds_nd=m["XMnd"].gds, Cm_nd=m["XMnd"].Cm,
+        C_drive=m["XMq"].capbd + diode(m["XMnd"]) + m["XM7"].gate - m["XM7"].Cgd,
+        gm7=m["XM7"].gm, gds7=m["XM7"].gds, Cm7=m["XM7"].Cm, Cgd7=m["XM7"].Cgd,
+        gmd=m["XMd"].gm, gdsd=m["XMd"].gds, Cmd=m["XMd"].Cm,
+        C_vo2=m["XM7"].capbd + diode(m["XMd"]) + m["XMp"].gate - m["XMp"].Cgd,
 
-        gm3=m["XMp"].gm, gds3=m["XMp"].gds, gmf=m["XMn"].gm, gdsf=m["XMn"].gds,
+        gmqr=m["XMqr"].gm, gmbqr=m["XMqr"].gmbs, gdsqr=m["XMqr"].gds, Cmqr=m["XMqr"].Cm,
+        Cgsqr=m["XMqr"].Cgs, Cgdqr=m["XMqr"].Cgd,
+        g_ref_n=m["XMnr"].gm + m["XMnr"].gds + m["XMia"].gds,
+        C_ref_n=diode(m["XMnr"]) + m["XMia"].drain + m["XMqr"].Cgb,
+        g_fold=m["XMir1"].gds + m["XMir2"].gds,
+        C_fold=m["XMqr"].capbd + m["XMir1"].drain + m["XMir2"].drain + m["XMcg"].capbs,
+        gmcg=m["XMcg"].gm, gmbcg=m["XMcg"].gmbs, gdscg=m["XMcg"].gds, Cmcg=m["XMcg"].Cm,
+        Cgscg=m["XMcg"].Cgs, Cgdcg=m["XMcg"].Cgd,
+        g_vq_gate=m["XMi2"].gds,
+        C_vq_gate=values["xcs_c"] + m["XMcg"].capbd + m["XMi2"].drain + m["XMs"].Cgs + m["XMs"].Cgb,
+        gms=m["XMs"].gm, gdss=m["XMs"].gds, Cms=m["XMs"].Cm, Cgds=m["XMs"].Cgd,
+        C_vq=values["xcv_c"] + m["XMq"].capbs + m["XMqr"].capbs + m["XMs"].capbd,
+
+        gm3=m["XMp"].gm, gds3=m["XMp"].gds, Cm3=m["XMp"].Cm, gmf=m["XMn"].gm, gdsf=m["XMn"].gds, Cmf=m["XMn"].Cm,
         Cgd3=m["XMp"].Cgd, Cgdf=m["XMn"].Cgd,
         C_vout=m["XMp"].capbd + m["XMn"].capbd,
 
@@ -334,10 +389,27 @@ def farads(value):
     return f"{value:g}"
 
 
-def table_rows(corner_name, load_current, parameters):
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    load_current: float
+    cload: float
+    result: Margins
+    pole: Pole | None
+
+    @property
+    def label(self):
+        return f"{self.corner}, {self.load_current * 1e6:+.0f} uA, {farads(self.cload)}"
+
+
+def evaluate(corner_name, load_current, parameters, loads=LOADS):
+    return [Point(corner_name, load_current, cload, *figures(parameters, cload)) for cload in loads]
+
+
+def table_rows(points):
     rows = []
-    for cload in LOADS:
-        result, pole = figures(parameters, cload)
+    for point in points:
+        result, pole = point.result, point.pole
         if result.failures:
             loop = ["-", "-", "-", "no figure: " + "; ".join(result.failures)]
         else:
@@ -348,8 +420,23 @@ def table_rows(corner_name, load_current, parameters):
             q = ["unstable", _format(pole.frequency_hz)]
         else:
             q = [f"{pole.q:.2f}", _format(pole.frequency_hz)]
-        rows.append([corner_name, f"{load_current * 1e6:+.0f}", farads(cload), *loop[:3], *q, loop[3]])
+        rows.append([point.corner, f"{point.load_current * 1e6:+.0f}", farads(point.cload), *loop[:3], *q, loop[3]])
     return rows
+
+
+def lowest(points):
+    """Summary lines: the lowest phase and gain margins, and the points with no single crossing."""
+    measured = [point for point in points if not point.result.failures]
+    lines = []
+    if measured:
+        worst = min(measured, key=lambda point: point.result.pm_deg)
+        lines.append(f"lowest phase margin: {worst.result.pm_deg:.1f} deg at {worst.label}")
+        worst = min(measured, key=lambda point: point.result.gm_db)
+        lines.append(f"lowest gain margin: {worst.result.gm_db:.1f} dB at {worst.label}")
+    failed = [point.label for point in points if point.result.failures]
+    if failed:
+        lines.append(f"no figure at {len(failed)} of {len(points)} points: {'; '.join(failed)}")
+    return lines
 
 
 def render(rows):
@@ -365,24 +452,29 @@ def render(rows):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/sketch_params.py",
                                      description="The nodal sketch's margins from transistor operating points.")
-    parser.add_argument("--corner", action="append", choices=CORNERS, help="one corner (default all three)")
+    try:
+        corners = read_corners()
+    except OperatingPointError as error:
+        print(f"sketch: {error}", file=sys.stderr)
+        return 2
+    parser.add_argument("--corner", action="append", choices=list(corners),
+                        help="one corner (default every corner of the limits file)")
     args = parser.parse_args(argv)
 
-    corners = read_corners()
-    cells = read_netlist()
-    rows, parameters = [], []
+    points, parameters = [], []
     try:
-        for name in args.corner or CORNERS:
+        cells = read_netlist()
+        for name in args.corner or corners:
             for load_current in LOAD_CURRENTS:
                 folder = OUT / "op" / f"{name}_{load_current * 1e6:+.0f}ua"
                 sketch = sketch_parameters(operating_point(corners[name], load_current, folder, cells))
                 parameters.append(f"{name} {load_current * 1e6:+.0f} uA: {sketch}")
-                rows += table_rows(name, load_current, sketch)
+                points += evaluate(name, load_current, sketch)
     except OperatingPointError as error:
         print(f"sketch: {error}", file=sys.stderr)
         return 2
 
-    text = render(rows)
+    text = render(table_rows(points)) + "\n" + "\n".join(lowest(points)) + "\n"
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "table.txt").write_text(text)
     (OUT / "parameters.txt").write_text("\n".join(parameters) + "\n")
