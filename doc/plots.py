@@ -101,7 +101,29 @@ def settle_10p(corner):
     return folders[0]
 
 
+# SUPPLY REJECTION
+
+def psrr_plot(corners, target):
+    figure, axis = plt.subplots(figsize=(6.4, 3.8))
+    for corner, style in zip(corners, ("-", "--", ":", "-.")):
+        for cload, label in (("1e-11", "10 pF"), ("1e-07", "100 nF")):
+            data = np.loadtxt(run_folder("psrr", f"{corner}_cload_{cload}") / "psrr.dat", skiprows=1)
+            axis.semilogx(data[:, 0], data[:, 1], style, label=f"{label}, {corner}")
+    axis.axhline(40, color="grey", linewidth=0.8)
+    axis.set_xlim(10, 1e8)
+    axis.set_ylim(-10, 90)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("vdd to vout rejection (dB)")
+    axis.set_title("Supply rejection, extracted core", fontsize=10)
+    axis.legend(fontsize=8, ncol=2)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=80)
+    plt.close(figure)
+
+
 if __name__ == "__main__":
+    psrr_plot(["typical", "slow_hot"], ROOT / "doc" / "psrr.png")
     loop_gain_plot("typical", ROOT / "doc" / "loop_gain_typical.png")
     settle_plot(run_folder("settle", "typical_cload_1e-07"), "100 nF", 150.0, ROOT / "doc" / "settle_100n_typical.png")
     settle_plot(settle_10p("typical"), "10 pF", 5.0, ROOT / "doc" / "settle_10p_typical.png")

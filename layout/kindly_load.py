@@ -28,11 +28,11 @@ PLACEMENT = {
         ["XMp1 XMp2: dABd", "XMs1", "XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XMs4 XMoff_vn: AB", "XR: 10"],
     ],
     "cascode_bias": [
-        ["XMpn XMpc XMpcu: dABCd", "XMpb", "XMpk", "XMpcs", "XMnb XMsp: dBAd", "XMnc",
+        ["XMpn XMpc XMpcu: dABCd", "XMpb", "XMpk XMpcs: dABd", "XMnb XMsp: dBAd", "XMnc",
          "XRnc: 18", "XRpb: 10", "XRpc: 34"],
     ],
     "input_stage": [
-        ["XM2a XM2b: dABBAd", "XM3a: dAAAAAAd", "XM3b: dAAAAAAd", "XR2a XR2b: 6"],
+        ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],
         ["XM0a XM0b XM0c XM0d XM0e XM0f XM0g XM0h XM0i: dABCDEFGHId", "XM1a XM1b: dABBAd", "XM4ca XM4cb: dABd", "XM4a XM4b: dABBAd"],
     ],
     # The trim row sits right under the input stage, with the sign switches at its spine end, so

@@ -22,8 +22,8 @@ XM2a fold_mirror vbp s2a vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=2 ad=13.92 as=6
 XM2b fold_out vbp s2b vdd sky130_fd_pr__pfet_01v8 w=48 l=4 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58
 
 * PMOS CASCODES
-XM3a md vbp_cas fold_mirror fold_mirror sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ weak inversion, gmC near 3 gm1 at 9.5 Iu; own well on its source, so fold_mirror does not follow vdd through the body effect
-XM3b vo1 vbp_cas fold_out fold_out sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+XM3a md vbp_cas fold_mirror vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32   $ weak inversion, gmC near 3 gm1 at 9.5 Iu
+XM3b vo1 vbp_cas fold_out vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * NMOS CASCODE MIRROR
 XM4ca md vbn_cas m4a vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -21,7 +21,7 @@ XMir2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMcg vq_gate vbn_cas fold vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.2 ad=0.35 as=0.35 pd=2.98 ps=2.98   $ holds fold near 0.25 V, so Mqr stays saturated
 XMi2 vq_gate vbcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ core unit, Iu
 XMs vq vq_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58   $ 40 uA at slow_cold with vq_gate at 0.6 V, and vq_gate below Mi2's limit at fast_hot
-XCs vq_gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, the follower's dominant pole, 77 deg or more
+XCs vq_gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, the follower's dominant pole; with Cv it leaves a pair near 2.5 MHz (a larger Cs slows vq into the heavy-load crossings)
 XCv vq vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44   $ 4 pF, holds Mq's source still at the light-load crossings when sourcing
 
 .ends mirror_stage
