@@ -160,6 +160,9 @@ Cload vout 0 {CLOAD}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The model's vq follower is a stiff loop that bias_on switches, and trapezoidal steps ring on
+* it until the time step collapses near the first power-down, so this run integrates with Gear.
+option method=gear
 tran 10n {STOP}
 wrdata {WAVES} {saved}
 .endc

@@ -70,6 +70,11 @@ Operating conditions
      - 1.98 V
      - 85 C
      - low
+   * - slow_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
 
 The reference is driven through 5 kOhm with 100 ns edges and the supply through 1 Ohm.
 

@@ -1,7 +1,461 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``).
+These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below. The sections after the third circuit describe the second circuit unless they say otherwise.
+
+Third circuit: a drive that follows the load current
+-----------------------------------------------------
+
+The second circuit held its loop with no load current and when sinking, but sourcing 100 uA left 17 to 37 deg and 1.3 to 7.6 dB at every corner, and with 1 mA sourced the follower oscillated at 100 pF and 1 nF. Sourcing tripled gm3, the soft clamp's replica loop lowered the clamp's current so the stage-2 gain rose with it, and Mn nearly turned off, so the transconductance seen from vo1, G = A2 gm3 + gmf, grew four to five times at 100 uA.
+
+Stage 2 is now a current mirror driven from vo1 through a PMOS, with a diode load on vo2 and a replica that sets the class-AB current.
+
+- Mq (pfet_01v8_lvt 32/0.5, gate vo1, source vq) feeds the diode Mnd. M7 copies Mnd 4:1 into vo2, and vo2 is loaded only by the diode Md (one Mp finger), which Mp copies 8:1. The Mp current is 32 times the Mq current.
+- vo2 sits on 1/gm(Md), which follows the Mp current. The stage-2 gain is A2 = 4 gm(Mq)/gm(Md), close to 1 while both run in weak inversion, so G is close to gmf + gm3 at every load current instead of growing with A2.
+- Vsg(Mq) + Vgs(Mn) = vq. vq is made by a replica: Mnr (Mn/12) at one bias unit gives ref_n, and Mqr (2 Mq) at one unit sits on top. At idle Mn runs near 12 Iu and Mq near Iu/2, and in weak inversion the product of the Mn and Mp currents is held, so the idle current is set by ratios. When the buffer sources, vo1 falls and Mn keeps a floor current that falls as 1/I(Mp), 0.3 uA at 1 mA.
+- vq must supply up to 35 uA to Mq (1 mA sourced). A folded flipped-voltage follower does it: Mqr's drain (fold) is held near 0.25 V by Mcg (gate vbn_cas), two sink units take 2 Iu from fold, a pfet unit feeds Iu into vq_gate, and Ms supplies the rest. Cs (0.5 pF, vq_gate to vdd) is its dominant pole and Cv (4 pF, vq to vss) holds Mq's source still at the light-load crossings.
+- The M5 mirror, its source degeneration, M7's current-source load, the soft clamp and its replica are gone. Cc_q still runs from vo2 into fold_mirror.
+- The power-down block enables the output only while en_bias is high (a NAND of the two enables), because nothing holds vq_gate without the bias. A pfet switch holds vq_gate at vdd when the output is off, so Ms is off and Mq carries nothing.
+
+Sizing after the review
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The changed plan had a fresh review before sizing (design review, review of the third circuit). Its first cut, with Mq 4/0.5, Mnd 1/1 and a plain FVF, failed in four ways that the sizing then fixed. Each figure below is a design run on the schematic (``signoff sim signoff/kindly_load.toml loop --schematic --corner CORNER --at cload=... --at iload=...``).
+
+- Mq went into triode at 1 mA sourced at the hot corners, because Mnd (1/1) needed about 1 V at 19 uA and vq sat only 65 to 100 mV above it. vout fell to 0.96 V at typical, and at fast_hot and slow_hot the loop bench found the operating point off. Mnd and M7 became nfet_01v8_lvt at L = 0.5 um, Mq went to 32/0.5 so that it stays near weak inversion, and with 1 mA sourced vo1 now sits at 0.42 V at slow_cold and 0.32 V at fast_hot (operating point of the loop bench, design runs).
+- Md was one 2 um finger against Mp's 7 um fingers, so Mp carried only 0.86 of its ratio. Md is now one Mp finger.
+- The FVF's replica device (Mqr) sat in triode because Ms's gate was only a few mV below vq. The folded FVF (Mcg, fold) fixed it. The review then showed the follower's own loop at 23 to 26 deg, which Cs fixed (77 deg at idle, reviewer's injection deck at vq_gate). Adding Cv later brought a pair near 2.5 MHz back (27 deg at slow_cold idle, Q near 2 in the sketch). A larger Cs (2 to 8 pF) damps it but slows vq into the heavy-load crossings: with 8.2 pF the 10 nF margin with 1 mA sourced fell from 66 to 13 deg at slow_cold. Cs stays at 0.5 pF and the pair is listed as open.
+- With G near gmf + gm3 at idle the 10 nF margin fell to 43 to 44 deg. RD went from 280 to 240 kOhm with CD from 45 to 52 pF (the doublet stays near 13 kHz), and Cc_q from 2.9 to 2.2 pF, which lowers its Miller load on vo1. The 10 nF margin with no load current came back to 48 to 49 deg at the four corners.
+
+
+Loop margins on the extracted core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Phase margin / gain margin of the follower from the release run (``signoff run signoff/kindly_load.toml --release``, extracted core), at 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. x marks a load with more than one 0 dB crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load current
+     - 0
+     - 10 pF
+     - 100 pF
+     - 1 nF
+     - 10 nF
+     - 100 nF
+   * - typical
+     - 1 mA sunk
+     - 100 / 18.7
+     - 100 / 17.2
+     - 99 / 13.6
+     - 94 / 18.6
+     - 64 / 33.6
+     - 54 / 52.5
+   * - typical
+     - 100 uA sunk
+     - 99 / 16.6
+     - 99 / 13.9
+     - 98 / 12.3
+     - 85 / 22.0
+     - 55 / 38.6
+     - 57 / 57.8
+   * - typical
+     - none
+     - 98 / 12.2
+     - 98 / 10.8
+     - 95 / 16.5
+     - 67 / 18.6
+     - 46 / 21.7
+     - 55 / 37.3
+   * - typical
+     - 100 uA sourced
+     - x
+     - 99 / 12.2
+     - 97 / 4.1
+     - 77 / 10.6
+     - 44 / 16.3
+     - 55 / 30.0
+   * - typical
+     - 1 mA sourced
+     - x
+     - 100 / 18.9
+     - 99 / 21.7
+     - 95 / 7.5
+     - 59 / 11.6
+     - 39 / 18.5
+   * - slow_cold
+     - 1 mA sunk
+     - 102 / 17.1
+     - 102 / 15.8
+     - 102 / 12.0
+     - 99 / 15.4
+     - 75 / 29.2
+     - 56 / 47.5
+   * - slow_cold
+     - 100 uA sunk
+     - 103 / 15.5
+     - 102 / 12.9
+     - 101 / 10.9
+     - 92 / 19.6
+     - 63 / 35.0
+     - 58 / 53.7
+   * - slow_cold
+     - none
+     - 101 / 10.3
+     - 100 / 9.7
+     - 96 / 16.1
+     - 64 / 18.4
+     - 48 / 23.0
+     - 54 / 39.1
+   * - slow_cold
+     - 100 uA sourced
+     - x
+     - 102 / 13.1
+     - x
+     - 85 / 9.5
+     - 46 / 15.3
+     - 54 / 28.1
+   * - slow_cold
+     - 1 mA sourced
+     - x
+     - x
+     - 102 / 54.0
+     - 99 / 6.3
+     - 65 / 10.5
+     - 37 / 16.2
+   * - fast_hot
+     - 1 mA sunk
+     - 98 / 19.8
+     - 98 / 17.9
+     - 97 / 14.5
+     - 90 / 20.6
+     - 56 / 36.1
+     - 54 / 55.1
+   * - fast_hot
+     - 100 uA sunk
+     - 97 / 17.3
+     - 97 / 14.4
+     - 95 / 13.1
+     - 78 / 24.1
+     - 50 / 41.4
+     - 57 / 60.7
+   * - fast_hot
+     - none
+     - 97 / 13.6
+     - 96 / 11.7
+     - 93 / 16.3
+     - 67 / 17.7
+     - 46 / 20.8
+     - 56 / 36.3
+   * - fast_hot
+     - 100 uA sourced
+     - 97 / 11.6
+     - 97 / 11.2
+     - 95 / 13.9
+     - 71 / 11.1
+     - 43 / 17.0
+     - 55 / 31.6
+   * - fast_hot
+     - 1 mA sourced
+     - x
+     - 97 / 18.5
+     - 97 / 22.9
+     - 91 / 7.9
+     - 57 / 13.3
+     - 55 / 23.6
+   * - slow_hot
+     - 1 mA sunk
+     - 100 / 19.0
+     - 100 / 17.4
+     - 99 / 14.3
+     - 94 / 20.2
+     - 63 / 35.9
+     - 52 / 55.1
+   * - slow_hot
+     - 100 uA sunk
+     - 100 / 16.8
+     - 100 / 14.1
+     - 98 / 12.8
+     - 87 / 22.3
+     - 57 / 39.1
+     - 58 / 58.5
+   * - slow_hot
+     - none
+     - 99 / 12.1
+     - 98 / 11.1
+     - 95 / 16.9
+     - 69 / 19.2
+     - 47 / 22.0
+     - 56 / 37.4
+   * - slow_hot
+     - 100 uA sourced
+     - x
+     - 99 / 12.9
+     - 98 / 3.3
+     - 81 / 10.6
+     - 45 / 16.1
+     - 54 / 29.2
+   * - slow_hot
+     - 1 mA sourced
+     - x
+     - 100 / 19.5
+     - 99 / 22.5
+     - 95 / 7.6
+     - 62 / 12.4
+     - 46 / 20.2
+
+Load steps of 1 mA sourced
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The load bench steps the load current on in 50 ns and reads the error 20 to 25 us later. On the extracted core a 1 mA sourced step into 0 to 1 nF never recovers at any corner (release run): vout swings between about -0.7 and 0.65 V. A rerun of that deck at typical with 10 pF, saving the internal nets, shows the sequence. The step drives vout below vss within 100 ns, vo1 falls to its floor, and Mq draws more than Ms can supply, so vq falls to 0.6 V. When the loop recovers, vq overshoots to 1.46 V and the follower's fold node rises with it to 1.46 V, so Mqr is in triode, Mcg is cut off and the follower holds vq high with vq_gate near 0.97 V. The output then sits near 0.65 V with both Mp and Mn conducting, and falls into a rail-to-rail burst every few tens of microseconds. The same step on the schematic recovers (2.78 mV error at typical with 10 pF), so the extracted node capacitances of the follower decide it. No fix was tried: a clamp that keeps fold below vbn_cas, or a limit on the Mq current that Ms can always supply, are the candidates. The rows stay open.
+
+Two smaller faults turned up in the same run:
+
+- The logic bench, which runs the control block around the Verilog-A model, stopped with "timestep too small" near the first power-down. The refitted model's vq follower is a stiff loop that bias_on switches, and trapezoidal steps rang on it. The bench now integrates with Gear, and its rows pass.
+- The planted fault halved_miller_capacitor was judged on the model's 500 pF phase margin. With the third circuit that margin falls from about 81 to 56 deg with the slip, which its 45 deg row does not see. The fault is now judged on the transistors' margin between 2.3 and 5 nF (38.2 deg at typical with the slip, schematic design run).
+
+Attempts on the light loads while sourcing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With 100 uA or 1 mA sourced the follower still has more than one 0 dB crossing at 0 pF, and at 100 pF with 1 mA sourced. The Cc_miller inner loop causes it. Its gain at high frequency is about G Z(vo1) Cc_miller/(Cc_miller + CL), and G grows from about 1 mS at idle to about 10 mS at 1 mA sourced, because Mq leaves weak inversion. The inner loop then crosses where the folding-node, vo2 and drive poles sit, and the outer loop gain shows its resonance as a bump above 0 dB at 50 to 150 MHz (0 and 10 pF) or near 6 MHz (100 pF). Sinking 1 mA does the same at 0 pF through gmf, where the inner loop has 18 to 24 deg at 1 GHz (the outer loop keeps 96 deg or more and 14 dB or more there).
+
+Each attempt below is a design run on the schematic at slow_cold (and slow_hot where named), on the circuit of its time, with loads 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. Figures are phase margin / gain margin of the follower, x where there is more than one crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - 100 uA sourced
+     - 1 mA sourced
+     - Kept
+   * - None (circuit before the attempts, RL 14 kOhm, CL 1 pF)
+     - x, 101/8.5, 99/9.7, 81/12.6, 42/17.1, 49/29.3
+     - x, x, 101/14.1, 95/14.5, 60/17.4, 47/25.3
+     -
+   * - RL-CL damping: RL 6.7 kOhm with CL 2 pF, RL 3.4 kOhm with CL 1 and 2 pF
+     - 10 pF worse in each (4.4, no single crossing, no single crossing)
+     - 0 pF still x, 10 pF 8.3 to 11.6 dB at best
+     - no
+   * - Mq source degeneration, 10 and 20 kOhm
+     - 0 pF still x, 10 pF 5.5 and 3.8 dB
+     - no operating point at 1 mA (the drop leaves too little drive)
+     - no
+   * - Low-pass on Mq's gate, 50 and 100 kOhm with 0.25 and 0.5 pF
+     - x at 0, 10 and 100 pF in each
+     - x at 0 and 10 pF in each, and at 100 pF in two of the three
+     - no (Cc_q needs stage 2 at high frequency)
+   * - Series resistor in Cc_miller, res_high_po w=0.7 l=1.7 and l=0.35
+     - x at 0 pF, and at 10 pF x or 1.4 dB
+     - x at 0, 10 and 100 pF
+     - no
+   * - Cv on vq, 2 and 4 pF to vss
+     - 4 pF: x, 101/14.8, 100/5.7, 85/12.6, 48/18.7, 55/31.5
+     - 4 pF: 102/7.4, 102/18.8, x, 98/9.9, 66/14.3, 38/19.2
+     - yes, 4 pF
+   * - Larger Cs on vq_gate, 2 and 8.2 pF
+     - 2 pF: x, 101/14.7, 100/15.3, 83/8.3, 45/14.8, 54/28.0
+     - 2 pF: 102/7.1, 102/18.8, 101/19.5, x, 59/8.2, 35/14.5
+     - no (10 and 100 nF fall)
+
+None of these moves the 0 pF case, because G itself is what the inner loop sees. What would: an output stage whose gm3 grows less with current (Mp in strong inversion, which costs drive at slow_cold), or a Cc_q path whose damping scales with gm3. Neither was tried.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The psrr bench puts 1 V of AC on the supply ahead of its 1 Ohm and reads vout at 10 kHz, 100 kHz and 1 MHz, with the reference at 1.0 V through 5 kOhm. The third circuit as first sized gave 33.5 dB at typical with 10 pF and 29.6 dB at slow_cold with 100 nF, against the project's 40 dB.
+
+We found the entry by moving groups of devices onto a second, quiet supply in scratch decks (schematic, 10 kHz, typical, 10 pF / 100 nF). A group that carries a bias reference must move with the devices it biases, or the split itself makes a ripple:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices on the quiet supply
+     - Rejection
+   * - none
+     - 33.5 / 31.9 dB
+   * - vq follower and its bias units
+     - 33.4 / 31.8 dB
+   * - Md and Mp
+     - 34.4 / 32.8 dB
+   * - M2a, M2b with their resistors and the vbp generator
+     - 33.6 / 32.0 dB
+   * - M3a, M3b and the vbp_cas generator
+     - 56.3 / 54.7 dB
+
+The folding nodes followed vdd. vbp_cas was a drop below vdd (0.93 V/V of the ripple), and fold_out sits one Vsg of M3b above it. Cc_miller hangs on fold_out, so the ripple reached the input as jw Cc_miller 0.93 V/V, about 1.9 uA per volt at 10 kHz and 25 mV per volt over gm1. Fix: vbp_cas is now Iu across a resistor to vss, with the M3-density diode Mpcs above it fed by a bias unit (Mpcu), so the folding nodes are referenced to vss. M2's replica (XMpk on vbp_cas) follows, so M2 keeps its Vsd across corners. With 440 kOhm this gave 44.5 / 42.9 dB at typical, 41.8 / 39.7 at slow_cold, 46.7 / 45.6 at fast_hot and 41.3 / 39.5 at slow_hot, and the release run gave 39.1 dB at slow_hot with 100 nF.
+
+The release run then found the trim broken at slow_cold: the range fell to 2.4 to 4.9 mV over the 30 samples and the trim4 step turned negative (-1.25 mV in sample 24). The folding nodes sat at 1.15 V at slow_cold against 1.24 V with the old vdd-referenced bias (1.30 and 1.35 V at typical and fast_hot), and the trim ladder's branches need the old level. A design run with the old cascode bias gave 4.74 mV again. Fix: 530 kOhm, which puts the folding nodes back near 1.25 V at slow_cold. The trim range at slow_cold on the extracted core is then 4.62 mV or more over 30 samples (``signoff sim signoff/kindly_load.toml trim --corner slow_cold``), and the rejection in design runs is 44.1 / 42.5 dB at typical, 41.4 / 39.2 at slow_cold, 46.3 / 45.1 at fast_hot and 40.4 / 38.6 at slow_hot. The row stays open.
+
+What is left comes mostly from the body effect of M3a and M3b, whose wells are on vdd. Moving M3b's well alone to the quiet supply gave 45.3 dB at slow_hot with 100 nF. Two ways to act on it were tried and not kept:
+
+- Wells on their own sources (M3a on fold_mirror, M3b on fold_out, Mpcs on pc): 46.3 to 51.9 dB with 10 pF and 44.3 to 50.8 dB with 100 nF at the four corners. Without the body effect the folding nodes sit about 0.1 V lower, M3b leaves saturation when vo1 rises to sink 1 mA (fold_out 1.04 V, vo1 0.99 V at typical), and the follower lost its single crossing at 100 pF with 1 mA sunk at every corner and fell to 34 deg at 100 nF with 1 mA sunk (typical). A larger resistor (580 kOhm) restored the 1 mA sunk case at 10 and 100 nF but not the light loads.
+- Both wells on pc, the vss-referenced copy of the folding nodes: 10 nF with 1 mA sunk fell to 32 to 62 deg, and 100 pF with 100 uA or 1 mA sourced had no single crossing at every corner.
+
+The slow_hot corner
+~~~~~~~~~~~~~~~~~~~
+
+The specification's ranges include ss at 1.62 V and 85 C with the passives high (slow_hot). There the second circuit took 50.4 us for the falling 0.4 V step into 100 nF (extracted core, against 50 us). During the falling slew vo1 rises to about 1.45 V, CD charges through RD from 0.60 to 1.05 V, and after the slew the RD-CD doublet leaves a tail at the input that decays with a time constant of about 15 us. Design runs on the schematic at slow_hot:
+
+- CD 37 pF: the fall took 46.3 us, but the 100 nF phase margin fell to 41 to 46 deg. CD 30 pF: 39 deg. Not kept.
+- Two diode clamps on vo1: 2 us shorter, but the DC gain at fast_hot fell to 92.9 dB with 88 and 80 dB at the clamp's onset. Not kept.
+- A clamp on nd (CD's top plate): no change. Not kept.
+- Nine tail units (was seven) with Cc_miller 32.8 pF (was 26 pF): gm1 RD is larger, so the tail at the input is smaller, and Cc_miller keeps the light-load crossing where it was. The fall took 46.3 us at slow_hot and 41.0 us at slow_cold, with 49 deg or more at 10 nF and no load current. Kept. The tail current comes from M2, so the quiescent current did not change. Ten units with 39 pF gave 45.0 us but would shrink the trim range to about 4 mV at slow_cold (5.67 mV times 7/10), so nine were kept.
+
+With the third circuit's stage 2 and RD-CD (240 kOhm, 52 pF) the release run gives 39.6 us falling and 42.5 us rising at slow_hot, and 35.6 / 35.1 us at slow_cold (extracted core).
+
+Model and sketch of the new stage 2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sketch and the Verilog-A model lost the s5 and m6 nodes of the old stage 2 and gained drive, vq and vq_gate (the sketch also carries fold, ref_n and the reference's 5 kOhm from the loop bench). In the model Mq drives drive from vo1 and from vq, M7 pulls vo2 against the Md diode, and the vq follower is its own small loop (Ms from vq_gate, Mqr through Mcg into vq_gate, Cs and Cv). Mp, Mn, Mq and M7 carry a drain transcapacitance apart from their gate-drain capacitance, because the fitted entries are strongly one-sided (Mp at 1 mA sourced: about 58 fF one way and 1.5 fF the other). The model bench now also runs on the schematic, which it expands into the extraction's flat net names.
+
+On the schematic, the model rows read (``signoff sim signoff/kindly_load.toml model --schematic --corner typical,slow_cold,fast_hot,slow_hot``, on the circuit before the supply-rejection change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (limit)
+     - typical
+     - slow_cold
+     - fast_hot
+     - slow_hot
+   * - model_ugf, 500 pF (15% max)
+     - 0.87%
+     - 0.64%
+     - 1.12%
+     - 0.84%
+   * - model_gain_margin_10p (2 dB max)
+     - 0.79 dB
+     - 0.63 dB
+     - 0.98 dB
+     - 0.52 dB
+   * - model_phase_margin_500p (45 deg min)
+     - 81.0 deg
+     - 80.3 deg
+     - 80.5 deg
+     - 82.1 deg
+   * - model_phase_margin_10n_source, 1 mA (5 deg max)
+     - 0.60 deg
+     - 0.58 deg
+     - 0.77 deg
+     - 0.60 deg
+
+The model is poor at 10 pF with 1 mA sourced, where no row judges it: both it and the transistors peak near 130 MHz, and the model's peak is about 6 dB higher. The largest difference there is the M4 mirror, whose internal cascode node the model reduces to one fitted lag.
+
+Against the transistor loop runs at slow_cold on the schematic, the sketch agrees within 1.0 deg of phase margin and 1.8 dB of gain margin wherever both give one figure. It disagrees at 10 pF with 1 mA sourced, where it finds a resonance near 141 MHz that reaches +2 dB while the transistors' stays at -9 dB.
+
+Solved over load current at the four corners (``make sketch``, build/sketch/table.txt), the worst figures over the six loads are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Load current
+     - Lowest phase margin
+     - Lowest gain margin
+     - Loads with no single crossing
+   * - typical
+     - 1 mA sunk
+     - 55.7 deg (100 nF)
+     - 14.8 dB (100 pF)
+     - none
+   * - typical
+     - 100 uA sunk
+     - 56.1 deg (10 nF)
+     - 13.0 dB (100 pF)
+     - none
+   * - typical
+     - none
+     - 48.3 deg (10 nF)
+     - 13.3 dB (10 pF)
+     - none
+   * - typical
+     - 100 uA sourced
+     - 46.1 deg (10 nF)
+     - 13.2 dB (1 nF)
+     - 0
+   * - typical
+     - 1 mA sourced
+     - 40.9 deg (100 nF)
+     - 7.8 dB (0)
+     - 10 pF, 100 pF
+   * - slow_cold
+     - 1 mA sunk
+     - 58.2 deg (100 nF)
+     - 13.6 dB (100 pF)
+     - none
+   * - slow_cold
+     - 100 uA sunk
+     - 58.2 deg (100 nF)
+     - 11.9 dB (100 pF)
+     - none
+   * - slow_cold
+     - none
+     - 49.3 deg (10 nF)
+     - 12.2 dB (10 pF)
+     - none
+   * - slow_cold
+     - 100 uA sourced
+     - 48.2 deg (10 nF)
+     - 5.0 dB (100 pF)
+     - 0
+   * - slow_cold
+     - 1 mA sourced
+     - 38.5 deg (100 nF)
+     - 7.1 dB (0)
+     - 10 pF, 100 pF
+   * - slow_hot
+     - 1 mA sunk
+     - 53.6 deg (100 nF)
+     - 15.4 dB (100 pF)
+     - none
+   * - slow_hot
+     - 100 uA sunk
+     - 57.6 deg (10 nF)
+     - 13.5 dB (100 pF)
+     - none
+   * - slow_hot
+     - none
+     - 49.0 deg (10 nF)
+     - 13.6 dB (10 pF)
+     - none
+   * - slow_hot
+     - 100 uA sourced
+     - 46.7 deg (10 nF)
+     - 12.9 dB (1 nF)
+     - 0
+   * - slow_hot
+     - 1 mA sourced
+     - 47.6 deg (100 nF)
+     - 4.3 dB (0)
+     - 100 pF
+   * - fast_hot
+     - 1 mA sunk
+     - 55.5 deg (100 nF)
+     - 15.2 dB (100 pF)
+     - none
+   * - fast_hot
+     - 100 uA sunk
+     - 52.3 deg (10 nF)
+     - 13.7 dB (100 pF)
+     - none
+   * - fast_hot
+     - none
+     - 48.0 deg (10 nF)
+     - 14.0 dB (10 pF)
+     - none
+   * - fast_hot
+     - 100 uA sourced
+     - 45.2 deg (10 nF)
+     - 13.2 dB (10 pF)
+     - 0
+   * - fast_hot
+     - 1 mA sourced
+     - 57.0 deg (100 nF)
+     - 6.0 dB (0)
+     - 100 pF
+
+The sketch's worst closed-loop pole Q is near 2 at every point, at 2 to 3.7 MHz. It is the vq follower's own pair (Cs and Cv), which the review's deck measured at 27 deg of loop phase margin at slow_cold with no load current.
 
 Second circuit: Cc_q sets the light-load Q
 ------------------------------------------

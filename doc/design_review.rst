@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, and a fresh review of the changed compensation before it was sized. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
+Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, a fresh review of the changed compensation before it was sized, and a fresh review of the third circuit's stage 2 before it was sized. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
 
 First review
 ------------
@@ -230,3 +230,108 @@ The offset trim, the power-down switches and the control logic were sized before
      - logic bench (pd driven on the clock's grid)
 
 Checked and found sound by the review: the trim's sign and step against one side's gm, the range against 4 sigma, the ladder's headroom at slow_cold, the trim's capacitance and noise on the folding nodes, power-down entry with no load capacitor, the enable order, the model's pair limit and the vout discharge resistance.
+
+Review of the third circuit
+---------------------------
+
+The change of stage 2 and the class-AB control had a fresh review before sizing. The reviewer read only the specification and the changed plan with its first-cut netlists, and ran its own ngspice decks on the schematic at the four corners: operating points at vout 0.8, 1.0 and 1.2 V and at 1 mA and 100 uA each way, loop gain by double injection at six loads and five load currents, the vq follower's loop opened at the Ms gate, 0.4 V steps into 100 nF, 10 mV steps on the marginal cases, wake-up in three enable orders, the power-down states, and supply rejection split by block. It did not run the extracted layout, mismatch, noise, the trim or the bias start-up. Design runs below are ``signoff sim signoff/kindly_load.toml BENCH --schematic`` (design notes, third circuit); the release run is ``signoff run signoff/kindly_load.toml --release`` on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - V1
+     - 1 mA sourced at typical, fast_hot and slow_hot. Mq goes into triode (Vsd 64 to 96 mV) because vq sits only 65 to 100 mV above Vgs(Mnd), and Mp tops out at 771 uA (fast_hot).
+     - serious
+     - Mnd and M7 are nfet_01v8_lvt at L = 0.5 um (Mnd 4/0.5, M7 four fingers), Mq is 32/0.5 and Mqr 64/0.5. The loop bench finds the operating point at 1 mA sourced at every corner.
+     - load_phase_margin and load_error at 1 mA sourced; headroom (xmir_drive, xmir_vq and xmir_fold are signal nets)
+   * - V2
+     - 0.4 V rising step into 100 nF takes 61 to 88 us at typical, fast_hot and slow_hot, with 0.6 to 1.1 mA of source drive.
+     - serious
+     - Follows from V1, and fixed with it.
+     - settle_100n_rise and settle_100n_fall at four corners (release run)
+   * - V3
+     - 0 and 10 pF with 100 uA sourced at every corner, 1 mA sourced at typical and slow_cold, and 0 pF with 1 mA sunk: gain margin 2.8 to 7.8 dB or several 0 dB crossings. 10 mV steps do not oscillate.
+     - serious
+     - Partly fixed. Cv (4 pF on vq) brought 10 pF to 13.8 to 20.3 dB in design runs. 0 pF with 100 uA and 1 mA sourced and 100 pF with 1 mA sourced keep more than one crossing. Five attempts are in the design notes, and the rows stay open with their figures.
+     - load_gain_margin, load_phase_margin, load_ripple (release run); signoff/pending
+   * - V4
+     - 10 nF with 100 uA sourced at 40 to 43 deg, 10 nF with no load current at slow_hot 44.3 deg, 100 nF with 1 mA sourced or sunk at 39 to 44 deg.
+     - serious
+     - RD 240 kOhm, CD 52 pF and Cc_q 2.2 pF. Design runs: 10 nF with no load current 48 to 49 deg, with 100 uA sourced 45 to 48 deg. 100 nF with 1 mA sourced stays at 38 to 47 deg and is listed.
+     - phase_margin, load_phase_margin (release run)
+   * - V5
+     - vq follower loop 23 to 26 deg at idle, 9 deg at slow_hot with 1 mA sourced; a 1 uA step on vq rings near 200 MHz.
+     - serious
+     - Cs (vq_gate to vdd) gave 77 deg at idle in the reviewer's deck. Cv, added for V3, brought a pair near 2.5 MHz back (27 deg at slow_cold idle). A larger Cs costs the heavy-load margins, so the pair is listed as open.
+     - the reviewer's vq_loop deck rerun on the final netlist (design notes); sketch worst Q; signoff/pending
+   * - V6
+     - Output enabled while the bias is off: vout rises to 1.98 V at fast_hot because nothing drives vq_gate. Both enables together: vout peaks at 1.72 V (fast_hot) and dips to -0.31 V (slow_cold).
+     - moderate
+     - The power-down block enables the output only while en_bias is high (a NAND of the enables). The control block raises en_out BIAS_CYCLES clocks after en_bias, which the logic bench checks.
+     - wakeup (release run); logic bench; the planted fault output_before_bias
+   * - V7
+     - Supply rejection at 10 kHz 28.9 to 35.5 dB. The new blocks give 47 to 58 dB; the loss is in the input stage and bias.
+     - moderate
+     - vbp_cas is referenced to vss, so the folding nodes no longer follow vdd into Cc_miller. 39.5 to 46.7 dB in design runs; the rest is the cascodes' body effect, and two ways to remove it cost the loop its light-load margins (design notes).
+     - psrr_10k (release run)
+   * - V8
+     - Output disabled at fast_hot: Ms leaks 0.15 to 0.23 uA through Mq and M7. Full power-down 1.34 uA.
+     - minor
+     - None. The iq_power_down row (1000 nA) judges it.
+     - iq_power_down (release run)
+   * - V9
+     - Mi2 31 to 46 mV into triode at fast_hot, so the vq follower has 17 to 19 dB of DC gain there.
+     - minor
+     - Ms is 8/1 (was 8/0.5), so vq_gate sits lower. At fast_hot Mi2 has 0.30 to 0.32 V across it against a Vdsat of 0.22 V, with no load current and with 1 mA sunk.
+     - the operating point of the loop bench at fast_hot (design run); the headroom bench does not check Mi2, whose drain is vq_gate
+   * - V10
+     - The idle current is 10.5 to 13.5 Iu, not the plan's 14, because Md and Mp had different finger widths.
+     - minor
+     - Md is one Mp finger. The idle is the geometric mean of the two replica currents scaled by the mirror ratio (design notes).
+     - iq, iq_reference_range (release run)
+
+Review of the second circuit in use
+-----------------------------------
+
+A review of the landed second circuit, run as a user would, found these faults. Each is fixed or listed, with what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - U1
+     - Sourcing: 17 to 37 deg and 1.3 to 7.6 dB with 100 uA sourced at every corner, and oscillation (27 to 125 mV peak-to-peak) at 100 pF and 1 nF with 1 mA sourced.
+     - serious
+     - The third circuit (design notes). With 100 uA sourced the follower keeps 43 deg or more at 10 nF and 54 deg or more at 100 nF, and with 1 mA sourced 57 deg or more at 10 nF. 0 pF (and 10 and 100 pF at slow_cold) keep more than one crossing, and 1 nF with 1 mA sourced has 6.3 to 7.9 dB. These stay listed with their figures.
+     - load_phase_margin, load_gain_margin, load_ripple, load_error, zout_peaking at 1 mA and 100 uA each way (release run); signoff/pending
+   * - U2
+     - Supply rejection was not measured; a design run gave 28 to 35 dB at 10 kHz.
+     - serious
+     - vbp_cas referenced to vss (design notes, supply rejection).
+     - psrr_10k at 10 pF and 100 nF, four corners (release run)
+   * - U3
+     - slow_hot: the falling 0.4 V step into 100 nF took 50.4 us.
+     - serious
+     - Nine tail units and Cc_miller 32.8 pF, then the third circuit's RD-CD: 39.6 us falling and 42.5 us rising at slow_hot.
+     - settle_100n_rise and settle_100n_fall at slow_hot (release run)
+   * - U4
+     - This file said that a review "worked cases through by hand".
+     - minor
+     - The trim review's paragraph now says what it computed and that it ran no simulation.
+     - this file
+   * - U5
+     - The README's main job failed on a fresh clone: ``make sim`` stopped with "there is no file build/layout/kindly_load_core.gds".
+     - serious
+     - ``make sim`` builds the layout first, every README command builds what it needs, and .ci/run runs ``make sim`` on its clean checkout before the tests.
+     - .ci/run (the clean-clone CI run)

@@ -23,6 +23,6 @@ XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=144.9   $ 145 kOhm, 12 times 
 * hangs on fold_out, and a fold_out that followed vdd put supply ripple on the input.
 XMpcu pc vbcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ core unit, Iu
 XMpcs pc vbp_cas vbp_cas vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18   $ M3 density, so pc copies the folding nodes
-XRpc vbp_cas vss vss sky130_fd_pr__res_high_po w=0.35 l=473   $ 440 kOhm, Iu R is PTAT and Vsg(M3) falls with temperature
+XRpc vbp_cas vss vss sky130_fd_pr__res_high_po w=0.35 l=570   $ 530 kOhm, holds the folding nodes near 1.25 V at slow_cold, where the trim ladder needs them
 
 .ends cascode_bias

@@ -5,22 +5,24 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
 ## Block diagram
 
 ```
-                 +------------------------------- Cc_miller 26 pF ----------------------+
+                 +------------------------------- Cc_miller 32.8 pF --------------------+
                  v                                                                       |
- vref ---> (+) input_stage --- vo1 --+--> mirror_stage --- vo2 --> output_stage (Mp) -+--+--> vout
- vsense -> (-)  fold_out             |    M5 (RS5 || CS5)            |                |
-                fold_mirror <--------|--- M6a:M6b = 1:2  --- Cc_q 2.9 pF              |
-                   M4 mirror         +--> output_stage (Mn, feedforward) -------------+
-                   (lvt, ~7 MHz)     +--> RD 280 k + CD 45 pF to vss  (heavy load)
+ vref ---> (+) input_stage --- vo1 --+--> Mq (source vq) --> Mnd:M7 = 1:4 --> vo2 (Md diode)
+ vsense -> (-)  fold_out             |                                        |          |
+                fold_mirror <--------|------------------------- Cc_q 2.2 pF --+          |
+                   M4 mirror         |                          Mp = 8 Md ----+--> vout -+
+                   (lvt, ~7 MHz)     +--> Mn (feedforward) -------------------+
+                                     +--> RD 240 k + CD 52 pF to vss  (heavy load)
                                      +--> RL 14 k + CL 1 pF to vss    (light load)
 
- bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas
+ vq = Vgs(Mnr) + Vsg(Mqr), held by a folded flipped-voltage follower (Ms, Cs 0.5 pF, Cv 4 pF)
+ bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas (vss-referenced)
  vsense is tied to vout at the pin.
 ```
 
-Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. Stage 2 and Cc_q then act on vo1 like a series R-C branch above a few MHz. M5's source degeneration (RS5 bypassed by CS5) cuts the stage-2 gain below about 1 MHz, so Cc_q's Miller capacitance stays small at the 1 to 10 nF crossings, where RD makes vo1 resistive. RL-CL damps vo1 at 30 to 60 MHz, above what the mirror lets Cc_q reach.
+Stage 2 is a current mirror driven from vo1 through a PMOS. Mq feeds the diode Mnd, M7 copies it 4:1 into vo2, and vo2 is loaded only by the diode Md, which Mp copies 8:1. vo2's conductance therefore follows the Mp current, and the transconductance seen from vo1 stays near gmf + gm3 from 1 mA sunk to 1 mA sourced instead of growing with the stage-2 gain. The class-AB current is set by a replica: Vsg(Mq) + Vgs(Mn) equals Vgs(Mnr) + Vsg(Mqr), so at idle Mn runs near 12 bias units and Mq near half a unit, and the product of the Mn and Mp currents is held while the buffer sources or sinks.
 
-The second stage drives vo2 into a soft clamp (Mc) whose gate comes from a replica of Mp and Mc. When vo1 falls, M6b and Mc turn off together and M7 pulls vo2 to vss, so Mp sources several milliamps. The replica fixes the product of the Mp and Mc currents, and with it the quiescent current, which moves by 6% or less between a 0.8 V and a 1.2 V reference at every corner (design notes). The same product makes the clamp's conductance fall when the buffer sources current, which is why the rows with 100 uA sourced are still open.
+Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. RD-CD makes vo1 resistive at the 1 to 100 nF crossings, and RL-CL damps vo1 at 30 to 60 MHz. vbp_cas is a bias current across a resistor to vss, so the folding nodes do not follow vdd into Cc_miller.
 
 ## Results
 
@@ -103,11 +105,11 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 ![kindly_load_core](doc/layout.png)
 
 - Each block sits in one or two rows, from the bias core at the top to the damping resistors at the bottom. Every MOS group has its own tap ring, and a guard ring runs around the whole bias core.
-- The input pair, M2 and M4 are ABBA, the M6 mirror is BAB and the seven tail units are interdigitated, each group with dummies at both ends that are tied to its body. The M4 cascodes sit side by side between dummies, one finger each. R2a and R2b are snakes side by side.
+- The input pair, M2 and M4 are ABBA, Mq sits among Mqr's fingers (BBA repeated), Mnd sits between M7's fingers, and the nine tail units are interdigitated, each group with dummies at both ends that are tied to its body. The M4 cascodes sit side by side between dummies, one finger each. R2a and R2b are snakes side by side.
 - A device has exactly as many fingers as its nf in the netlist, because the kit's models depend on finger width. M1, M2, M3 and M4 carry the finger counts that this layout uses (2, 2, 6 and 2). Splitting the M4 cascodes as well would cost 1.3 dB of DC gain at fast_hot.
 - Every res_high_po is one snake, so the extracted netlist has one head pair per resistor, as the schematic does. Its fingers are sized so that Magic extracts exactly the netlist's length.
 - A metal1 stub runs from every terminal up to a metal2 track over its row, and metal3 spines left of the rows join a net's tracks across rows. The ports are labelled on the spines at the top edge, each folding node beside its twin.
-- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL and CS5 keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD and CL have theirs on vss and Cc_q on fold_mirror.
+- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL, Cv and Cs keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD, CL and Cv have theirs on vss, Cs on vdd and Cc_q on fold_mirror.
 
 `signoff run signoff/kindly_load_drawn.toml` signs off the drawn core (same CI run):
 
@@ -126,18 +128,19 @@ The main configuration simulates this extracted netlist (capacitance only) for e
 
 | Command | What it does |
 |---|---|
-| `make sim` | the main job: the follower from power-up at the typical corner, at all six loads (`signoff sim`) |
+| `make sim` | the main job: builds the layout, then runs the follower from power-up at the typical corner, at all six loads, on the extracted core (`signoff sim`) |
 | `make layout` | the core's GDS in build/layout, from layout/kindly_load.py |
 | `make model` | compiles the Verilog-A model with OpenVAF into build/model |
 | `make cosim` | compiles the control logic for ngspice's d_cosim (Icarus) into build/cosim |
 | `make test` | what CI runs: the pytest tests, `signoff run signoff/kindly_load_drawn.toml`, `signoff run signoff/kindly_load.toml` whole, and the schematic rows |
 | `make logic`, `make flow` | the logic's bench and reset test, and its OpenROAD flow, on their own |
 | `make sweep` | the model, fitted at 1 mA and 100 uA sunk, none, and 100 uA and 1 mA sourced, at 60 loads from 0 to 100 nF at each corner beside the extracted core's six at the same currents (build/sweep/margins.csv, doc/loop_margins.png), outside CI |
-| `make plots` | the datasheet's step and loop-gain curves in doc/, from the run folders of the last `make test` |
+| `make plots` | the datasheet's step, loop-gain and supply-rejection curves in doc/, from the run folders of the last `signoff run` (it runs `make signoff` first when there are none) |
 | `make sketch` | the nodal small-signal sketch from schematic operating points (build/sketch/table.txt) |
 | `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI (build/crossings/table.rst) |
+| `make load-sweep` | the follower's margins on the extracted core at six loads and thirteen DC load currents from 1 mA sunk to 1 mA sourced at each corner, outside CI (build/load_sweep/margins.csv) |
 
-`.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), checks the tools below, prints `signoff/pending` and calls `make test`.
+`.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), checks the tools below, prints `signoff/pending`, runs `make sim` on its clean checkout to show that the main job works from nothing, and then calls `make test`.
 
 Tools needed:
 - `signoff`, the project's sign-off command. It is required, and only its last line of SIGNOFF PASS means signed off.
