@@ -3,7 +3,7 @@ kindly-load datasheet
 
 kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. It has an offset trim, a power-down mode and a small control block in SystemVerilog that loads the trim and sequences power-down and wake-up.
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone ``.ci/run`` of commit 7b46230 (2026-12-24), called "CI run" below. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` in the same CI run) and (m) the Verilog-A model (``make sweep``).
+Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml --release`` at commit ef51d56 (2026-12-24), called "release run" below, or from the clean-clone ``.ci/run`` of the final commit, called "CI run". (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` in the same CI run) and (m) the Verilog-A model (``make sweep``).
 
 Pins
 ----
@@ -81,126 +81,159 @@ The reference is driven through 5 kOhm with 100 ns edges and the supply through 
 Electrical characteristics
 --------------------------
 
+Figures from the release run (``signoff run signoff/kindly_load.toml --release`` at commit ef51d56), extracted core (x), unless marked.
+
 .. list-table::
    :header-rows: 1
 
    * - Parameter
      - Condition
-     - slow_cold
      - typical
+     - slow_cold
      - fast_hot
+     - slow_hot
      - Limit
    * - Open-loop DC gain (x)
      - vout 1.0 V, no load
-     - 97.4 dB
+     - 104.0 dB
+     - 103.1 dB
+     - 101.9 dB
      - 98.6 dB
-     - 96.1 dB
      - 85 dB min
    * - Phase margin, worst load (x)
-     - 0 to 100 nF, six loads
-     - 48.2 deg
-     - 50.7 deg
-     - 49.9 deg
+     - 0 to 100 nF, six loads, no load current
+     - 46.4 deg
+     - 47.8 deg
+     - 46.0 deg
+     - 47.3 deg
      - 45 deg min
-   * - Phase margin between loads (x)
-     - 2.3, 3.4 and 5 nF
-     -
-     - 48.2 deg worst over the corners
-     -
-     - 45 deg min (project)
    * - Gain margin, worst load (x)
-     - 0 to 100 nF
-     - 14.2 dB
-     - 15.3 dB
-     - 15.6 dB
+     - 0 to 100 nF, no load current
+     - 10.8 dB
+     - 9.7 dB
+     - 11.7 dB
+     - 11.1 dB
      - 8 dB min
-   * - Unity-gain frequency (x)
-     - 0 pF / 100 nF
-     - 0.36 MHz / 12.8 kHz
-     - 0.44 MHz / 21.0 kHz
-     - 0.55 MHz / 30.8 kHz
-     -
-   * - Offset sigma, 30 samples (x / s)
+   * - Offset sigma, 30 samples (x)
      - vref 1.0 V, untrimmed
-     - 1.04 / 0.73 mV
-     - 1.02 / 0.72 mV
-     - 1.00 / 0.71 mV
+     - 0.68 mV
+     - 0.66 mV
+     - 0.69 mV
+     - 
      - 1.5 mV max
-   * - Input noise (x / s)
+   * - Input noise (x)
      - 10 kHz
-     -
-     - 56.8 / 56.2 nV/rtHz
-     -
+     - 54.2 nV/rtHz
+     - 
+     - 
+     - 
      - 100 nV/rtHz max
-   * - Output noise (s)
-     - 10 Hz to 100 kHz, no load
-     -
-     - 39.3 uV rms
-     -
-     -
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 nF
-     - 33.6 / 46.0 us
-     - 19.7 / 38.8 us
-     - 14.0 / 31.9 us
+     - 27.8 / 32.8 us
+     - 35.1 / 35.6 us
+     - 33.1 / 27.1 us
+     - 42.5 / 39.6 us
      - 50 us max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 pF
-     - 3.01 / 3.18 us
-     - 2.18 / 2.27 us
-     - 1.59 / 1.64 us
+     - 2.33 / 2.46 us
+     - 3.16 / 3.37 us
+     - 1.73 / 1.81 us
+     - 2.83 / 2.97 us
      - 1 us (stretch, not met)
    * - Peak source / sink current (x)
      - 100 nF step
-     - 3.9 / 4.7 mA
-     - 5.6 / 5.3 mA
-     - 7.4 / 5.9 mA
+     - 3.9 / 5.5 mA
+     - 3.2 / 4.9 mA
+     - 2.6 / 6.2 mA
+     - 2.4 / 3.5 mA
      - 2 mA min (project)
    * - Start-up to 4 mV (x)
      - 1 nF, 1 us and 1 ms ramps
-     - 42.7 us
-     - 29.4 us
-     - 22.4 us
+     - 30.4 us
+     - 48.2 us
+     - 23.0 us
+     - 38.1 us
      - 50 us max
    * - Quiescent current (x)
      - vref 1.0 V, no load
-     -
-     - 64.2 uA
-     -
+     - 66.8 uA
+     - 
+     - 
+     - 
      - 70 uA max
    * - Supply current in power-down (x)
      - analog core only
-     - 0.14 nA
-     - 2.8 nA
-     - 864 nA
+     - 3.2 nA
+     - 0.3 nA
+     - 981 nA
+     - 12.4 nA
      - 1000 nA max (project)
    * - Wake-up to 4 mV (x)
      - 1 nF
-     - 40.1 us
-     - 32.9 us
-     - 26.7 us
+     - 31.2 us
+     - 45.3 us
+     - 25.7 us
+     - 37.7 us
      - 50 us max
-   * - Wake-up to 4 mV (x, design run)
-     - 100 nF
-     - 60.2 us
-     - 44.3 us
-     - 33.5 us
-     - not a row; open
+   * - Supply rejection at 10 kHz (x)
+     - worst of 10 pF and 100 nF
+     - 42.6 dB
+     - 39.3 dB
+     - 45.2 dB
+     - 39.1 dB
+     - 40 dB min (project, open)
    * - Model against transistors (m / x)
      - unity-gain frequency at 500 pF
+     - 1.6%
      - 2.5%
-     - 3.4%
-     - 4.2%
+     - 0.7%
+     - 1.2%
      - 15% max
 
-Input noise is simulated at typical only. The 100 nF wake-up comes from ``signoff sim signoff/kindly_load.toml wakeup --corner typical,slow_cold,fast_hot --at cload=1e-7`` on the commit before the CI run's, with the same circuit.
+Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them. The trim range, the supply rejection and the logic bench changed after the release run (design notes, third circuit).
 
-With 100 uA sunk the follower keeps 45 deg or more at every load and corner. With 100 uA sourced it settles after a load step at every load and corner, but its loop margins fall to 18.4 deg (slow_cold, 100 nF) and 1.3 dB (slow_cold, 10 pF), with no single crossing at slow_cold with 0, 100 pF and 1 nF, and a step leaves a ring near 2.5 MHz (1.3 mV peak-to-peak 20 us after it). These rows are open in signoff/pending.
+Load current and load capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower is specified with any capacitor from 0 to 100 nF at these DC load currents (release run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
+
+- Sinking up to 1 mA: 45 deg and 8 dB or more at every load and corner (worst 52 deg at slow_hot with 100 nF, 10.9 dB at slow_cold with 100 pF and 100 uA). A 1 mA step leaves 2.8 to 6.6 mV after 20 to 25 us, over the 2 mV of the project's row.
+- Sourcing up to 100 uA: stable at 10 pF to 100 nF, but with 43 to 46 deg at 10 nF, 3.3 to 4.1 dB at 100 pF at slow_hot and typical, and more than one 0 dB crossing at 0 pF. A 100 uA step at 100 pF rings at slow_cold (38 mV).
+- Sourcing 1 mA: only with 10 nF or more (37 to 62 deg). With 0 to 1 nF a 1 mA step does not recover on the extracted core.
+
+These rows are open in signoff/pending, with the attempts in the design notes.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+.. figure:: psrr.png
+
+   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, release run (commit ef51d56, vbp_cas on 440 kOhm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+   * - 10 pF, typical / worst corner
+     - 44.1 / 40.4 dB
+     - 24.8 / 21.1 dB
+     - 6.6 / 5.1 dB
+   * - 100 nF, typical / worst corner
+     - 42.5 / 38.6 dB
+     - 36.4 / 35.3 dB
+     - 49.1 / 46.5 dB
+
+The table is from design runs on the schematic of the final circuit (``signoff sim signoff/kindly_load.toml psrr --schematic``); worst is slow_hot at 10 kHz and 100 kHz and the lowest of the four corners at 1 MHz. With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
 
 Output accuracy
 ---------------
 
-The error of vout against vref at 1.0 V adds up from the terms below. Each row is held by every one of 30 mismatch samples at each corner in the CI run (x), except where named.
+The error of vout against vref at 1.0 V adds up from the terms below. Each row is held by every one of 30 mismatch samples at each corner in the release run (x), except where named. The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -210,36 +243,36 @@ The error of vout against vref at 1.0 V adds up from the terms below. Each row i
      - Trimmed
      - Source
    * - Random offset, 3 sigma
-     - 3.1 mV
-     - 0.13 mV (largest residual)
-     - offset_sigma (slow_cold, 1.04 mV sigma); trimmed_offset (fast_hot)
+     - 2.1 mV
+     - 0.11 mV (largest residual)
+     - offset_sigma (fast_hot, 0.69 mV sigma); trimmed_offset (fast_hot)
    * - Trim step
      -
-     - 0.18 to 0.28 mV
-     - trim bench, mean step at slow_cold and fast_hot
+     - 0.15 to 0.16 mV at slow_cold
+     - trim bench at slow_cold after the bias change (``signoff sim signoff/kindly_load.toml trim --corner slow_cold``)
    * - Systematic offset and finite gain
      - 0.02 mV
      - 0.02 mV
      - accuracy bench without mismatch, design runs at each corner (DC gain 96.1 dB alone gives 16 uV)
    * - Load regulation, 100 uA sourced / sunk
-     - 0.18 / 0.09 mV
+     - 0.12 / 0.12 mV
      - the same
      - load_regulation_source and load_regulation_sink, worst sample
    * - Line regulation, 1.62 to 1.98 V
-     - 0.08 mV
+     - 0.06 mV
      - the same
      - line_regulation, worst sample
    * - Temperature drift, -40 to 85 C
-     - 0.22 mV
-     - 0.22 mV plus the trim's own drift
+     - 0.23 mV
+     - 0.23 mV plus the trim's own drift
      - temperature_drift, worst sample; the trim's drift is below
    * - Output noise, 10 Hz to 100 kHz
      - 0.04 mV rms
      - the same
      - noise bench (s)
    * - Sum, worst case
-     - 3.7 mV
-     - 0.67 mV plus the trim's drift
+     - 2.6 mV
+     - 0.58 mV plus the trim's drift
      -
 
 The trim's drift is open. Its step follows the bias current over gm1 and rises about 1.5 times from -40 to 85 C, so a code set at 27 C moves by up to code x 0.05 mV at either end (about 0.4 mV for a 2 sigma part, review estimate). No run of a fixed code over temperature has been made yet.
@@ -280,10 +313,6 @@ The control block (rtl/kindly_load_ctrl.sv) was taken through the stock OpenROAD
 Curves
 ------
 
-.. figure:: loop_margins.png
-
-   Phase and gain margin against load, one pair of panels for each load current, the model fitted at that current at 60 loads (m) and the extracted core at six (x), from ``make sweep`` at commit 89ae994.
-
 .. figure:: loop_gain_typical.png
 
    Loop gain of the follower at the six loads, typical, extracted core.
@@ -300,4 +329,4 @@ Curves
 
    The drawn core.
 
-The loop-gain and step curves are written by ``make plots`` (doc/plots.py) from the CI run's folders, in its clone.
+The loop-gain, step and supply-rejection curves are written by ``make plots`` (doc/plots.py) from the release run's folders.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below. The sections after the third circuit describe the second circuit unless they say otherwise.
+These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below before its vbp_cas resistor went from 440 to 530 kOhm. The sections after the third circuit describe the second circuit unless they say otherwise.
 
 Third circuit: a drive that follows the load current
 -----------------------------------------------------

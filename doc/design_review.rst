@@ -258,12 +258,12 @@ The change of stage 2 and the class-AB control had a fresh review before sizing.
    * - V3
      - 0 and 10 pF with 100 uA sourced at every corner, 1 mA sourced at typical and slow_cold, and 0 pF with 1 mA sunk: gain margin 2.8 to 7.8 dB or several 0 dB crossings. 10 mV steps do not oscillate.
      - serious
-     - Partly fixed. Cv (4 pF on vq) brought 10 pF to 13.8 to 20.3 dB in design runs. 0 pF with 100 uA and 1 mA sourced and 100 pF with 1 mA sourced keep more than one crossing. Five attempts are in the design notes, and the rows stay open with their figures.
+     - Partly fixed. Cv (4 pF on vq) brought 10 pF to 13.9 to 20.5 dB in design runs of the final circuit. 0 pF with 100 uA and 1 mA sourced and 100 pF with 1 mA sourced keep more than one crossing. Five attempts are in the design notes, and the rows stay open with their figures.
      - load_gain_margin, load_phase_margin, load_ripple (release run); signoff/pending
    * - V4
      - 10 nF with 100 uA sourced at 40 to 43 deg, 10 nF with no load current at slow_hot 44.3 deg, 100 nF with 1 mA sourced or sunk at 39 to 44 deg.
      - serious
-     - RD 240 kOhm, CD 52 pF and Cc_q 2.2 pF. Design runs: 10 nF with no load current 48 to 49 deg, with 100 uA sourced 45 to 48 deg. 100 nF with 1 mA sourced stays at 38 to 47 deg and is listed.
+     - RD 240 kOhm, CD 52 pF and Cc_q 2.2 pF. Design runs of the final circuit: 10 nF with no load current 49 to 51 deg, with 100 uA sourced 46 to 48 deg. The release run, extracted: 46.0 deg at worst with no load current (fast_hot, 10 nF) and 43 to 46 deg with 100 uA sourced. 100 nF with 1 mA sourced stays at 37 to 55 deg and is listed.
      - phase_margin, load_phase_margin (release run)
    * - V5
      - vq follower loop 23 to 26 deg at idle, 9 deg at slow_hot with 1 mA sourced; a 1 uA step on vq rings near 200 MHz.
@@ -278,7 +278,7 @@ The change of stage 2 and the class-AB control had a fresh review before sizing.
    * - V7
      - Supply rejection at 10 kHz 28.9 to 35.5 dB. The new blocks give 47 to 58 dB; the loss is in the input stage and bias.
      - moderate
-     - vbp_cas is referenced to vss, so the folding nodes no longer follow vdd into Cc_miller. 39.5 to 46.7 dB in design runs; the rest is the cascodes' body effect, and two ways to remove it cost the loop its light-load margins (design notes).
+     - vbp_cas is referenced to vss, so the folding nodes no longer follow vdd into Cc_miller. 38.6 to 46.3 dB in design runs of the final circuit and 39.1 dB at worst in the release run; the rest is the cascodes' body effect, and two ways to remove it cost the loop its light-load margins (design notes). Listed.
      - psrr_10k (release run)
    * - V8
      - Output disabled at fast_hot: Ms leaks 0.15 to 0.23 uA through Mq and M7. Full power-down 1.34 uA.
