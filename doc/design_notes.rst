@@ -208,7 +208,7 @@ Phase margin / gain margin of the follower from the release run (``signoff run s
 Load steps of 1 mA sourced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The load bench steps the load current on in 50 ns and reads the error 20 to 25 us later. On the extracted core a 1 mA sourced step into 0 to 1 nF never recovers at any corner (release run): vout swings between about -0.7 and 0.65 V. A rerun of that deck at typical with 10 pF, saving the internal nets, shows the sequence. The step drives vout below vss within 100 ns, vo1 falls to its floor, and Mq draws more than Ms can supply, so vq falls to 0.6 V. When the loop recovers, vq overshoots to 1.46 V and the follower's fold node rises with it to 1.46 V, so Mqr is in triode, Mcg is cut off and the follower holds vq high with vq_gate near 0.97 V. The output then sits near 0.65 V with both Mp and Mn conducting, and falls into a rail-to-rail burst every few tens of microseconds. The same step on the schematic recovers (2.78 mV error at typical with 10 pF), so the extracted node capacitances of the follower decide it. No fix was tried: a clamp that keeps fold below vbn_cas, or a limit on the Mq current that Ms can always supply, are the candidates. The rows stay open.
+The load bench steps the load current on in 50 ns and reads the error 20 to 25 us later. On the extracted core a 1 mA sourced step into 0 to 1 nF never recovers at any corner (release run): vout swings between about -0.7 and 0.65 V. A rerun of that deck at typical with 10 pF, saving the internal nets, shows the sequence. The step drives vout below vss within 100 ns, vo1 falls to its floor, and Mq draws more than Ms can supply, so vq falls to 0.6 V. When the loop recovers, vq overshoots to 1.46 V and the follower's fold node rises with it to 1.46 V, so Mqr is in triode, Mcg is cut off and the follower holds vq high with vq_gate near 0.97 V. The output then sits near 0.65 V with both Mp and Mn conducting, and falls into a rail-to-rail burst every few tens of microseconds. The same step on the schematic recovers (2.78 mV error at typical with 10 pF), so the extracted node capacitances of the follower decide it. One attempt was run on that extracted deck: an nfet_01v8 diode (1/1) from fold to vss, which stays off at fold's 0.25 V and catches fold when it rises. The error 20 to 25 us after the step fell from 1.69 V to 59 mV and the ripple from 1.49 V to 110 mV, but the output settled near 0.94 V between bursts every 19 us in which fold rose to 0.84 V and vo1 fell to its floor. It was not kept, since it leaves the burst and was run at one corner and load only. A limit on the Mq current that Ms can always supply is the other candidate. The rows stay open.
 
 Two smaller faults turned up in the same run:
 
