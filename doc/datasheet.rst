@@ -178,7 +178,7 @@ Figures from the release run (``signoff run signoff/kindly_load.toml --release``
      - 37.7 us
      - 50 us max
    * - Supply rejection at 10 kHz (x)
-     - worst of 10 pF and 100 nF
+     - worst of 10 pF and 100 nF, vss-referenced vbp_cas of the release run
      - 42.6 dB
      - 39.3 dB
      - 45.2 dB
@@ -192,7 +192,7 @@ Figures from the release run (``signoff run signoff/kindly_load.toml --release``
      - 1.2%
      - 15% max
 
-Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them. The trim range, the supply rejection and the logic bench changed after the release run (design notes, third circuit).
+Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them. The final commit has the vdd-referenced vbp_cas of the second circuit again, which mends the trim range but gives 29.6 to 35.5 dB of supply rejection (design runs), and the logic bench integrates with Gear (design notes, third circuit).
 
 Load current and load capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -210,7 +210,7 @@ Supply rejection
 
 .. figure:: psrr.png
 
-   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, release run (commit ef51d56, vbp_cas on 440 kOhm).
+   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, release run (commit ef51d56, with the vss-referenced vbp_cas that the final circuit does not keep).
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ Supply rejection
      - 36.4 / 35.3 dB
      - 49.1 / 46.5 dB
 
-The table is from design runs on the schematic of the final circuit (``signoff sim signoff/kindly_load.toml psrr --schematic``); worst is slow_hot at 10 kHz and 100 kHz and the lowest of the four corners at 1 MHz. With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
+The table is from design runs on the schematic with the vss-referenced vbp_cas (530 kOhm), which the final circuit does not keep. The final circuit gives 29.6 to 35.5 dB at 10 kHz over the four corners (design runs, ``signoff sim signoff/kindly_load.toml psrr --schematic``), below the project's 40 dB. With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
 
 Output accuracy
 ---------------
@@ -248,8 +248,8 @@ The error of vout against vref at 1.0 V adds up from the terms below. Each row i
      - offset_sigma (fast_hot, 0.69 mV sigma); trimmed_offset (fast_hot)
    * - Trim step
      -
-     - 0.15 to 0.16 mV at slow_cold
-     - trim bench at slow_cold after the bias change (``signoff sim signoff/kindly_load.toml trim --corner slow_cold``)
+     - 0.15 mV at slow_cold
+     - trim bench on the schematic with the final bias, two samples (design run)
    * - Systematic offset and finite gain
      - 0.02 mV
      - 0.02 mV

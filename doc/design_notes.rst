@@ -285,9 +285,9 @@ We found the entry by moving groups of devices onto a second, quiet supply in sc
 
 The folding nodes followed vdd. vbp_cas was a drop below vdd (0.93 V/V of the ripple), and fold_out sits one Vsg of M3b above it. Cc_miller hangs on fold_out, so the ripple reached the input as jw Cc_miller 0.93 V/V, about 1.9 uA per volt at 10 kHz and 25 mV per volt over gm1. Fix: vbp_cas is now Iu across a resistor to vss, with the M3-density diode Mpcs above it fed by a bias unit (Mpcu), so the folding nodes are referenced to vss. M2's replica (XMpk on vbp_cas) follows, so M2 keeps its Vsd across corners. With 440 kOhm this gave 44.5 / 42.9 dB at typical, 41.8 / 39.7 at slow_cold, 46.7 / 45.6 at fast_hot and 41.3 / 39.5 at slow_hot, and the release run gave 39.1 dB at slow_hot with 100 nF.
 
-The release run then found the trim broken at slow_cold: the range fell to 2.4 to 4.9 mV over the 30 samples and the trim4 step turned negative (-1.25 mV in sample 24). The folding nodes sat at 1.15 V at slow_cold against 1.24 V with the old vdd-referenced bias (1.30 and 1.35 V at typical and fast_hot), and the trim ladder's branches need the old level. A design run with the old cascode bias gave 4.74 mV again. Fix: 530 kOhm, which puts the folding nodes back near 1.25 V at slow_cold. The trim range at slow_cold on the extracted core is then 4.62 mV or more over 30 samples (``signoff sim signoff/kindly_load.toml trim --corner slow_cold``), and the rejection in design runs is 44.1 / 42.5 dB at typical, 41.4 / 39.2 at slow_cold, 46.3 / 45.1 at fast_hot and 40.4 / 38.6 at slow_hot. The row stays open.
+The release run then found the trim broken at slow_cold: the range fell to 2.4 to 4.9 mV over the 30 samples and the trim4 step turned negative (-1.25 mV in sample 24). The folding nodes sat at 1.15 V at slow_cold against 1.24 V with the old vdd-referenced bias (1.30 and 1.35 V at typical and fast_hot), and the trim ladder's branches need the old level. A design run with the old cascode bias gave 4.74 mV again. Fix: 530 kOhm, which puts the folding nodes back near 1.25 V at slow_cold. The trim range at slow_cold on the extracted core is then 4.62 mV or more over 30 samples (``signoff sim signoff/kindly_load.toml trim --corner slow_cold``), and the rejection in design runs is 44.1 / 42.5 dB at typical, 41.4 / 39.2 at slow_cold, 46.3 / 45.1 at fast_hot and 40.4 / 38.6 at slow_hot. The CI run of that commit then failed at slow_hot: the open-loop gain fell to 83.9 dB, the signal path's smallest vds - vdsat to -13.6 mV, and the regulation and drift rows over their limits for a few samples. Iu R is PTAT, so the folding nodes that 530 kOhm puts at 1.25 V at slow_cold sit higher at 85 C, and M2 leaves saturation at 1.62 V. 440 kOhm breaks the trim at slow_cold and 530 kOhm the gain at slow_hot, so no resistor serves both. The vdd-referenced vbp_cas generator of the second circuit is back, and the row stays open at its figures (29.6 to 35.5 dB in design runs, worst at slow_cold with 100 nF). A vss-referenced generator would need a level that does not drift with temperature, for example a Vgs-based stack in place of Iu R.
 
-What is left comes mostly from the body effect of M3a and M3b, whose wells are on vdd. Moving M3b's well alone to the quiet supply gave 45.3 dB at slow_hot with 100 nF. Two ways to act on it were tried and not kept:
+What was left with the vss-referenced generator came mostly from the body effect of M3a and M3b, whose wells are on vdd. Moving M3b's well alone to the quiet supply gave 45.3 dB at slow_hot with 100 nF. Two ways to act on it were tried and not kept:
 
 - Wells on their own sources (M3a on fold_mirror, M3b on fold_out, Mpcs on pc): 46.3 to 51.9 dB with 10 pF and 44.3 to 50.8 dB with 100 nF at the four corners. Without the body effect the folding nodes sit about 0.1 V lower, M3b leaves saturation when vo1 rises to sink 1 mA (fold_out 1.04 V, vo1 0.99 V at typical), and the follower lost its single crossing at 100 pF with 1 mA sunk at every corner and fell to 34 deg at 100 nF with 1 mA sunk (typical). A larger resistor (580 kOhm) restored the 1 mA sunk case at 10 and 100 nF but not the light loads.
 - Both wells on pc, the vss-referenced copy of the folding nodes: 10 nF with 1 mA sunk fell to 32 to 62 deg, and 100 pF with 100 uA or 1 mA sourced had no single crossing at every corner.
@@ -356,103 +356,103 @@ Solved over load current at the four corners (``make sketch``, build/sketch/tabl
      - Loads with no single crossing
    * - typical
      - 1 mA sunk
-     - 55.7 deg (100 nF)
-     - 14.8 dB (100 pF)
+     - 63.4 deg (100 nF)
+     - 13.7 dB (100 pF)
      - none
    * - typical
      - 100 uA sunk
-     - 56.1 deg (10 nF)
-     - 13.0 dB (100 pF)
+     - 57.1 deg (10 nF)
+     - 12.7 dB (100 pF)
      - none
    * - typical
      - none
-     - 48.3 deg (10 nF)
+     - 49.1 deg (10 nF)
      - 13.3 dB (10 pF)
      - none
    * - typical
      - 100 uA sourced
-     - 46.1 deg (10 nF)
-     - 13.2 dB (1 nF)
+     - 46.6 deg (10 nF)
+     - 13.0 dB (1 nF)
      - 0
    * - typical
      - 1 mA sourced
-     - 40.9 deg (100 nF)
-     - 7.8 dB (0)
+     - 41.2 deg (100 nF)
+     - 8.2 dB (0)
      - 10 pF, 100 pF
    * - slow_cold
      - 1 mA sunk
-     - 58.2 deg (100 nF)
-     - 13.6 dB (100 pF)
+     - 61.6 deg (100 nF)
+     - 13.1 dB (100 pF)
      - none
    * - slow_cold
      - 100 uA sunk
-     - 58.2 deg (100 nF)
-     - 11.9 dB (100 pF)
+     - 58.8 deg (100 nF)
+     - 11.7 dB (100 pF)
      - none
    * - slow_cold
      - none
-     - 49.3 deg (10 nF)
-     - 12.2 dB (10 pF)
+     - 49.8 deg (10 nF)
+     - 12.1 dB (10 pF)
      - none
    * - slow_cold
      - 100 uA sourced
-     - 48.2 deg (10 nF)
-     - 5.0 dB (100 pF)
+     - 48.5 deg (10 nF)
+     - 4.9 dB (100 pF)
      - 0
    * - slow_cold
      - 1 mA sourced
-     - 38.5 deg (100 nF)
-     - 7.1 dB (0)
+     - 38.7 deg (100 nF)
+     - 7.6 dB (0)
      - 10 pF, 100 pF
    * - slow_hot
      - 1 mA sunk
-     - 53.6 deg (100 nF)
-     - 15.4 dB (100 pF)
+     - 42.3 deg (100 nF)
+     - 17.6 dB (100 pF)
      - none
    * - slow_hot
      - 100 uA sunk
-     - 57.6 deg (10 nF)
-     - 13.5 dB (100 pF)
+     - 57.1 deg (10 nF)
+     - 13.7 dB (100 pF)
      - none
    * - slow_hot
      - none
-     - 49.0 deg (10 nF)
+     - 48.6 deg (10 nF)
      - 13.6 dB (10 pF)
      - none
    * - slow_hot
      - 100 uA sourced
-     - 46.7 deg (10 nF)
+     - 46.5 deg (10 nF)
      - 12.9 dB (1 nF)
      - 0
    * - slow_hot
      - 1 mA sourced
-     - 47.6 deg (100 nF)
-     - 4.3 dB (0)
-     - 100 pF
+     - 47.4 deg (100 nF)
+     - 10.2 dB (1 nF)
+     - 0, 100 pF
    * - fast_hot
      - 1 mA sunk
-     - 55.5 deg (100 nF)
-     - 15.2 dB (100 pF)
+     - 65.1 deg (100 nF)
+     - 13.8 dB (100 pF)
      - none
    * - fast_hot
      - 100 uA sunk
-     - 52.3 deg (10 nF)
-     - 13.7 dB (100 pF)
+     - 53.3 deg (10 nF)
+     - 13.2 dB (100 pF)
      - none
    * - fast_hot
      - none
-     - 48.0 deg (10 nF)
-     - 14.0 dB (10 pF)
+     - 48.8 deg (10 nF)
+     - 13.9 dB (10 pF)
      - none
    * - fast_hot
      - 100 uA sourced
-     - 45.2 deg (10 nF)
-     - 13.2 dB (10 pF)
+     - 45.8 deg (10 nF)
+     - 13.3 dB (10 pF)
      - 0
    * - fast_hot
      - 1 mA sourced
-     - 57.0 deg (100 nF)
-     - 6.0 dB (0)
+     - 57.5 deg (100 nF)
+     - 6.4 dB (0)
      - 100 pF
 
 The sketch's worst closed-loop pole Q is near 2 at every point, at 2 to 3.7 MHz. It is the vq follower's own pair (Cs and Cv), which the review's deck measured at 27 deg of loop phase margin at slow_cold with no load current.

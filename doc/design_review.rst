@@ -278,7 +278,7 @@ The change of stage 2 and the class-AB control had a fresh review before sizing.
    * - V7
      - Supply rejection at 10 kHz 28.9 to 35.5 dB. The new blocks give 47 to 58 dB; the loss is in the input stage and bias.
      - moderate
-     - vbp_cas is referenced to vss, so the folding nodes no longer follow vdd into Cc_miller. 38.6 to 46.3 dB in design runs of the final circuit and 39.1 dB at worst in the release run; the rest is the cascodes' body effect, and two ways to remove it cost the loop its light-load margins (design notes). Listed.
+     - Open. A vss-referenced vbp_cas reached 39.1 dB at worst (release run), but no resistor value kept both the trim at slow_cold and the gain at slow_hot, so the final circuit keeps the vdd-referenced bias (29.6 to 35.5 dB, design runs). Four attempts are in the design notes. Listed.
      - psrr_10k (release run)
    * - V8
      - Output disabled at fast_hot: Ms leaks 0.15 to 0.23 uA through Mq and M7. Full power-down 1.34 uA.
@@ -318,7 +318,7 @@ A review of the landed second circuit, run as a user would, found these faults. 
    * - U2
      - Supply rejection was not measured; a design run gave 28 to 35 dB at 10 kHz.
      - serious
-     - vbp_cas referenced to vss (design notes, supply rejection).
+     - Not fixed. The entry is found (the folding nodes follow vdd into Cc_miller), and four attempts are in the design notes.
      - psrr_10k at 10 pF and 100 nF, four corners (release run)
    * - U3
      - slow_hot: the falling 0.4 V step into 100 nF took 50.4 us.

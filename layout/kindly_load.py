@@ -28,8 +28,8 @@ PLACEMENT = {
         ["XMp1 XMp2: dABd", "XMs1", "XMn1 XMn2a XMn2b XMn2c XMn2d: dBCADEd", "XMs2", "XMs3", "XMs4 XMoff_vn: AB", "XR: 10"],
     ],
     "cascode_bias": [
-        ["XMpn XMpc XMpcu: dABCd", "XMpb", "XMpk XMpcs: dABd", "XMnb XMsp: dBAd", "XMnc",
-         "XRnc: 18", "XRpb: 10", "XRpc: 34"],
+        ["XMpn XMpc: dABd", "XMpb", "XMpk XMpcs: dABd", "XMnb XMsp XMsc: dBACd", "XMnc",
+         "XRnc: 18", "XRpb: 10", "XRpc: 28"],
     ],
     "input_stage": [
         ["XM2a XM2b: dABBAd", "XM3a XM3b: dAAABBBBBBAAAd", "XR2a XR2b: 6"],

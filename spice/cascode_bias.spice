@@ -19,10 +19,8 @@ XMpb pk vbp pb vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=1
 XRpb vdd pb vss sky130_fd_pr__res_high_po w=0.35 l=144.9   $ 145 kOhm, 12 times M2's resistor for the same drop
 
 * VBP_CAS
-* vbp_cas is referenced to vss, so the folding nodes stay still when vdd moves. Cc_miller
-* hangs on fold_out, and a fold_out that followed vdd put supply ripple on the input.
-XMpcu pc vbcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ core unit, Iu
-XMpcs pc vbp_cas vbp_cas vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18   $ M3 density, so pc copies the folding nodes
-XRpc vbp_cas vss vss sky130_fd_pr__res_high_po w=0.35 l=570   $ 530 kOhm, holds the folding nodes near 1.25 V at slow_cold, where the trim ladder needs them
+XMsc vbp_cas vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sink unit, Iu
+XMpcs vbp_cas vbp_cas pc vdd sky130_fd_pr__pfet_01v8_lvt w=6.3 l=0.5 ad=1.83 as=1.83 pd=13.18 ps=13.18   $ M3 density, w=60 at 9.5 Iu
+XRpc vdd pc vss sky130_fd_pr__res_high_po w=0.35 l=385   $ 385 kOhm, M2's resistor drop plus Vdsat + 0.1 V
 
 .ends cascode_bias

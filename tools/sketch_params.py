@@ -38,7 +38,7 @@ TRANSISTORS = {
     "mirror_stage": ["XMq", "XMnd", "XM7", "XMd", "XMia", "XMnr", "XMqr", "XMir1", "XMir2", "XMcg", "XMi2",
                      "XMs"],
     "output_stage": ["XMp", "XMn"],
-    "cascode_bias": ["XMpc", "XMnc", "XMpcu", "XMpk", "XMpcs"],
+    "cascode_bias": ["XMpc", "XMnc", "XMsc", "XMpk", "XMpcs"],
 }
 CAPACITORS = {"mirror_stage": ["XCs", "XCv"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
 RESISTORS = {"input_stage": ["XR2b"], "compensation": ["XRd", "XRl"], "cascode_bias": ["XRnc", "XRpc"]}
@@ -329,10 +329,9 @@ def sketch_parameters(values):
         C_md=m["XM3a"].capbd + m["XM4ca"].capbd + m["XM4a"].gate + m["XM4b"].gate,
         C_m4=m["XM4b"].capbd + m["XM4cb"].capbs,
 
-        # vbp_cas sits on XRpc to vss, and the XMpcs diode leads only to the XMpcu current source.
-        g_vbp_cas=1.0 / values["xrpc_r"] + m["XMpcu"].gds,
+        g_vbp_cas=degenerated_diode(m["XMpcs"], values["xrpc_r"]) + m["XMsc"].gds,
         C_vbp_cas=(m["XM3a"].Cgb + m["XM3b"].Cgb + m["XMpk"].gate + m["XMpcs"].gate + m["XMpcs"].capbd
-                   + near("XRpc")),
+                   + m["XMsc"].drain),
         g_vbn_cas=degenerated_diode(m["XMnc"], values["xrnc_r"]) + m["XMpc"].gds,
         C_vbn_cas=(m["XM4ca"].Cgb + m["XM4cb"].Cgb + m["XMcg"].Cgb + m["XMnc"].gate + m["XMnc"].capbd
                    + m["XMpc"].drain),

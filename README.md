@@ -16,17 +16,17 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
                                      +--> RL 14 k + CL 1 pF to vss    (light load)
 
  vq = Vgs(Mnr) + Vsg(Mqr), held by a folded flipped-voltage follower (Ms, Cs 0.5 pF, Cv 4 pF)
- bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas (vss-referenced)
+ bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas
  vsense is tied to vout at the pin.
 ```
 
 Stage 2 is a current mirror driven from vo1 through a PMOS. Mq feeds the diode Mnd, M7 copies it 4:1 into vo2, and vo2 is loaded only by the diode Md, which Mp copies 8:1. vo2's conductance therefore follows the Mp current, and the transconductance seen from vo1 stays near gmf + gm3 from 1 mA sunk to 1 mA sourced instead of growing with the stage-2 gain. The class-AB current is set by a replica: Vsg(Mq) + Vgs(Mn) equals Vgs(Mnr) + Vsg(Mqr), so at idle Mn runs near 12 bias units and Mq near half a unit, and the product of the Mn and Mp currents is held while the buffer sources or sinks.
 
-Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. RD-CD makes vo1 resistive at the 1 to 100 nF crossings, and RL-CL damps vo1 at 30 to 60 MHz. vbp_cas is a bias current across a resistor to vss, so the folding nodes do not follow vdd into Cc_miller.
+Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. RD-CD makes vo1 resistive at the 1 to 100 nF crossings, and RL-CL damps vo1 at 30 to 60 MHz.
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml --release` at commit ef51d56 (2026-12-24), called the release run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`), as the specification gives them. After the release run the vbp_cas resistor went from 440 to 530 kOhm, which mends the trim range at slow_cold (below); the clean-clone CI run of the final commit is recorded at the end of this section.
+Figures from `signoff run signoff/kindly_load.toml --release` at commit ef51d56 (2026-12-24), called the release run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`), as the specification gives them. The release run had vbp_cas referenced to vss for supply rejection. That broke the trim range at slow_cold, a larger resistor then broke the gain at slow_hot, and the final commit has the second circuit's vdd-referenced vbp_cas again (design notes). The clean-clone CI run of the final commit is recorded at the end of this section.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -61,13 +61,13 @@ The project's own rows:
 | Inner loops with load current | 45 deg, 8 dB | 2.9 deg, -65.1 dB | slow_hot, 0 and 10 pF | open |
 | Load step, error after 20 to 25 us / ripple | 2 mV / 1 mV | a 1 mA sourced step oscillates at 0 to 1 nF | every corner | open |
 | Output impedance over the capacitor's, 10 and 100 pF | at most 1.41 | 9.25 with load current; met with none | slow_hot, 100 pF, 100 uA sourced | open |
-| Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 39.1 dB | slow_hot, 100 nF | open |
+| Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 39.1 dB in the release run; 29.6 dB with the final bias (design run) | slow_hot / slow_cold, 100 nF | open |
 | Smallest vds - vdsat of the signal path | at least 50 mV | 95.3 mV | slow_hot | met |
 | Peak output current into 100 nF, source / sink | at least 2 mA | 2.45 / 3.48 mA | slow_hot | met |
 | Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 67.6 uA | 0.8 V | met |
 | Supply current in power-down | at most 1000 nA | 981 nA | fast_hot | met |
 | Trimmed offset, 30 samples | at most 0.3 mV | 0.108 mV | fast_hot | met |
-| Trim range each way, 30 samples | at least 4 mV | 2.41 mV in the release run; 4.62 mV with 530 kOhm | slow_cold | missed in the release run, mended after it |
+| Trim range each way, 30 samples | at least 4 mV | 2.41 mV in the release run | slow_cold | missed in the release run; the final bias mends it |
 | Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 118 / 121 uV | slow_hot | met |
 | Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 63 uV | slow_hot | met |
 | Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 234 uV | slow_hot | met |
