@@ -3,7 +3,7 @@ kindly-load datasheet
 
 kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. It has an offset trim, a power-down mode and a small control block in SystemVerilog that loads the trim and sequences power-down and wake-up.
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml --release`` at commit ef51d56 (2026-12-24), called "release run" below, or from the clean-clone ``.ci/run`` of the final commit, called "CI run". (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` in the same CI run) and (m) the Verilog-A model (``make sweep``).
+Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone ``.ci/run`` of commit dc02f4b (2026-12-24), called "CI run" below. The release run (``--release``) at commit ef51d56 had a vss-referenced vbp_cas that the final circuit does not keep. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` in the same CI run) and (m) the Verilog-A model (``make sweep``).
 
 Pins
 ----
@@ -81,7 +81,7 @@ The reference is driven through 5 kOhm with 100 ns edges and the supply through 
 Electrical characteristics
 --------------------------
 
-Figures from the release run (``signoff run signoff/kindly_load.toml --release`` at commit ef51d56), extracted core (x), unless marked.
+Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted core (x) or schematic (s), unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -95,66 +95,66 @@ Figures from the release run (``signoff run signoff/kindly_load.toml --release``
      - Limit
    * - Open-loop DC gain (x)
      - vout 1.0 V, no load
-     - 104.0 dB
-     - 103.1 dB
-     - 101.9 dB
-     - 98.6 dB
+     - 102.8 dB
+     - 101.2 dB
+     - 101.2 dB
+     - 101.1 dB
      - 85 dB min
    * - Phase margin, worst load (x)
      - 0 to 100 nF, six loads, no load current
-     - 46.4 deg
+     - 46.5 deg
      - 47.8 deg
-     - 46.0 deg
-     - 47.3 deg
+     - 45.7 deg
+     - 46.4 deg
      - 45 deg min
    * - Gain margin, worst load (x)
      - 0 to 100 nF, no load current
-     - 10.8 dB
-     - 9.7 dB
-     - 11.7 dB
-     - 11.1 dB
+     - 10.4 dB
+     - 9.3 dB
+     - 11.3 dB
+     - 10.9 dB
      - 8 dB min
    * - Offset sigma, 30 samples (x)
      - vref 1.0 V, untrimmed
-     - 0.68 mV
-     - 0.66 mV
-     - 0.69 mV
+     - 0.49 mV
+     - 0.49 mV
+     - 0.49 mV
      - 
      - 1.5 mV max
-   * - Input noise (x)
+   * - Input noise (x / s)
      - 10 kHz
-     - 54.2 nV/rtHz
+     - 53.9 / 53.0 nV/rtHz
      - 
      - 
      - 
      - 100 nV/rtHz max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 nF
-     - 27.8 / 32.8 us
-     - 35.1 / 35.6 us
-     - 33.1 / 27.1 us
-     - 42.5 / 39.6 us
+     - 27.8 / 30.1 us
+     - 35.1 / 32.5 us
+     - 33.2 / 26.3 us
+     - 42.3 / 40.7 us
      - 50 us max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 pF
-     - 2.33 / 2.46 us
-     - 3.16 / 3.37 us
-     - 1.73 / 1.81 us
-     - 2.83 / 2.97 us
+     - 2.28 / 2.40 us
+     - 3.12 / 3.32 us
+     - 1.68 / 1.75 us
+     - 2.76 / 2.89 us
      - 1 us (stretch, not met)
    * - Peak source / sink current (x)
      - 100 nF step
-     - 3.9 / 5.5 mA
+     - 4.0 / 5.5 mA
      - 3.2 / 4.9 mA
      - 2.6 / 6.2 mA
-     - 2.4 / 3.5 mA
+     - 2.5 / 3.5 mA
      - 2 mA min (project)
    * - Start-up to 4 mV (x)
      - 1 nF, 1 us and 1 ms ramps
-     - 30.4 us
-     - 48.2 us
-     - 23.0 us
-     - 38.1 us
+     - 30.0 us
+     - 46.5 us
+     - 22.7 us
+     - 37.6 us
      - 50 us max
    * - Quiescent current (x)
      - vref 1.0 V, no load
@@ -165,43 +165,43 @@ Figures from the release run (``signoff run signoff/kindly_load.toml --release``
      - 70 uA max
    * - Supply current in power-down (x)
      - analog core only
-     - 3.2 nA
-     - 0.3 nA
-     - 981 nA
+     - 3.1 nA
+     - 0.4 nA
+     - 980 nA
      - 12.4 nA
      - 1000 nA max (project)
    * - Wake-up to 4 mV (x)
      - 1 nF
      - 31.2 us
-     - 45.3 us
-     - 25.7 us
+     - 42.9 us
+     - 25.6 us
      - 37.7 us
      - 50 us max
    * - Supply rejection at 10 kHz (x)
-     - worst of 10 pF and 100 nF, vss-referenced vbp_cas of the release run
-     - 42.6 dB
-     - 39.3 dB
-     - 45.2 dB
-     - 39.1 dB
+     - worst of 10 pF and 100 nF
+     - 31.6 dB
+     - 29.2 dB
+     - 33.9 dB
+     - 29.3 dB
      - 40 dB min (project, open)
    * - Model against transistors (m / x)
      - unity-gain frequency at 500 pF
-     - 1.6%
-     - 2.5%
-     - 0.7%
-     - 1.2%
+     - 4.8%
+     - 4.5%
+     - 5.5%
+     - 4.3%
      - 15% max
 
-Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them. The final commit has the vdd-referenced vbp_cas of the second circuit again, which mends the trim range but gives 29.6 to 35.5 dB of supply rejection (design runs), and the logic bench integrates with Gear (design notes, third circuit).
+Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them.
 
 Load current and load capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The follower is specified with any capacitor from 0 to 100 nF at these DC load currents (release run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
+The follower holds these margins with any capacitor from 0 to 100 nF at the DC load currents below (CI run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
 
-- Sinking up to 1 mA: 45 deg and 8 dB or more at every load and corner (worst 52 deg at slow_hot with 100 nF, 10.9 dB at slow_cold with 100 pF and 100 uA). A 1 mA step leaves 2.8 to 6.6 mV after 20 to 25 us, over the 2 mV of the project's row.
-- Sourcing up to 100 uA: stable at 10 pF to 100 nF, but with 43 to 46 deg at 10 nF, 3.3 to 4.1 dB at 100 pF at slow_hot and typical, and more than one 0 dB crossing at 0 pF. A 100 uA step at 100 pF rings at slow_cold (38 mV).
-- Sourcing 1 mA: only with 10 nF or more (37 to 62 deg). With 0 to 1 nF a 1 mA step does not recover on the extracted core.
+- Sinking up to 100 uA: 51 deg and 10.3 dB or more at every load and corner. Sinking 1 mA: the same except 41 deg at slow_hot with 100 nF. A 1 mA step leaves 2.8 to 6.6 mV after 20 to 25 us, over the 2 mV of the project's row.
+- Sourcing up to 100 uA: 10 pF and 1 to 100 nF hold a single crossing, with 42 to 45 deg at 10 nF and 5.0 dB at 100 pF at typical. 0 pF, and 100 pF at slow_cold and slow_hot, have more than one 0 dB crossing, and a 100 uA step at 100 pF rings at slow_cold.
+- Sourcing 1 mA: only with 10 nF or more (37 to 65 deg). With 0 to 1 nF a 1 mA step does not recover on the extracted core.
 
 These rows are open in signoff/pending, with the attempts in the design notes.
 
@@ -210,7 +210,7 @@ Supply rejection
 
 .. figure:: psrr.png
 
-   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, release run (commit ef51d56, with the vss-referenced vbp_cas that the final circuit does not keep).
+   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, CI run.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +220,20 @@ Supply rejection
      - 100 kHz
      - 1 MHz
    * - 10 pF, typical / worst corner
-     - 44.1 / 40.4 dB
-     - 24.8 / 21.1 dB
-     - 6.6 / 5.1 dB
+     - 33.2 / 31.2 dB
+     - 13.7 / 12.0 dB
+     - 9.8 / 9.5 dB
    * - 100 nF, typical / worst corner
-     - 42.5 / 38.6 dB
-     - 36.4 / 35.3 dB
-     - 49.1 / 46.5 dB
+     - 31.6 / 29.2 dB
+     - 25.4 / 23.9 dB
+     - 53.6 / 50.0 dB
 
-The table is from design runs on the schematic with the vss-referenced vbp_cas (530 kOhm), which the final circuit does not keep. The final circuit gives 29.6 to 35.5 dB at 10 kHz over the four corners (design runs, ``signoff sim signoff/kindly_load.toml psrr --schematic``), below the project's 40 dB. With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
+The table is from the CI run; the worst corner is the lowest of the four. The row's 40 dB at 10 kHz is not met: the folding nodes follow vdd into Cc_miller (design notes). With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
 
 Output accuracy
 ---------------
 
-The error of vout against vref at 1.0 V adds up from the terms below. Each row is held by every one of 30 mismatch samples at each corner in the release run (x), except where named. The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
+The error of vout against vref at 1.0 V adds up from the terms below. The random terms are the worst of 30 mismatch samples at each corner in the release run (x), except where named; the CI run's are smaller (offset sigma 0.49 mV, load regulation 59 uV, line 45 uV, drift 170 uV). The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -329,4 +329,4 @@ Curves
 
    The drawn core.
 
-The loop-gain, step and supply-rejection curves are written by ``make plots`` (doc/plots.py) from the release run's folders.
+The loop-gain, step and supply-rejection curves are written by ``make plots`` (doc/plots.py) from the CI run's folders, in its clone.

@@ -31,7 +31,7 @@ The changed plan had a fresh review before sizing (design review, review of the 
 Loop margins on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Phase margin / gain margin of the follower from the release run (``signoff run signoff/kindly_load.toml --release``, extracted core), at 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. x marks a load with more than one 0 dB crossing.
+Phase margin / gain margin of the follower from the clean-clone CI run of commit dc02f4b (``signoff run signoff/kindly_load.toml``, extracted core, the final circuit), at 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. x marks a load with more than one 0 dB crossing. The release run at ef51d56, with the vss-referenced vbp_cas, gave the same pattern within 1 to 5 deg, except 1 mA sunk at slow_hot with 100 nF (52 deg there, 41 deg here).
 
 .. list-table::
    :header-rows: 1
@@ -46,164 +46,164 @@ Phase margin / gain margin of the follower from the release run (``signoff run s
      - 100 nF
    * - typical
      - 1 mA sunk
-     - 100 / 18.7
-     - 100 / 17.2
-     - 99 / 13.6
-     - 94 / 18.6
-     - 64 / 33.6
-     - 54 / 52.5
+     - 98 / 18.4
+     - 98 / 16.7
+     - 98 / 12.1
+     - 94 / 15.4
+     - 70 / 29.0
+     - 61 / 46.8
    * - typical
      - 100 uA sunk
-     - 99 / 16.6
-     - 99 / 13.9
-     - 98 / 12.3
-     - 85 / 22.0
-     - 55 / 38.6
-     - 57 / 57.8
+     - 98 / 16.7
+     - 97 / 13.8
+     - 96 / 11.6
+     - 84 / 21.0
+     - 56 / 37.7
+     - 58 / 57.0
    * - typical
      - none
-     - 98 / 12.2
-     - 98 / 10.8
-     - 95 / 16.5
-     - 67 / 18.6
-     - 46 / 21.7
-     - 55 / 37.3
+     - 97 / 12.1
+     - 96 / 10.4
+     - 93 / 16.2
+     - 66 / 23.4
+     - 47 / 22.2
+     - 56 / 36.9
    * - typical
      - 100 uA sourced
      - x
-     - 99 / 12.2
-     - 97 / 4.1
-     - 77 / 10.6
-     - 44 / 16.3
-     - 55 / 30.0
+     - 97 / 12.1
+     - 95 / 5.0
+     - 76 / 12.5
+     - 43 / 16.7
+     - 55 / 29.5
    * - typical
      - 1 mA sourced
      - x
-     - 100 / 18.9
-     - 99 / 21.7
-     - 95 / 7.5
-     - 59 / 11.6
-     - 39 / 18.5
+     - 98 / 19.2
+     - 97 / 21.6
+     - 93 / 7.8
+     - 59 / 13.9
+     - 39 / 19.0
    * - slow_cold
      - 1 mA sunk
-     - 102 / 17.1
-     - 102 / 15.8
-     - 102 / 12.0
-     - 99 / 15.4
-     - 75 / 29.2
-     - 56 / 47.5
+     - 101 / 17.0
+     - 101 / 15.7
+     - 101 / 11.3
+     - 98 / 13.8
+     - 77 / 27.2
+     - 59 / 45.1
    * - slow_cold
      - 100 uA sunk
-     - 103 / 15.5
-     - 102 / 12.9
-     - 101 / 10.9
-     - 92 / 19.6
-     - 63 / 35.0
-     - 58 / 53.7
+     - 101 / 15.6
+     - 101 / 12.8
+     - 100 / 10.3
+     - 91 / 18.8
+     - 63 / 34.7
+     - 58 / 53.6
    * - slow_cold
      - none
-     - 101 / 10.3
-     - 100 / 9.7
-     - 96 / 16.1
-     - 64 / 18.4
-     - 48 / 23.0
-     - 54 / 39.1
+     - 99 / 10.2
+     - 98 / 9.3
+     - 95 / 16.0
+     - 64 / 22.7
+     - 48 / 23.3
+     - 55 / 38.7
    * - slow_cold
      - 100 uA sourced
      - x
-     - 102 / 13.1
+     - 100 / 13.2
      - x
-     - 85 / 9.5
-     - 46 / 15.3
-     - 54 / 28.1
+     - 84 / 11.0
+     - 45 / 16.0
+     - 54 / 27.7
    * - slow_cold
      - 1 mA sourced
      - x
      - x
-     - 102 / 54.0
-     - 99 / 6.3
-     - 65 / 10.5
-     - 37 / 16.2
+     - 100 / 54.2
+     - 97 / 6.3
+     - 65 / 12.6
+     - 37 / 16.8
    * - fast_hot
      - 1 mA sunk
-     - 98 / 19.8
-     - 98 / 17.9
-     - 97 / 14.5
-     - 90 / 20.6
-     - 56 / 36.1
-     - 54 / 55.1
+     - 96 / 19.5
+     - 96 / 17.5
+     - 96 / 12.5
+     - 91 / 16.4
+     - 65 / 30.0
+     - 63 / 47.3
    * - fast_hot
      - 100 uA sunk
-     - 97 / 17.3
-     - 97 / 14.4
-     - 95 / 13.1
-     - 78 / 24.1
-     - 50 / 41.4
-     - 57 / 60.7
+     - 95 / 17.3
+     - 95 / 14.3
+     - 93 / 12.2
+     - 77 / 22.9
+     - 51 / 40.2
+     - 58 / 59.7
    * - fast_hot
      - none
-     - 97 / 13.6
-     - 96 / 11.7
-     - 93 / 16.3
-     - 67 / 17.7
-     - 46 / 20.8
-     - 56 / 36.3
+     - 95 / 13.5
+     - 95 / 11.3
+     - 92 / 15.8
+     - 66 / 23.0
+     - 46 / 21.5
+     - 56 / 35.8
    * - fast_hot
      - 100 uA sourced
-     - 97 / 11.6
-     - 97 / 11.2
-     - 95 / 13.9
-     - 71 / 11.1
-     - 43 / 17.0
-     - 55 / 31.6
+     - 95 / 11.2
+     - 95 / 10.9
+     - 93 / 13.5
+     - 70 / 13.6
+     - 42 / 17.4
+     - 55 / 30.8
    * - fast_hot
      - 1 mA sourced
      - x
-     - 97 / 18.5
-     - 97 / 22.9
-     - 91 / 7.9
-     - 57 / 13.3
-     - 55 / 23.6
+     - 95 / 18.8
+     - 95 / 22.4
+     - 89 / 8.4
+     - 56 / 15.6
+     - 55 / 24.3
    * - slow_hot
      - 1 mA sunk
-     - 100 / 19.0
-     - 100 / 17.4
-     - 99 / 14.3
-     - 94 / 20.2
-     - 63 / 35.9
-     - 52 / 55.1
+     - 97 / 20.1
+     - 97 / 18.7
+     - 96 / 16.9
+     - 87 / 25.0
+     - 51 / 42.0
+     - 41 / 61.6
    * - slow_hot
      - 100 uA sunk
-     - 100 / 16.8
-     - 100 / 14.1
+     - 98 / 16.9
+     - 98 / 14.1
+     - 96 / 12.5
+     - 85 / 22.3
+     - 56 / 39.7
+     - 58 / 59.2
+   * - slow_hot
+     - none
+     - 97 / 12.0
+     - 97 / 10.9
+     - 94 / 17.0
+     - 67 / 24.4
+     - 46 / 22.5
+     - 56 / 37.1
+   * - slow_hot
+     - 100 uA sourced
+     - x
      - 98 / 12.8
-     - 87 / 22.3
-     - 57 / 39.1
-     - 58 / 58.5
-   * - slow_hot
-     - none
-     - 99 / 12.1
-     - 98 / 11.1
-     - 95 / 16.9
-     - 69 / 19.2
-     - 47 / 22.0
-     - 56 / 37.4
-   * - slow_hot
-     - 100 uA sourced
      - x
-     - 99 / 12.9
-     - 98 / 3.3
-     - 81 / 10.6
-     - 45 / 16.1
-     - 54 / 29.2
+     - 79 / 12.5
+     - 44 / 16.7
+     - 54 / 28.8
    * - slow_hot
      - 1 mA sourced
      - x
-     - 100 / 19.5
-     - 99 / 22.5
-     - 95 / 7.6
-     - 62 / 12.4
-     - 46 / 20.2
+     - 98 / 19.8
+     - 98 / 22.4
+     - 94 / 7.8
+     - 61 / 14.5
+     - 45 / 20.6
 
 Load steps of 1 mA sourced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

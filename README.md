@@ -26,60 +26,58 @@ Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mir
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml --release` at commit ef51d56 (2026-12-24), called the release run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`), as the specification gives them. The release run had vbp_cas referenced to vss for supply rejection. That broke the trim range at slow_cold, a larger resistor then broke the gain at slow_hot, and the final commit has the second circuit's vdd-referenced vbp_cas again (design notes). The clean-clone CI run of the final commit is recorded at the end of this section.
+Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` at commit dc02f4b (2026-12-24), with an empty HOME, called the CI run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`, same run), as the specification gives them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.016 mV | typical, 100 pF | met |
-| Follower error, 0 to 100 nF | at most 2 mV | 0.091 mV | slow_cold, 100 nF | met |
-| Start-up to 4 mV, 1 nF | at most 50 us | 48.2 us | slow_cold, 1 us ramp | met |
-| Open-loop DC gain | at least 85 dB | 98.6 dB | slow_hot | met |
-| Phase margin, 0 to 100 nF | at least 45 deg | 46.0 deg | fast_hot, 10 nF | met |
-| Gain margin, 0 to 100 nF | at least 8 dB | 9.7 dB | slow_cold, 10 pF | met |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.69 mV | fast_hot | met |
-| Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 54.2 nV/rtHz | typical | met |
-| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 42.5 us | slow_hot | met |
-| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 39.6 us | slow_hot | met |
+| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.026 mV | typical | met |
+| Follower error, 0 to 100 nF | at most 2 mV | 0.083 mV | slow_cold | met |
+| Start-up to 4 mV, 1 nF | at most 50 us | 46.5 us | slow_cold | met |
+| Open-loop DC gain | at least 85 dB | 101.1 dB | slow_hot | met |
+| Phase margin, 0 to 100 nF | at least 45 deg | 45.7 deg | fast_hot, 10 nF | met |
+| Gain margin, 0 to 100 nF | at least 8 dB | 9.3 dB | slow_cold, 10 pF | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.49 mV (extracted), 0.63 mV (schematic) | slow_cold / fast_hot | met |
+| Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 53.9 nV/rtHz (extracted), 53.0 (schematic) | typical | met |
+| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 42.3 us | slow_hot | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 40.7 us | slow_hot | met |
 | Quiescent current (typical) | at most 70 uA | 66.8 uA | typical | met |
-| Model against transistors, UGF at 500 pF | at most 15% | 2.5% | slow_cold | met |
-| Wake-up to 4 mV, 1 nF | at most 50 us | 45.3 us | slow_cold | met |
+| Model against transistors, UGF at 500 pF | at most 15% | 5.5% | fast_hot | met |
+| Wake-up to 4 mV, 1 nF | at most 50 us | 42.9 us | slow_cold | met |
+| Logic bench failures / reset unknowns | 0 | 0 / 0 | model, Icarus | met |
 | Flow violations / setup / hold slack | 0, 0 ns, 0 ns | 0, 76.0 ns, 0.21 ns | slow and fast Liberty | met |
-| Logic bench failures / reset unknowns | 0 | no figure in the release run | | met in the CI run (the bench now integrates with Gear) |
-| Settling, 100 pF (stretch) | at most 1 us | 3.37 us | slow_cold, falling | missed |
-| Open-loop DC gain (stretch) | at least 100 dB | 98.6 dB | slow_hot | missed |
+| Settling, 100 pF (stretch) | at most 1 us | 3.32 us | slow_cold, falling | missed |
+| Open-loop DC gain (stretch) | at least 100 dB | 101.1 dB | slow_hot | met |
 
 The project's own rows:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| vo1 and vo2 ripple, last 2 us of each plateau | at most 5 mV | 0.10 mV | slow_cold, 100 nF | met |
-| Cc_miller inner loop, no load current | 45 deg, 8 dB | 49.8 deg, 27.9 dB | fast_hot 10 pF, slow_cold 0 pF | met |
-| Cc_q inner loop, no load current | 45 deg, 8 dB | 134.7 deg, 18.8 dB | slow_hot 1 nF, slow_cold 10 pF | met |
-| Phase margin that Cc_q adds, 10 / 100 pF | at least 10 deg | 13.2 deg | slow_cold, 100 pF | met |
-| Phase margin at 2.3, 3.4 and 5 nF | at least 45 deg | 46.6 deg | fast_hot, 5 nF | met |
-| Follower, 1 mA and 100 uA sourced and sunk | 45 deg, 8 dB | 9 of 96 points with more than one crossing, 37 deg, 3.3 dB | 0 pF sourced; slow_cold 100 nF 1 mA sourced; slow_hot 100 pF 100 uA sourced | open |
-| Inner loops with load current | 45 deg, 8 dB | 2.9 deg, -65.1 dB | slow_hot, 0 and 10 pF | open |
-| Load step, error after 20 to 25 us / ripple | 2 mV / 1 mV | a 1 mA sourced step oscillates at 0 to 1 nF | every corner | open |
-| Output impedance over the capacitor's, 10 and 100 pF | at most 1.41 | 9.25 with load current; met with none | slow_hot, 100 pF, 100 uA sourced | open |
-| Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 39.1 dB in the release run; 29.6 dB with the final bias (design run) | slow_hot / slow_cold, 100 nF | open |
-| Smallest vds - vdsat of the signal path | at least 50 mV | 95.3 mV | slow_hot | met |
-| Peak output current into 100 nF, source / sink | at least 2 mA | 2.45 / 3.48 mA | slow_hot | met |
+| Cc_miller inner loop, no load current | 45 deg, 8 dB | 48.1 deg, 29.6 dB | fast_hot, slow_hot | met |
+| Phase margin that Cc_q adds, 10 / 100 pF | at least 10 deg | 15.8 deg | fast_hot | met |
+| Phase margin at 2.3, 3.4 and 5 nF | at least 45 deg | 46.0 deg | fast_hot | met |
+| Follower, 1 mA and 100 uA sourced and sunk | 45 deg, 8 dB | 10 of 96 points with more than one crossing; 37 deg, 5.0 dB elsewhere | 0 pF sourced; slow_cold 100 nF 1 mA sourced; typical 100 pF 100 uA sourced | open |
+| Inner loops with load current | 45 deg, 8 dB | 2.0 deg, -48.2 dB | slow_hot 0 pF, slow_cold 10 pF | open |
+| Load step, error after 20 to 25 us / ripple | 2 mV / 1 mV | a 1 mA sourced step does not recover at 0 to 1 nF | every corner | open |
+| Output impedance over the capacitor's, 10 and 100 pF | at most 1.41 | 6.46 with load current; met with none | slow_hot, 100 pF, 100 uA sourced | open |
+| Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 29.2 dB | slow_cold, 100 nF | open |
+| Smallest vds - vdsat of the signal path | at least 50 mV | 111.3 mV | fast_hot | met |
+| Peak output current into 100 nF, source / sink | at least 2 mA | 2.45 / 3.49 mA | slow_hot | met |
 | Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 67.6 uA | 0.8 V | met |
-| Supply current in power-down | at most 1000 nA | 981 nA | fast_hot | met |
-| Trimmed offset, 30 samples | at most 0.3 mV | 0.108 mV | fast_hot | met |
-| Trim range each way, 30 samples | at least 4 mV | 2.41 mV in the release run | slow_cold | missed in the release run; the final bias mends it |
-| Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 118 / 121 uV | slow_hot | met |
-| Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 63 uV | slow_hot | met |
-| Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 234 uV | slow_hot | met |
-| Model against transistors, 10 pF gain margin | at most 2 dB | 1.56 dB | slow_hot | met |
-| Model's phase margin at 500 pF | at least 45 deg | 78.8 deg | slow_cold | met |
-| Model against transistors, 10 nF with 1 mA sourced | at most 5 deg | no figure at three corners | typical, slow_cold, fast_hot | open |
+| Supply current in power-down | at most 1000 nA | 980 nA | fast_hot | met |
+| Trimmed offset, 30 samples | at most 0.3 mV | 0.111 mV | fast_hot | met |
+| Trim range each way, 30 samples | at least 4 mV | 4.66 mV | slow_cold | met |
+| Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 59 / 56 uV | fast_hot / slow_cold | met |
+| Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 45 uV | fast_hot | met |
+| Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 170 uV | slow_cold | met |
+| Model against transistors, 10 pF gain margin | at most 2 dB | 0.53 dB | slow_hot | met |
+| Model's phase margin at 500 pF | at least 45 deg | 78.0 deg | slow_cold | met |
+| Model against transistors, 10 nF with 1 mA sourced | at most 5 deg | 1.4 deg | slow_cold | met |
 
-Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off.
+Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` took 1217 s (20 minutes) on this machine's two cores, against the 30 minutes CI aims at.
 
 ### Release run
 
-`signoff run signoff/kindly_load.toml --release` at commit ef51d56 ended SIGNOFF FAIL (exit 1) after 55 minutes on two cores: a release allows no open item. Besides the rows listed in signoff/pending it failed the trim range at slow_cold and the logic bench (the model's stiff vq loop under trapezoidal integration), and two planted faults: halved_miller_capacitor, which its model row no longer saw, and output_before_bias, which cannot be judged while the logic bench fails. All four were mended after the run (design notes, third circuit). No release is cut while the rows in signoff/pending stand.
+`signoff run signoff/kindly_load.toml --release` at commit ef51d56 (the third circuit with a vss-referenced vbp_cas, since taken back) ended SIGNOFF FAIL (exit 1) after 55 minutes on two cores, shared with other runs: a release allows no open item. Besides the rows listed in signoff/pending it failed the trim range at slow_cold and the logic bench (the model's stiff vq loop under trapezoidal integration), and two planted faults: halved_miller_capacitor, which its model row no longer saw, and output_before_bias, which cannot be judged while the logic bench fails. All four were mended after the run (design notes, third circuit). No release is cut while the rows in signoff/pending stand.
 
 ## Ports
 
