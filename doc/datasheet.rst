@@ -203,7 +203,7 @@ The follower holds these margins with any capacitor from 0 to 100 nF at the DC l
 - Sourcing up to 100 uA: 10 pF and 1 to 100 nF hold a single crossing, with 42 to 45 deg at 10 nF and 5.0 dB at 100 pF at typical. 0 pF, and 100 pF at slow_cold and slow_hot, have more than one 0 dB crossing, and a 100 uA step at 100 pF rings at slow_cold.
 - Sourcing 1 mA: only with 10 nF or more (37 to 65 deg). With 0 to 1 nF a 1 mA step does not recover on the extracted core.
 
-These rows are open in signoff/pending, with the attempts in the design notes.
+``make load-sweep`` (thirteen load currents on the extracted core, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

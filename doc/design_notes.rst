@@ -205,6 +205,59 @@ Phase margin / gain margin of the follower from the clean-clone CI run of commit
      - 61 / 14.5
      - 45 / 20.6
 
+Load-current sweep
+~~~~~~~~~~~~~~~~~~
+
+``make load-sweep`` runs the loop bench on the extracted core at the six loads and thirteen DC load currents from 1 mA sunk to 1 mA sourced at each corner (312 runs, 4 minutes on two cores, build/load_sweep/margins.csv). On the final circuit (commit after dc02f4b, same circuit):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current
+     - Worst phase margin
+     - Worst gain margin
+   * - 1 mA sunk
+     - 41.3 deg (slow_hot, 100 nF)
+     - 11.3 dB (slow_cold, 100 pF)
+   * - 300 uA sunk
+     - 62.0 deg (fast_hot, 100 nF)
+     - 10.3 dB (slow_cold, 100 pF)
+   * - 100 uA sunk
+     - 50.7 deg (fast_hot, 10 nF)
+     - 10.3 dB (slow_cold, 100 pF)
+   * - 30 uA sunk
+     - 46.8 deg (fast_hot, 10 nF)
+     - 10.9 dB (slow_cold, 10 pF)
+   * - 10 uA sunk
+     - 46.1 deg (fast_hot, 10 nF)
+     - 9.9 dB (slow_cold, 10 pF)
+   * - none
+     - 45.7 deg (fast_hot, 10 nF)
+     - 9.3 dB (slow_cold, 10 pF)
+   * - 10 uA sourced
+     - 45.4 deg (fast_hot, 10 nF)
+     - 8.5 dB (slow_cold, 0 pF)
+   * - 20 uA sourced
+     - 45.0 deg (fast_hot, 10 nF)
+     - 7.6 dB (slow_cold, 0 pF)
+   * - 30 uA sourced
+     - 44.7 deg (fast_hot, 10 nF)
+     - 7.7 dB (slow_cold, 0 pF)
+   * - 50 uA sourced
+     - no single crossing at 1 of 24 points (slow_cold, 0 pF)
+     -
+   * - 100 uA sourced
+     - no single crossing at 5 of 24 points
+     -
+   * - 300 uA sourced
+     - no single crossing at 9 of 24 points
+     -
+   * - 1 mA sourced
+     - no single crossing at 5 of 24 points
+     -
+
+The follower holds 45 deg and 8 dB at every load and corner from 300 uA sunk to 10 uA sourced. The first run of the sweep stopped because tools/load_sweep.py looked for run folders named with ``{:g}`` (cload_0), while signoff sim names them by the Python form of each value (cload_0.0); the tool now builds the same names, and a test holds them.
+
 Load steps of 1 mA sourced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

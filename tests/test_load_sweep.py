@@ -55,3 +55,8 @@ def test_garbled_run_gives_no_figure(tmp_path):
     pm, gm, note = load_sweep.point(tmp_path)
     assert pm is None and gm is None
     assert "operating point is off" in note
+
+
+def test_run_folder_follows_the_names_of_signoff_sim(tmp_path):
+    assert load_sweep.run_folder(tmp_path, "slow_hot", 0.0, -1e-4).name == "slow_hot_cload_0.0_iload_-0.0001"
+    assert load_sweep.run_folder(tmp_path, "typical", 1e-7, 3e-5).name == "typical_cload_1e-07_iload_3e-05"

@@ -44,7 +44,8 @@ def run_corner(corner, jobs, out):
 
 
 def run_folder(out, corner, cload, iload):
-    return out / "spec" / "loop" / f"{corner}_cload_{cload:g}_iload_{iload:g}"
+    # signoff sim names a run by the Python form of each --at value (0.0, 1e-07, -0.0001).
+    return out / "spec" / "loop" / f"{corner}_cload_{float(cload)!r}_iload_{float(iload)!r}"
 
 
 def point(folder):
