@@ -326,7 +326,7 @@ A review of the landed second circuit, run as a user would, found these faults. 
      - Nine tail units and Cc_miller 32.8 pF, then the third circuit's RD-CD: 39.6 us falling and 42.5 us rising at slow_hot.
      - settle_100n_rise and settle_100n_fall at slow_hot (release run)
    * - U4
-     - This file said that a review "worked cases through by hand".
+     - The trim review's paragraph here did not say what that review computed or that it ran no simulation.
      - minor
      - The trim review's paragraph now says what it computed and that it ran no simulation.
      - this file
