@@ -167,7 +167,8 @@ def fit(frequency, matrix, nodes=NODES):
     p["gms"] = g("vq", "vq_gate")
     p["gm_fold"] = -g("vq_gate", "vq")
     p["g_vq_gate"] = g("vq_gate", "vq_gate")
-    # Ms gives the vq_gate to vq coupling, and the rest of the reverse term is the fold node's lag.
+    # Cs through Rz and Ms give the vq_gate to vq coupling, and the rest of the reverse term is the
+    # fold node's lag.
     p["c_gd_s"] = -float(C[index["vq"], index["vq_gate"]])
     p["cm_fold"] = float(C[index["vq_gate"], index["vq"]]) + p["c_gd_s"]
 

@@ -6,7 +6,7 @@ from scipy.linalg import eig
 from kindly_load.loopgain import margins
 
 NODES = ("vsense", "vref", "tail", "fold_out", "fold_mirror", "vbp_cas", "md", "m4a", "m4b", "vbn_cas",
-         "vo1", "nd", "nl", "drive", "vq", "ref_n", "fold", "vq_gate", "vo2", "vout")
+         "vo1", "nd", "nl", "drive", "vq", "ref_n", "fold", "vq_gate", "vq_z", "vo2", "vout")
 
 # Nodes without capacitance give eigenvalues near infinity rather than at it.
 POLE_CEILING_HZ = 1e13
@@ -104,6 +104,9 @@ class Sketch:
     Cgdcg: float
     g_vq_gate: float  # Mi2
     C_vq_gate: float
+    Cs: float  # Miller capacitor across Ms, vq_gate to vq_z
+    Rz: float  # its nulling resistor, vq_z to vq
+    C_vq_z: float
     gms: float  # Ms
     gdss: float
     Cms: float
@@ -241,8 +244,8 @@ def stamp(p, cload):
     net.capacitance("vo2", None, p.C_vo2)
 
     # VQ FOLLOWER
-    # Mqr's current reaches vq_gate through Mcg, and Ms closes the loop onto vq. Cs and Cv give the
-    # follower two poles, so its output impedance peaks at a few MHz.
+    # Mqr's current reaches vq_gate through Mcg, and Ms closes the loop onto vq. Cs with Rz splits
+    # the vq_gate and vq poles, and Rz puts a zero under the split vq pole.
     net.mosfet("fold", "ref_n", "vq", p.gmqr, p.gmbqr, p.gdsqr, p.Cmqr)  # Mqr
     net.capacitance("ref_n", "vq", p.Cgsqr)
     net.capacitance("ref_n", "fold", p.Cgdqr)
@@ -257,6 +260,9 @@ def stamp(p, cload):
     net.capacitance("vq_gate", None, p.C_vq_gate)
     net.mosfet("vq", "vq_gate", None, p.gms, gds=p.gdss, cm=p.Cms)  # Ms
     net.capacitance("vq_gate", "vq", p.Cgds)
+    net.capacitance("vq_gate", "vq_z", p.Cs)
+    net.conductance("vq_z", "vq", 1.0 / p.Rz)
+    net.capacitance("vq_z", None, p.C_vq_z)
     net.capacitance("vq", None, p.C_vq)
 
     # OUTPUT STAGE

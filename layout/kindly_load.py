@@ -48,7 +48,7 @@ PLACEMENT = {
          "dABCDEFGHIJKLMNOPQd"],
     ],
     "mirror_stage": [
-        ["XMq XMqr: dBBABBABBABBABBABBABBABBAd", "XMd", "XMs", "XMia XMi2: dABd", "XMnd XM7: dBBABBd", "XMnr", "XMir1 XMir2: dABd", "XMcg"],
+        ["XMq XMqr: dBBABBABBABBABBABBABBABBAd", "XMd", "XMs", "XMia XMi2: dABd", "XMnd XM7: dBBABBd", "XMnr", "XMir1 XMir2: dABd", "XMcg", "XRz: 10"],
     ],
     "output_stage": [
         ["XMp", "XMn"],
@@ -74,7 +74,7 @@ CAPACITORS = [
     ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
     ("XCl", "square"),   # bottom plate on vss
     ("XCv", "square"),   # bottom plate on vss
-    ("XCs", "square"),   # bottom plate on vdd
+    ("XCs", "square"),   # bottom plate on vq_z, whose wiring Rz keeps well above the follower's crossing
 ]
 
 # Spine order from the left, each folding node beside its compensation twin, the trim inputs

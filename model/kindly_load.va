@@ -71,8 +71,8 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real gm_fold = 100e-6 from [0:inf);       // Mqr through Mcg, current into vq_gate per volt of vq
     parameter real cm_fold = 0.0 from [0:inf);          // lag of the fold node
     parameter real g_vq_gate = 1e-7 from (0:inf);       // Mi2 and Mcg
-    parameter real c_vq_gate = 0.5e-12 from [0:inf);    // Cs
-    parameter real c_gd_s = 0.0 from [0:inf);
+    parameter real c_vq_gate = 0.5e-12 from [0:inf);    // vq_gate to ground
+    parameter real c_gd_s = 0.0 from [0:inf);           // vq_gate to vq, Cs through Rz read at 1 MHz
 
     // OUTPUT STAGE
     parameter real gm3 = 300e-6 from [0:inf);           // Mp

@@ -15,13 +15,15 @@ XMnr ref_n ref_n vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.72 as=0.72 pd=
 
 * VQ FOLLOWER
 * A folded flipped-voltage follower: Mqr carries Iu whatever Mq draws, and Ms supplies the rest.
+* Sourcing raises gm(Ms) tenfold, so the loop is Miller-compensated rather than by a pole at vq_gate.
 XMqr fold ref_n vq vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=9.86 pd=73.28 ps=77.86   $ 2 Mq
 XMir1 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sink unit, Iu
 XMir2 fold vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ sink unit, Iu
 XMcg vq_gate vbn_cas fold vss sky130_fd_pr__nfet_01v8 w=1.2 l=1.2 ad=0.35 as=0.35 pd=2.98 ps=2.98   $ holds fold near 0.25 V, so Mqr stays saturated
 XMi2 vq_gate vbcore vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ core unit, Iu
 XMs vq vq_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=16.58   $ 40 uA at slow_cold with vq_gate at 0.6 V, and vq_gate below Mi2's limit at fast_hot
-XCs vq_gate vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16   $ 0.5 pF, the follower's dominant pole; with Cv it leaves a pair near 2.5 MHz (a larger Cs slows vq into the heavy-load crossings)
+XCs vq_gate vq_z sky130_fd_pr__cap_mim_m3_1 w=32 l=32   $ 2 pF Miller across Ms, so the vq pole rises with gm(Ms) while the buffer sources
+XRz vq_z vq vss sky130_fd_pr__res_high_po w=0.35 l=35   $ 35 kOhm for the zero that damps the pair; more favours sinking, less keeps the pole of vq_z's wiring clear when sourcing
 XCv vq vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44   $ 4 pF, holds Mq's source still at the light-load crossings when sourcing
 
 .ends mirror_stage

@@ -165,7 +165,7 @@ def test_m7_drives_md_and_mp(entries):
 
 def test_vq_node(entries):
     p, entry = entries
-    assert entry("G", "vq", "vq") == pytest.approx(p.gmq + p.gmbq + p.gdsq + p.gmqr + p.gmbqr + p.gdsqr + p.gdss)
+    assert entry("G", "vq", "vq") == pytest.approx(p.gmq + p.gmbq + p.gdsq + p.gmqr + p.gmbqr + p.gdsqr + p.gdss + 1 / p.Rz)
     assert entry("G", "vq", "vo1") == pytest.approx(-p.gmq)
     assert entry("G", "vq", "vq_gate") == pytest.approx(p.gms)
     assert entry("G", "vq", "ref_n") == pytest.approx(-p.gmqr)
@@ -179,7 +179,10 @@ def test_follower_loop(entries):
     assert entry("G", "vq_gate", "vbn_cas") == pytest.approx(p.gmcg)
     assert entry("G", "vq_gate", "vq_gate") == pytest.approx(p.gdscg + p.g_vq_gate)
     assert entry("G", "ref_n", "ref_n") == pytest.approx(p.g_ref_n)
-    assert entry("C", "vq_gate", "vq_gate") == pytest.approx(p.C_vq_gate + p.Cgdcg + p.Cgds)
+    assert entry("C", "vq_gate", "vq_gate") == pytest.approx(p.C_vq_gate + p.Cgdcg + p.Cgds + p.Cs)
+    assert entry("C", "vq_gate", "vq_z") == pytest.approx(-p.Cs)
+    assert entry("G", "vq_z", "vq") == pytest.approx(-1 / p.Rz)
+    assert entry("C", "vq_z", "vq_z") == pytest.approx(p.Cs + p.C_vq_z)
 
 
 def test_reference_node(entries):

@@ -41,7 +41,7 @@ TRANSISTORS = {
     "cascode_bias": ["XMpc", "XMnc", "XMsc", "XMpk", "XMpcs"],
 }
 CAPACITORS = {"mirror_stage": ["XCs", "XCv"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
-RESISTORS = {"input_stage": ["XR2b"], "compensation": ["XRd", "XRl"], "cascode_bias": ["XRnc", "XRpc"]}
+RESISTORS = {"input_stage": ["XR2b"], "mirror_stage": ["XRz"], "compensation": ["XRd", "XRl"], "cascode_bias": ["XRnc", "XRpc"]}
 
 
 class OperatingPointError(RuntimeError):
@@ -358,9 +358,10 @@ def sketch_parameters(values):
         gmcg=m["XMcg"].gm, gmbcg=m["XMcg"].gmbs, gdscg=m["XMcg"].gds, Cmcg=m["XMcg"].Cm,
         Cgscg=m["XMcg"].Cgs, Cgdcg=m["XMcg"].Cgd,
         g_vq_gate=m["XMi2"].gds,
-        C_vq_gate=values["xcs_c"] + m["XMcg"].capbd + m["XMi2"].drain + m["XMs"].Cgs + m["XMs"].Cgb,
+        C_vq_gate=m["XMcg"].capbd + m["XMi2"].drain + m["XMs"].Cgs + m["XMs"].Cgb,
+        Cs=values["xcs_c"], Rz=values["xrz_r"], C_vq_z=values["xrz_c0"],
         gms=m["XMs"].gm, gdss=m["XMs"].gds, Cms=m["XMs"].Cm, Cgds=m["XMs"].Cgd,
-        C_vq=values["xcv_c"] + m["XMq"].capbs + m["XMqr"].capbs + m["XMs"].capbd,
+        C_vq=values["xcv_c"] + values["xrz_c1"] + m["XMq"].capbs + m["XMqr"].capbs + m["XMs"].capbd,
 
         gm3=m["XMp"].gm, gds3=m["XMp"].gds, Cm3=m["XMp"].Cm, gmf=m["XMn"].gm, gdsf=m["XMn"].gds, Cmf=m["XMn"].Cm,
         Cgd3=m["XMp"].Cgd, Cgdf=m["XMn"].Cgd,
