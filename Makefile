@@ -7,7 +7,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 JOBS ?= 4
 BIAS_CYCLES ?= 40
 
-.PHONY: all venv unit sim layout model cosim signoff drawn schematic-rows logic flow test crossings sketch sweep load-sweep plots clean
+.PHONY: all venv unit sim layout model cosim signoff drawn schematic-rows logic flow test crossings sketch sweep load-sweep follower-loop plots clean
 
 all: test
 
@@ -76,11 +76,15 @@ sketch: venv
 sweep: venv model layout
 	$(PYTHON) tools/model_sweep.py --jobs 2
 
-# The curves come from the run folders of the last make signoff, which is run first when there are none
 # Follower margins over DC load current at every load and corner, outside CI
 load-sweep: venv layout
 	$(PYTHON) tools/load_sweep.py --jobs $(JOBS)
 
+# The vq follower's own loop, opened at the Ms gate, on the extracted core, outside CI
+follower-loop: venv layout
+	$(PYTHON) tools/follower_loop.py --jobs 2
+
+# The curves come from the run folders of the last make signoff, which is run first when there are none
 plots: venv layout build/signoff/kindly_load/spec/values.csv
 	$(PYTHON) doc/plots.py
 

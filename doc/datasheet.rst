@@ -3,7 +3,7 @@ kindly-load datasheet
 
 kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. It has an offset trim, a power-down mode and a small control block in SystemVerilog that loads the trim and sequences power-down and wake-up.
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` in the clean-clone ``.ci/run`` of commit dc02f4b (2026-12-24), called "CI run" below. The release run (``--release``) at commit ef51d56 had a vss-referenced vbp_cas that the final circuit does not keep. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` in the same CI run) and (m) the Verilog-A model (``make sweep``).
+Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` of commit 73825f1 (2026-12-25), called "sign-off run" below. The release run (``--release``) at commit ef51d56 had a vss-referenced vbp_cas and the vq follower's first compensation, which the final circuit does not keep. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` on the same commit) and (m) the Verilog-A model (``make sweep``).
 
 Pins
 ----
@@ -81,7 +81,7 @@ The reference is driven through 5 kOhm with 100 ns edges and the supply through 
 Electrical characteristics
 --------------------------
 
-Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted core (x) or schematic (s), unless marked.
+Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commit 73825f1), extracted core (x) or schematic (s), unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -102,23 +102,23 @@ Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted c
      - 85 dB min
    * - Phase margin, worst load (x)
      - 0 to 100 nF, six loads, no load current
-     - 46.5 deg
-     - 47.8 deg
-     - 45.7 deg
      - 46.4 deg
+     - 47.6 deg
+     - 45.7 deg
+     - 46.3 deg
      - 45 deg min
    * - Gain margin, worst load (x)
      - 0 to 100 nF, no load current
      - 10.4 dB
      - 9.3 dB
-     - 11.3 dB
+     - 11.2 dB
      - 10.9 dB
      - 8 dB min
    * - Offset sigma, 30 samples (x)
      - vref 1.0 V, untrimmed
-     - 0.49 mV
-     - 0.49 mV
-     - 0.49 mV
+     - 0.71 mV
+     - 0.72 mV
+     - 0.71 mV
      - 
      - 1.5 mV max
    * - Input noise (x / s)
@@ -130,10 +130,10 @@ Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted c
      - 100 nV/rtHz max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 nF
-     - 27.8 / 30.1 us
-     - 35.1 / 32.5 us
-     - 33.2 / 26.3 us
-     - 42.3 / 40.7 us
+     - 28.1 / 30.3 us
+     - 35.2 / 32.8 us
+     - 33.2 / 26.4 us
+     - 42.5 / 40.9 us
      - 50 us max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 pF
@@ -144,17 +144,17 @@ Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted c
      - 1 us (stretch, not met)
    * - Peak source / sink current (x)
      - 100 nF step
-     - 4.0 / 5.5 mA
+     - 3.9 / 5.5 mA
      - 3.2 / 4.9 mA
      - 2.6 / 6.2 mA
-     - 2.5 / 3.5 mA
+     - 2.4 / 3.5 mA
      - 2 mA min (project)
    * - Start-up to 4 mV (x)
      - 1 nF, 1 us and 1 ms ramps
-     - 30.0 us
-     - 46.5 us
-     - 22.7 us
-     - 37.6 us
+     - 28.9 us
+     - 45.6 us
+     - 21.3 us
+     - 36.3 us
      - 50 us max
    * - Quiescent current (x)
      - vref 1.0 V, no load
@@ -165,17 +165,17 @@ Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted c
      - 70 uA max
    * - Supply current in power-down (x)
      - analog core only
-     - 3.1 nA
-     - 0.4 nA
+     - 11.3 nA
+     - 7.1 nA
      - 980 nA
-     - 12.4 nA
+     - 23.1 nA
      - 1000 nA max (project)
    * - Wake-up to 4 mV (x)
      - 1 nF
-     - 31.2 us
-     - 42.9 us
-     - 25.6 us
-     - 37.7 us
+     - 33.3 us
+     - 46.3 us
+     - 26.7 us
+     - 39.9 us
      - 50 us max
    * - Supply rejection at 10 kHz (x)
      - worst of 10 pF and 100 nF
@@ -188,8 +188,8 @@ Figures from the CI run (clean-clone ``.ci/run`` of commit dc02f4b), extracted c
      - unity-gain frequency at 500 pF
      - 4.8%
      - 4.5%
-     - 5.5%
-     - 4.3%
+     - 5.4%
+     - 4.2%
      - 15% max
 
 Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them.
@@ -197,20 +197,20 @@ Offset sigma is taken at typical and the two extreme corners, and noise at typic
 Load current and load capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The follower holds these margins with any capacitor from 0 to 100 nF at the DC load currents below (CI run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
+The follower holds these margins with any capacitor from 0 to 100 nF at the DC load currents below (sign-off run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
 
-- Sinking up to 100 uA: 51 deg and 10.3 dB or more at every load and corner. Sinking 1 mA: the same except 41 deg at slow_hot with 100 nF. A 1 mA step leaves 2.8 to 6.6 mV after 20 to 25 us, over the 2 mV of the project's row.
-- Sourcing up to 100 uA: 10 pF and 1 to 100 nF hold a single crossing, with 42 to 45 deg at 10 nF and 5.0 dB at 100 pF at typical. 0 pF, and 100 pF at slow_cold and slow_hot, have more than one 0 dB crossing, and a 100 uA step at 100 pF rings at slow_cold.
-- Sourcing 1 mA: only with 10 nF or more (37 to 65 deg). With 0 to 1 nF a 1 mA step does not recover on the extracted core.
+- Sinking up to 100 uA: 51 deg and 10.3 dB or more at every load and corner. Sinking 1 mA: the same except 41 deg at slow_hot with 100 nF. A 1 mA step leaves 2.8 to 6.8 mV after 20 to 25 us, over the 2 mV of the project's row, and a 100 uA step 1.9 mV or less.
+- Sourcing up to 100 uA: 10 pF to 100 nF hold a single crossing with 10.7 dB or more, and 41 to 43 deg at 10 nF. 0 pF has more than one 0 dB crossing at typical, slow_cold and slow_hot.
+- Sourcing 1 mA: 10 pF to 100 nF hold a single crossing with 13 dB or more, and 34 to 53 deg at 100 nF. 0 pF rings after a 1 mA step at every corner. With 10 pF to 100 nF the step recovers, and leaves 2.9 to 5.5 mV after 20 to 25 us, a slow tail of the RD-CD branch (design notes).
 
-``make load-sweep`` (thirteen load currents on the extracted core, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes.
+``make load-sweep`` (thirteen load currents on the extracted core, commit 73825f1, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes. At ff with a 1.62 V supply and 85 C, 1 mA sourced drives vo1 low enough that the loop gain falls to 46 dB (``make crossings``, design notes).
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
 
 .. figure:: psrr.png
 
-   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, CI run.
+   Rejection of a supply ripple at vout with 10 pF and 100 nF, typical and slow_hot, sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -220,20 +220,20 @@ Supply rejection
      - 100 kHz
      - 1 MHz
    * - 10 pF, typical / worst corner
-     - 33.2 / 31.2 dB
-     - 13.7 / 12.0 dB
-     - 9.8 / 9.5 dB
+     - 33.1 / 31.2 dB
+     - 13.7 / 11.9 dB
+     - 9.7 / 9.5 dB
    * - 100 nF, typical / worst corner
      - 31.6 / 29.2 dB
      - 25.4 / 23.9 dB
      - 53.6 / 50.0 dB
 
-The table is from the CI run; the worst corner is the lowest of the four. The row's 40 dB at 10 kHz is not met: the folding nodes follow vdd into Cc_miller (design notes). With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
+The table is from the sign-off run; the worst corner is the lowest of the four. The row's 40 dB at 10 kHz is not met: the folding nodes follow vdd into Cc_miller (design notes). With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
 
 Output accuracy
 ---------------
 
-The error of vout against vref at 1.0 V adds up from the terms below. The random terms are the worst of 30 mismatch samples at each corner in the release run (x), except where named; the CI run's are smaller (offset sigma 0.49 mV, load regulation 59 uV, line 45 uV, drift 170 uV). The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
+The error of vout against vref at 1.0 V adds up from the terms below. The random terms are the worst of 30 mismatch samples at each corner in the release run at ef51d56 (x), except where named. The sign-off run of 73825f1 gives offset sigma 0.72 mV, load regulation 66 uV, line regulation 67 uV and drift 191 uV, from a different sample set (README, results). The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
 
 .. list-table::
    :header-rows: 1
@@ -308,7 +308,7 @@ trim5 is the sign and trim4 to trim0 the magnitude, so the code runs from -31 to
 Control block
 -------------
 
-The control block (rtl/kindly_load_ctrl.sv) was taken through the stock OpenROAD flow on sky130hd at 10 MHz (``make flow``, in the CI run). It has no routing, DRC or antenna violations. The worst setup slack is 76.0 ns and the worst hold slack 0.21 ns, over the slow and fast Liberty with a 5% derate. Its bench around the model reports 0 failures, and the Icarus reset test finds no unknown output.
+The control block (rtl/kindly_load_ctrl.sv) was taken through the stock OpenROAD flow on sky130hd at 10 MHz (``make flow``, in the sign-off run). It has no routing, DRC or antenna violations. The worst setup slack is 76.0 ns and the worst hold slack 0.21 ns, over the slow and fast Liberty with a 5% derate. Its bench around the model reports 0 failures, and the Icarus reset test finds no unknown output.
 
 Curves
 ------
@@ -329,4 +329,4 @@ Curves
 
    The drawn core.
 
-The loop-gain, step and supply-rejection curves are written by ``make plots`` (doc/plots.py) from the CI run's folders, in its clone.
+The loop-gain, step and supply-rejection curves are written by ``make plots`` (doc/plots.py) from the sign-off run's folders.

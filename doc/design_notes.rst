@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix. Figures named "CI run" come from ``signoff run signoff/kindly_load.toml`` in the clean-clone CI run of 2026-12-24, on the extracted core. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below before its vbp_cas resistor went from 440 to 530 kOhm. The sections after the third circuit describe the second circuit unless they say otherwise.
+These notes keep each design failure met so far, with its cause and its fix. Figures named "sign-off run" come from ``signoff run signoff/kindly_load.toml`` of commit 73825f1, the final circuit, on the extracted core. Figures named "CI run" come from the same command in the clean-clone CI run of 2026-12-24 at commit dc02f4b, the circuit before the vq follower's Miller compensation. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below before its vbp_cas resistor went from 440 to 530 kOhm. The sections after the third circuit describe the second circuit unless they say otherwise.
 
 Third circuit: a drive that follows the load current
 -----------------------------------------------------
@@ -13,7 +13,7 @@ Stage 2 is now a current mirror driven from vo1 through a PMOS, with a diode loa
 - Mq (pfet_01v8_lvt 32/0.5, gate vo1, source vq) feeds the diode Mnd. M7 copies Mnd 4:1 into vo2, and vo2 is loaded only by the diode Md (one Mp finger), which Mp copies 8:1. The Mp current is 32 times the Mq current.
 - vo2 sits on 1/gm(Md), which follows the Mp current. The stage-2 gain is A2 = 4 gm(Mq)/gm(Md), close to 1 while both run in weak inversion, so G is close to gmf + gm3 at every load current instead of growing with A2.
 - Vsg(Mq) + Vgs(Mn) = vq. vq is made by a replica: Mnr (Mn/12) at one bias unit gives ref_n, and Mqr (2 Mq) at one unit sits on top. At idle Mn runs near 12 Iu and Mq near Iu/2, and in weak inversion the product of the Mn and Mp currents is held, so the idle current is set by ratios. When the buffer sources, vo1 falls and Mn keeps a floor current that falls as 1/I(Mp), 0.3 uA at 1 mA.
-- vq must supply up to 35 uA to Mq (1 mA sourced). A folded flipped-voltage follower does it: Mqr's drain (fold) is held near 0.25 V by Mcg (gate vbn_cas), two sink units take 2 Iu from fold, a pfet unit feeds Iu into vq_gate, and Ms supplies the rest. Cs (0.5 pF, vq_gate to vdd) is its dominant pole and Cv (4 pF, vq to vss) holds Mq's source still at the light-load crossings.
+- vq must supply up to 35 uA to Mq (1 mA sourced). A folded flipped-voltage follower does it: Mqr's drain (fold) is held near 0.25 V by Mcg (gate vbn_cas), two sink units take 2 Iu from fold, a pfet unit feeds Iu into vq_gate, and Ms supplies the rest. Cs (2 pF) runs from vq_gate to vq through Rz (35 kOhm) as Miller compensation across Ms, and Cv (4 pF, vq to vss) holds Mq's source still at the light-load crossings. Cs first went from vq_gate to vdd (0.5 pF), which left the follower 2.4 deg with 1 mA sourced (load steps of 1 mA sourced, below).
 - The M5 mirror, its source degeneration, M7's current-source load, the soft clamp and its replica are gone. Cc_q still runs from vo2 into fold_mirror.
 - The power-down block enables the output only while en_bias is high (a NAND of the two enables), because nothing holds vq_gate without the bias. A pfet switch holds vq_gate at vdd when the output is off, so Ms is off and Mq carries nothing.
 
@@ -24,14 +24,14 @@ The changed plan had a fresh review before sizing (design review, review of the 
 
 - Mq went into triode at 1 mA sourced at the hot corners, because Mnd (1/1) needed about 1 V at 19 uA and vq sat only 65 to 100 mV above it. vout fell to 0.96 V at typical, and at fast_hot and slow_hot the loop bench found the operating point off. Mnd and M7 became nfet_01v8_lvt at L = 0.5 um, Mq went to 32/0.5 so that it stays near weak inversion, and with 1 mA sourced vo1 now sits at 0.42 V at slow_cold and 0.32 V at fast_hot (operating point of the loop bench, design runs).
 - Md was one 2 um finger against Mp's 7 um fingers, so Mp carried only 0.86 of its ratio. Md is now one Mp finger.
-- The FVF's replica device (Mqr) sat in triode because Ms's gate was only a few mV below vq. The folded FVF (Mcg, fold) fixed it. The review then showed the follower's own loop at 23 to 26 deg, which Cs fixed (77 deg at idle, reviewer's injection deck at vq_gate). Adding Cv later brought a pair near 2.5 MHz back (27 deg at slow_cold idle, Q near 2 in the sketch). A larger Cs (2 to 8 pF) damps it but slows vq into the heavy-load crossings: with 8.2 pF the 10 nF margin with 1 mA sourced fell from 66 to 13 deg at slow_cold. Cs stays at 0.5 pF and the pair is listed as open.
+- The FVF's replica device (Mqr) sat in triode because Ms's gate was only a few mV below vq. The folded FVF (Mcg, fold) fixed it. The review then showed the follower's own loop at 23 to 26 deg, which Cs fixed (77 deg at idle, reviewer's injection deck at vq_gate). Adding Cv later brought a pair near 2.5 MHz back (27 deg at slow_cold idle, Q near 2 in the sketch). A larger Cs to vdd (2 to 8 pF) damps it but slows vq into the heavy-load crossings: with 8.2 pF the 10 nF margin with 1 mA sourced fell from 66 to 13 deg at slow_cold. Cs stayed at 0.5 pF until the Miller compensation of the section on 1 mA load steps replaced it.
 - With G near gmf + gm3 at idle the 10 nF margin fell to 43 to 44 deg. RD went from 280 to 240 kOhm with CD from 45 to 52 pF (the doublet stays near 13 kHz), and Cc_q from 2.9 to 2.2 pF, which lowers its Miller load on vo1. The 10 nF margin with no load current came back to 48 to 49 deg at the four corners.
 
 
 Loop margins on the extracted core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Phase margin / gain margin of the follower from the clean-clone CI run of commit dc02f4b (``signoff run signoff/kindly_load.toml``, extracted core, the final circuit), at 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. x marks a load with more than one 0 dB crossing. The release run at ef51d56, with the vss-referenced vbp_cas, gave the same pattern within 1 to 5 deg, except 1 mA sunk at slow_hot with 100 nF (52 deg there, 41 deg here).
+Phase margin / gain margin of the follower from ``signoff run signoff/kindly_load.toml`` of commit 73825f1 (extracted core, the final circuit, called the sign-off run), at 0, 10 pF, 100 pF, 1 nF, 10 nF and 100 nF. x marks a load with more than one 0 dB crossing. Against the CI run of dc02f4b, with Cs from vq_gate to vdd, the figures with no load current and when sinking are the same within 2 deg and 1.5 dB. When sourcing, the Miller Cs removed the extra crossings at 100 pF with 100 uA (slow_cold, slow_hot) and at 10 pF with 1 mA (slow_cold), and raised the gain margin at 1 nF with 1 mA from 6.3 to 8.4 dB to 13.8 to 14.8 dB and at typical with 100 pF and 100 uA from 5.0 to 12.6 dB. It cost 1 to 3 deg at 10 and 100 nF with 100 uA sourced and 2 to 6 deg with 1 mA sourced (100 nF at slow_cold: 37 to 34 deg).
 
 .. list-table::
    :header-rows: 1
@@ -56,40 +56,40 @@ Phase margin / gain margin of the follower from the clean-clone CI run of commit
      - 100 uA sunk
      - 98 / 16.7
      - 97 / 13.8
-     - 96 / 11.6
-     - 84 / 21.0
+     - 96 / 11.5
+     - 84 / 20.9
      - 56 / 37.7
-     - 58 / 57.0
+     - 58 / 57.1
    * - typical
      - none
      - 97 / 12.1
      - 96 / 10.4
-     - 93 / 16.2
-     - 66 / 23.4
-     - 47 / 22.2
+     - 93 / 16.1
+     - 66 / 22.2
+     - 46 / 22.2
      - 56 / 36.9
    * - typical
      - 100 uA sourced
      - x
-     - 97 / 12.1
-     - 95 / 5.0
-     - 76 / 12.5
-     - 43 / 16.7
-     - 55 / 29.5
+     - 97 / 11.9
+     - 95 / 12.6
+     - 74 / 15.8
+     - 42 / 14.7
+     - 54 / 27.7
    * - typical
      - 1 mA sourced
      - x
-     - 98 / 19.2
-     - 97 / 21.6
-     - 93 / 7.8
-     - 59 / 13.9
-     - 39 / 19.0
+     - 98 / 17.9
+     - 97 / 14.9
+     - 93 / 14.0
+     - 54 / 13.3
+     - 37 / 16.3
    * - slow_cold
      - 1 mA sunk
      - 101 / 17.0
      - 101 / 15.7
      - 101 / 11.3
-     - 98 / 13.8
+     - 98 / 13.7
      - 77 / 27.2
      - 59 / 45.1
    * - slow_cold
@@ -99,71 +99,71 @@ Phase margin / gain margin of the follower from the clean-clone CI run of commit
      - 100 / 10.3
      - 91 / 18.8
      - 63 / 34.7
-     - 58 / 53.6
+     - 58 / 53.7
    * - slow_cold
      - none
      - 99 / 10.2
      - 98 / 9.3
-     - 95 / 16.0
-     - 64 / 22.7
-     - 48 / 23.3
-     - 55 / 38.7
+     - 94 / 16.0
+     - 64 / 21.8
+     - 48 / 23.5
+     - 55 / 38.8
    * - slow_cold
      - 100 uA sourced
      - x
-     - 100 / 13.2
-     - x
-     - 84 / 11.0
-     - 45 / 16.0
-     - 54 / 27.7
+     - 100 / 12.8
+     - 98 / 12.6
+     - 81 / 15.5
+     - 43 / 13.9
+     - 53 / 25.6
    * - slow_cold
      - 1 mA sourced
      - x
-     - x
-     - 100 / 54.2
-     - 97 / 6.3
-     - 65 / 12.6
-     - 37 / 16.8
+     - 100 / 17.6
+     - 100 / 15.0
+     - 97 / 14.0
+     - 59 / 13.5
+     - 34 / 14.3
    * - fast_hot
      - 1 mA sunk
      - 96 / 19.5
-     - 96 / 17.5
+     - 96 / 17.4
      - 96 / 12.5
      - 91 / 16.4
      - 65 / 30.0
-     - 63 / 47.3
+     - 63 / 47.1
    * - fast_hot
      - 100 uA sunk
      - 95 / 17.3
-     - 95 / 14.3
+     - 95 / 14.2
      - 93 / 12.2
-     - 77 / 22.9
-     - 51 / 40.2
-     - 58 / 59.7
+     - 78 / 22.9
+     - 51 / 40.6
+     - 58 / 60.2
    * - fast_hot
      - none
      - 95 / 13.5
-     - 95 / 11.3
+     - 95 / 11.2
      - 92 / 15.8
-     - 66 / 23.0
+     - 66 / 21.9
      - 46 / 21.5
-     - 56 / 35.8
+     - 56 / 35.7
    * - fast_hot
      - 100 uA sourced
-     - 95 / 11.2
-     - 95 / 10.9
-     - 93 / 13.5
-     - 70 / 13.6
-     - 42 / 17.4
-     - 55 / 30.8
+     - 95 / 11.1
+     - 95 / 10.7
+     - 92 / 12.3
+     - 68 / 15.8
+     - 41 / 15.8
+     - 55 / 29.5
    * - fast_hot
      - 1 mA sourced
      - x
-     - 95 / 18.8
-     - 95 / 22.4
-     - 89 / 8.4
-     - 56 / 15.6
-     - 55 / 24.3
+     - 95 / 17.4
+     - 95 / 14.0
+     - 88 / 13.8
+     - 52 / 14.3
+     - 53 / 21.8
    * - slow_hot
      - 1 mA sunk
      - 97 / 20.1
@@ -176,39 +176,39 @@ Phase margin / gain margin of the follower from the clean-clone CI run of commit
      - 100 uA sunk
      - 98 / 16.9
      - 98 / 14.1
-     - 96 / 12.5
+     - 97 / 12.5
      - 85 / 22.3
-     - 56 / 39.7
+     - 56 / 39.6
      - 58 / 59.2
    * - slow_hot
      - none
      - 97 / 12.0
      - 97 / 10.9
-     - 94 / 17.0
-     - 67 / 24.4
+     - 94 / 16.9
+     - 67 / 23.1
      - 46 / 22.5
      - 56 / 37.1
    * - slow_hot
      - 100 uA sourced
      - x
-     - 98 / 12.8
-     - x
-     - 79 / 12.5
-     - 44 / 16.7
-     - 54 / 28.8
+     - 97 / 12.6
+     - 96 / 13.2
+     - 77 / 16.5
+     - 42 / 14.6
+     - 53 / 26.9
    * - slow_hot
      - 1 mA sourced
      - x
-     - 98 / 19.8
-     - 98 / 22.4
-     - 94 / 7.8
-     - 61 / 14.5
-     - 45 / 20.6
+     - 98 / 18.2
+     - 97 / 15.2
+     - 93 / 14.8
+     - 57 / 14.3
+     - 43 / 18.1
 
 Load-current sweep
 ~~~~~~~~~~~~~~~~~~
 
-``make load-sweep`` runs the loop bench on the extracted core at the six loads and thirteen DC load currents from 1 mA sunk to 1 mA sourced at each corner (312 runs, 4 minutes on two cores, build/load_sweep/margins.csv). On the final circuit (commit after dc02f4b, same circuit):
+``make load-sweep`` runs the loop bench on the extracted core at the six loads and thirteen DC load currents from 1 mA sunk to 1 mA sourced at each corner (312 runs, 2.9 minutes with JOBS=4, build/load_sweep/margins.csv). On commit 73825f1:
 
 .. list-table::
    :header-rows: 1
@@ -223,45 +223,72 @@ Load-current sweep
      - 62.0 deg (fast_hot, 100 nF)
      - 10.3 dB (slow_cold, 100 pF)
    * - 100 uA sunk
-     - 50.7 deg (fast_hot, 10 nF)
+     - 50.8 deg (fast_hot, 10 nF)
      - 10.3 dB (slow_cold, 100 pF)
    * - 30 uA sunk
      - 46.8 deg (fast_hot, 10 nF)
-     - 10.9 dB (slow_cold, 10 pF)
+     - 10.8 dB (slow_cold, 10 pF)
    * - 10 uA sunk
-     - 46.1 deg (fast_hot, 10 nF)
-     - 9.9 dB (slow_cold, 10 pF)
+     - 46.0 deg (fast_hot, 10 nF)
+     - 9.8 dB (slow_cold, 10 pF)
    * - none
      - 45.7 deg (fast_hot, 10 nF)
      - 9.3 dB (slow_cold, 10 pF)
    * - 10 uA sourced
-     - 45.4 deg (fast_hot, 10 nF)
+     - 45.2 deg (fast_hot, 10 nF)
      - 8.5 dB (slow_cold, 0 pF)
    * - 20 uA sourced
-     - 45.0 deg (fast_hot, 10 nF)
-     - 7.6 dB (slow_cold, 0 pF)
+     - 44.8 deg (fast_hot, 10 nF)
+     - 7.5 dB (slow_cold, 0 pF)
    * - 30 uA sourced
-     - 44.7 deg (fast_hot, 10 nF)
-     - 7.7 dB (slow_cold, 0 pF)
+     - 44.2 deg (slow_hot, 10 nF)
+     - 7.6 dB (slow_cold, 0 pF)
    * - 50 uA sourced
      - no single crossing at 1 of 24 points (slow_cold, 0 pF)
-     -
+     - 
    * - 100 uA sourced
-     - no single crossing at 5 of 24 points
-     -
+     - no single crossing at 3 of 24 points
+     - 
    * - 300 uA sourced
-     - no single crossing at 9 of 24 points
-     -
+     - no single crossing at 4 of 24 points
+     - 
    * - 1 mA sourced
-     - no single crossing at 5 of 24 points
-     -
+     - no single crossing at 4 of 24 points
+     - 
 
-The follower holds 45 deg and 8 dB at every load and corner from 300 uA sunk to 10 uA sourced. The first run of the sweep stopped because tools/load_sweep.py looked for run folders named with ``{:g}`` (cload_0), while signoff sim names them by the Python form of each value (cload_0.0); the tool now builds the same names, and a test holds them.
+With Cs from vq_gate to vdd (commit after dc02f4b) the same sweep gave the same range and figures within 0.6 deg and 0.1 dB up to 30 uA sourced, and no single crossing at 5, 9 and 5 of 24 points with 100 uA, 300 uA and 1 mA sourced. The follower holds 45 deg and 8 dB at every load and corner from 300 uA sunk to 10 uA sourced. The first run of the sweep stopped because tools/load_sweep.py looked for run folders named with ``{:g}`` (cload_0), while signoff sim names them by the Python form of each value (cload_0.0); the tool now builds the same names, and a test holds them.
 
 Load steps of 1 mA sourced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The load bench steps the load current on in 50 ns and reads the error 20 to 25 us later. On the extracted core a 1 mA sourced step into 0 to 1 nF never recovers at any corner (release run): vout swings between about -0.7 and 0.65 V. A rerun of that deck at typical with 10 pF, saving the internal nets, shows the sequence. The step drives vout below vss within 100 ns, vo1 falls to its floor, and Mq draws more than Ms can supply, so vq falls to 0.6 V. When the loop recovers, vq overshoots to 1.46 V and the follower's fold node rises with it to 1.46 V, so Mqr is in triode, Mcg is cut off and the follower holds vq high with vq_gate near 0.97 V. The output then sits near 0.65 V with both Mp and Mn conducting, and falls into a rail-to-rail burst every few tens of microseconds. The same step on the schematic recovers (2.78 mV error at typical with 10 pF), so the extracted node capacitances of the follower decide it. One attempt was run on that extracted deck: an nfet_01v8 diode (1/1) from fold to vss, which stays off at fold's 0.25 V and catches fold when it rises. The error 20 to 25 us after the step fell from 1.69 V to 59 mV and the ripple from 1.49 V to 110 mV, but the output settled near 0.94 V between bursts every 19 us in which fold rose to 0.84 V and vo1 fell to its floor. It was not kept, since it leaves the burst and was run at one corner and load only. A limit on the Mq current that Ms can always supply is the other candidate. The rows stay open.
+The load bench steps the load current on in 50 ns and reads the error 20 to 25 us later. On the extracted core of the circuit with Cs from vq_gate to vdd, a 1 mA sourced step into 0 to 1 nF never recovered at any corner (release run): vout swung between about -0.7 and 0.65 V. A rerun of that deck at typical with 10 pF, saving the internal nets, showed the sequence. The step drives vout below vss within 100 ns, vo1 falls to its floor, and Mq draws more than Ms can supply, so vq falls to 0.6 V. When the loop recovers, vq overshoots to 1.46 V and the follower's fold node rises with it, so Mqr is in triode, Mcg is cut off and the follower holds vq high with vq_gate near 0.97 V. The output then sits near 0.65 V with both Mp and Mn conducting, and falls into a rail-to-rail burst every few tens of microseconds.
+
+The cause is the vq follower's own loop. Opened at the Ms gate (a zero-volt source between vq_gate and the gate, with Tian's two injections added to the loop bench's deck, now ``make follower-loop``), it had 27.9 deg at typical with no load current and 2.4 deg and 2.4 dB at typical with 10 pF and 1 mA sourced (5.9 deg at slow_cold), on the schematic. Sourcing raises gm(Ms) about tenfold, which carries the vq pole up into the crossing that Cs set at vq_gate. On the extracted core the wiring at fold took the margin below zero (-8.4 deg at typical with 1 mA sourced), which is why the schematic recovered (2.78 mV at typical with 10 pF) and the extracted core did not.
+
+Three attempts were run on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result
+     - Kept
+   * - An nfet_01v8 diode (1/1) from fold to vss, which stays off at fold's 0.25 V and catches fold when it rises
+     - Error 59 mV and ripple 110 mV (from 1.69 V and 1.49 V), with the output near 0.94 V between bursts every 19 us in which fold rose to 0.84 V
+     - no
+   * - A push-pull follower, with a sink on vq beside Ms so that vq can be pulled down as well as up
+     - The step rang near 4.5 MHz at about 80 mV peak-to-peak, with an error of 38.8 to 52 mV
+     - no
+   * - Miller compensation across Ms: Cs 2 pF from vq_gate to vq through Rz
+     - The follower keeps 51.4 deg or more over four corners, 0 to 100 nF and 1 mA and 100 uA each way on the extracted core (``make follower-loop``), and 1 mA sourced steps into 10 pF to 1 nF recover at every corner
+     - yes
+
+Rz was first 58 kOhm. The fresh review of the change (design review) found the follower's margin sensitive to capacitance at vq_z, about 0.2 deg per fF, and the extracted core has about 50 fF there, so with 58 kOhm the follower kept only 36.6 to 41.3 deg with 0 and 10 pF and 1 mA sourced (``signoff sim`` of the loop bench on the extracted core with the follower probe, four corners). With 30 kOhm the worst was 49.9 deg (1 mA sunk, where Rz sits below 1 / gm(Ms) and the zero moves into the right half plane), with 40 kOhm 47.9 deg (1 mA sourced), so Rz is 35 kOhm. ``make follower-loop`` on commit 73825f1 (80 points: four corners, 0, 10 pF, 1 nF and 100 nF, no load current and 100 uA and 1 mA each way, extracted core) gives one crossing at every point, 51.4 deg at worst (fast_hot, 10 pF, 1 mA sourced) and 52.2 deg at worst while sinking (slow_cold, 1 mA). With 100 nF and a sourced load the phase passes -180 deg at 7 to 54 kHz with the gain above 0 dB at two points (slow_cold with 100 uA, typical with 1 mA), so the follower is conditionally stable there inside the main loop. A smaller Cs gives back some of the 100 nF margin with 1 mA sourced (1 pF: 37.1 deg against 35.6 deg at 2 pF, slow_cold, schematic) but leaves less margin against the wiring (55 to 61 deg against 62 to 67 deg with 60 fF and 30 fF added at vq_z and vq_gate, schematic), so Cs stays at 2 pF. Cv of 0, 1 and 2 pF left the 100 nF margin at 35.6 deg, so Cv stays at 4 pF.
+
+Two misses remain with 1 mA sourced (sign-off run):
+
+- 0 pF rings at every corner (error 5.1 to 34.8 mV and ripple 1.1 to 115.7 mV, the largest at typical). The schematic oscillates by itself there at 214 to 246 MHz (the review's kick deck), with the old Cs too. It is the Cc_miller inner loop of the next section, not the vq follower.
+- With 10 pF to 100 nF the error 20 to 25 us after the step is 2.9 to 5.5 mV, over the 2 mV of the row, with 0.71 to 1.15 mV of ripple (1 mA sunk: 2.8 to 6.8 mV). It is a slow tail, not an offset: at typical with 10 pF the error is 5.58 mV at 10 us, 2.09 mV at 25 us and 0.52 mV at 50 us, and 0.2 mV at DC. To carry Mq's 35 uA, vo1 moves about 0.18 V. CD then recharges through RD with a time constant near 15 us (the RD-CD doublet near 13 kHz), and the input must carry RD's current, so vout stays off by about (vo1 - v(nd)) / (gm1 RD). A smaller tail needs a smaller vo1 step for the same Mq current, a larger gm1 RD or a faster doublet, and each of those moves the heavy-load crossings or the quiescent current (attempts for the second circuit). The rows stay open.
 
 Two smaller faults turned up in the same run:
 
@@ -397,7 +424,7 @@ The model is poor at 10 pF with 1 mA sourced, where no row judges it: both it an
 
 Against the transistor loop runs at slow_cold on the schematic, the sketch agrees within 1.0 deg of phase margin and 1.8 dB of gain margin wherever both give one figure. It disagrees at 10 pF with 1 mA sourced, where it finds a resonance near 141 MHz that reaches +2 dB while the transistors' stays at -9 dB.
 
-Solved over load current at the four corners (``make sketch``, build/sketch/table.txt), the worst figures over the six loads are:
+Solved over load current at the four corners (``make sketch`` on commit 73825f1, build/sketch/table.txt), the worst figures over the six loads are:
 
 .. list-table::
    :header-rows: 1
@@ -414,24 +441,24 @@ Solved over load current at the four corners (``make sketch``, build/sketch/tabl
      - none
    * - typical
      - 100 uA sunk
-     - 57.1 deg (10 nF)
-     - 12.7 dB (100 pF)
+     - 57.2 deg (10 nF)
+     - 12.6 dB (100 pF)
      - none
    * - typical
      - none
-     - 49.1 deg (10 nF)
+     - 49.0 deg (10 nF)
      - 13.3 dB (10 pF)
      - none
    * - typical
      - 100 uA sourced
-     - 46.6 deg (10 nF)
-     - 13.0 dB (1 nF)
+     - 44.9 deg (10 nF)
+     - 13.4 dB (100 pF)
      - 0
    * - typical
      - 1 mA sourced
-     - 41.2 deg (100 nF)
+     - 39.0 deg (100 nF)
      - 8.2 dB (0)
-     - 10 pF, 100 pF
+     - 10 pF
    * - slow_cold
      - 1 mA sunk
      - 61.6 deg (100 nF)
@@ -444,19 +471,19 @@ Solved over load current at the four corners (``make sketch``, build/sketch/tabl
      - none
    * - slow_cold
      - none
-     - 49.8 deg (10 nF)
+     - 49.7 deg (10 nF)
      - 12.1 dB (10 pF)
      - none
    * - slow_cold
      - 100 uA sourced
-     - 48.5 deg (10 nF)
-     - 4.9 dB (100 pF)
+     - 46.0 deg (10 nF)
+     - 13.4 dB (100 pF)
      - 0
    * - slow_cold
      - 1 mA sourced
-     - 38.7 deg (100 nF)
+     - 36.0 deg (100 nF)
      - 7.6 dB (0)
-     - 10 pF, 100 pF
+     - 10 pF
    * - slow_hot
      - 1 mA sunk
      - 42.3 deg (100 nF)
@@ -469,19 +496,19 @@ Solved over load current at the four corners (``make sketch``, build/sketch/tabl
      - none
    * - slow_hot
      - none
-     - 48.6 deg (10 nF)
+     - 48.5 deg (10 nF)
      - 13.6 dB (10 pF)
      - none
    * - slow_hot
      - 100 uA sourced
-     - 46.5 deg (10 nF)
-     - 12.9 dB (1 nF)
+     - 44.6 deg (10 nF)
+     - 13.9 dB (100 pF)
      - 0
    * - slow_hot
      - 1 mA sourced
-     - 47.4 deg (100 nF)
-     - 10.2 dB (1 nF)
-     - 0, 100 pF
+     - 45.0 deg (100 nF)
+     - 15.5 dB (10 nF)
+     - 0
    * - fast_hot
      - 1 mA sunk
      - 65.1 deg (100 nF)
@@ -489,26 +516,26 @@ Solved over load current at the four corners (``make sketch``, build/sketch/tabl
      - none
    * - fast_hot
      - 100 uA sunk
-     - 53.3 deg (10 nF)
+     - 53.4 deg (10 nF)
      - 13.2 dB (100 pF)
      - none
    * - fast_hot
      - none
-     - 48.8 deg (10 nF)
+     - 48.7 deg (10 nF)
      - 13.9 dB (10 pF)
      - none
    * - fast_hot
      - 100 uA sourced
-     - 45.8 deg (10 nF)
-     - 13.3 dB (10 pF)
+     - 44.7 deg (10 nF)
+     - 13.1 dB (10 pF)
      - 0
    * - fast_hot
      - 1 mA sourced
-     - 57.5 deg (100 nF)
+     - 55.4 deg (100 nF)
      - 6.4 dB (0)
-     - 100 pF
+     - none
 
-The sketch's worst closed-loop pole Q is near 2 at every point, at 2 to 3.7 MHz. It is the vq follower's own pair (Cs and Cv), which the review's deck measured at 27 deg of loop phase margin at slow_cold with no load current.
+With Cs from vq_gate to vdd the sketch's worst closed-loop pole Q was near 2 at every point, at 2 to 3.7 MHz: the vq follower's own pair (Cs and Cv), which the review's deck measured at 27 deg of loop phase margin at slow_cold with no load current. With the Miller Cs and Rz (``make sketch`` on commit 73825f1) the worst Q with no load current is 1.14 (slow_cold, 100 pF, 2.5 MHz), and 1.9 with 1 mA sourced at 1 nF (near 2 MHz). Above 100 MHz, with 1 mA sourced, the sketch has an unstable pair at 0 pF at every corner and a Q of 19.4 at 10 pF (slow_cold): the Cc_miller inner loop of the attempts on the light loads while sourcing.
 
 Second circuit: Cc_q sets the light-load Q
 ------------------------------------------
@@ -876,7 +903,7 @@ The first inner-loop benches broke the Cc_miller branch with vsense tied to vout
 Crossings
 ---------
 
-Each block's benches ran once at the crossings of the specification's ranges with ``make crossings JOBS=4`` (tools/crossings.py, a scratch configuration under build/crossings that includes signoff/kindly_load.toml and adds the six corners), on the extracted core, in 7 minutes. The corners are ss at 1.62 V and -40 C with nominal passives (ss cold), ff at 1.62 V and 85 C (ff hot, low supply), ss at 1.62 V and -40 C with resistors and capacitors low (ss, passives low), ff at 1.98 V and 85 C with them high (ff, passives high), and sf and fs at 1.8 V and 27 C. Worst figures over the loads (the full table is build/crossings/table.rst):
+Each block's benches ran once at the crossings of the specification's ranges with ``make crossings JOBS=3`` (tools/crossings.py, a scratch configuration under build/crossings that includes signoff/kindly_load.toml and adds the six corners) on commit 73825f1, on the extracted core, in 27.6 minutes while other runs shared the machine. The corners are ss at 1.62 V and -40 C with nominal passives (ss cold), ff at 1.62 V and 85 C (ff hot, low supply), ss at 1.62 V and -40 C with resistors and capacitors low (ss, passives low), ff at 1.98 V and 85 C with them high (ff, passives high), and sf and fs at 1.8 V and 27 C. Worst figures over the loads (the full table is build/crossings/table.rst):
 
 .. list-table::
    :header-rows: 1
@@ -889,98 +916,130 @@ Each block's benches ran once at the crossings of the specification's ranges wit
      - sf
      - fs
    * - Start-up, 1 us ramp
-     - 35.9 us
-     - 29.9 us
+     - 38.6 us
+     - 29.2 us
+     - 32.3 us
+     - 33.9 us
+     - 28.3 us
      - 29.3 us
-     - 35.8 us
-     - 28.6 us
-     - 30.1 us
    * - DC gain
-     - 97.5 dB
-     - 94.9 dB
-     - 98.1 dB
-     - 97.8 dB
-     - 97.8 dB
-     - 99.3 dB
+     - 101.3 dB
+     - 99.5 dB
+     - 101.6 dB
+     - 102.8 dB
+     - 102.3 dB
+     - 103.2 dB
    * - Phase margin, no load current
-     - 47.5 deg
-     - 48.7 deg
-     - 46.2 deg
-     - 48.6 deg
-     - 50.3 deg
-     - 48.3 deg
+     - 47.6 deg
+     - 46.1 deg
+     - 47.3 deg
+     - 46.5 deg
+     - 46.6 deg
+     - 46.4 deg
    * - Gain margin, no load current
-     - 14.4 dB
-     - 15.3 dB
-     - 13.9 dB
-     - 16.0 dB
-     - 15.5 dB
-     - 15.1 dB
+     - 9.1 dB
+     - 10.8 dB
+     - 8.9 dB
+     - 11.1 dB
+     - 10.6 dB
+     - 10.2 dB
    * - Cc_miller inner loop, no load current
-     - 62.9 deg
-     - 57.6 deg
-     - 61.5 deg
-     - 54.9 deg
-     - 59.1 deg
-     - 57.1 deg
+     - 47.8 deg
+     - 50.0 deg
+     - 45.0 deg
+     - 51.7 deg
+     - 48.7 deg
+     - 48.7 deg
    * - Settling, 0.8 to 1.2 V, 100 nF
-     - 30.3 us
-     - 23.4 us
-     - 26.8 us
-     - 15.6 us
-     - 23.0 us
-     - 17.7 us
+     - 32.5 us
+     - 49.1 us
+     - 29.4 us
+     - 43.4 us
+     - 28.3 us
+     - 35.3 us
    * - Settling, 1.2 to 0.8 V, 100 nF
-     - 37.2 us
-     - 40.3 us
-     - 30.7 us
-     - 42.9 us
-     - 37.2 us
-     - 36.9 us
+     - 29.2 us
+     - 34.8 us
+     - 25.4 us
+     - 33.7 us
+     - 29.8 us
+     - 30.6 us
    * - Follower error
-     - 0.11 mV
-     - 0.02 mV
-     - 0.05 mV
+     - 0.03 mV
      - 0.04 mV
      - 0.02 mV
+     - 0.05 mV
+     - 0.01 mV
      - 0.01 mV
    * - Output impedance peak, no load current
-     - 1.31
-     - 1.28
-     - 1.32
-     - 1.28
-     - 1.28
-     - 1.29
-   * - Cc_q's phase margin gain, 10 / 100 pF
-     - 24.9 / 6.2 deg
-     - 26.0 / 7.4 deg
-     - 23.8 / 7.3 deg
-     - 26.0 / 6.5 deg
-     - 27.6 / 6.5 deg
-     - 27.0 / 8.4 deg
+     - 1.54
+     - 1.44
+     - 1.58
+     - 1.40
+     - 1.45
+     - 1.44
+   * - Phase margin that Cc_q adds, worst of 10 and 100 pF
+     - 17.3 deg
+     - 17.2 deg
+     - 15.9 deg
+     - 15.9 deg
+     - 17.6 deg
+     - 16.2 deg
    * - Headroom, smallest vds - vdsat
+     - 116 mV
+     - 112 mV
+     - 124 mV
      - 111 mV
-     - 87 mV
-     - 118 mV
-     - 78 mV
-     - 97 mV
-     - 106 mV
+     - 113 mV
+     - 122 mV
    * - Quiescent current, vref 1.0 V
-     - 46.9 uA
-     - 70.7 uA
-     - 58.6 uA
-     - 66.3 uA
-     - 61.2 uA
-     - 66.9 uA
-   * - Phase margin / gain margin, 100 uA sourced
-     - 17.0 deg / 2.4 dB
-     - 24.6 deg / 5.4 dB
-     - 18.9 deg / 2.8 dB
-     - 26.1 deg / 5.9 dB
-     - 22.1 deg / 4.7 dB
-     - 23.8 deg / 5.2 dB
+     - 51.9 uA
+     - 71.9 uA
+     - 63.9 uA
+     - 66.4 uA
+     - 65.3 uA
+     - 68.3 uA
+   * - Wake-up, 1 nF
+     - 37.9 us
+     - 33.6 us
+     - 30.2 us
+     - 40.6 us
+     - 32.6 us
+     - 33.8 us
+   * - Phase margin / gain margin, 1 mA sunk
+     - 58.9 deg / 10.8 dB
+     - 46.7 deg / 15.2 dB
+     - 59.1 deg / 10.8 dB
+     - 60.9 deg / 12.8 dB
+     - 61.0 deg / 12.3 dB
+     - 60.3 deg / 11.9 dB
+   * - Phase margin / gain margin, 100 uA sunk
+     - 57.7 deg / 10.0 dB
+     - 53.4 deg / 12.2 dB
+     - 53.5 deg / 9.6 dB
+     - 57.5 deg / 12.7 dB
+     - 56.2 deg / 11.7 dB
+     - 55.0 deg / 11.3 dB
+   * - Phase margin / gain margin, 100 uA sourced, 10 pF to 100 nF
+     - 41.5 deg / 12.0 dB
+     - 40.8 deg / 11.6 dB
+     - 40.7 deg / 11.2 dB
+     - 42.2 deg / 12.0 dB
+     - 42.1 deg / 12.5 dB
+     - 41.0 deg / 11.2 dB
+   * - Phase margin / gain margin, 1 mA sourced, 10 pF to 100 nF
+     - 33.7 deg / 12.7 dB
+     - no figure (DC loop gain 46.2 dB)
+     - 34.1 deg / 11.9 dB
+     - 51.4 deg / 14.9 dB
+     - 37.1 deg / 11.9 dB
+     - 38.3 deg / 12.8 dB
 
-No block stopped working at a crossing, and every row of the specification that applies there holds. What misses is what signoff/pending already lists at the three corners: the rows with 100 uA sourced, the Cc_miller inner loop with 100 uA sunk at 0 pF (40.9 to 42.8 deg), the Cc_q loop's gain margin with 100 uA sourced at 0 pF (7.8 dB at ss cold), and cq_damping at 100 pF. The quiescent current reaches 70.7 uA at ff hot with a 1.62 V supply, and 72.5 uA there with a 0.8 V reference. The specification's quiescent-current limit holds at typical only (1.8 V, 27 C), so this is recorded here and not kept as a row.
+Every locked row that applies at a crossing holds there, with two small margins: the rising 0.4 V step into 100 nF takes 49.1 us at ff hot with a 1.62 V supply (the limit is 50 us; 23.4 us on the second circuit), and the gain margin with no load current is 8.9 dB at ss with passives low. The project's rows miss where signoff/pending already lists them at the four corners (the load-current rows and the output impedance at 100 pF with no load current), and in three places more:
+
+- With 1 mA sourced at ff hot with a 1.62 V supply the loop bench finds no figure at any load, because its DC loop gain is 46.2 dB against the 60 dB it asks of a loop. vq sits at 0.78 V there, so vo1 falls to 0.26 V to give Mq 35 uA, and the first stage's output leaves saturation (operating point of the 1 nF run: vout 3 mV under vref). The datasheet does not give 1 mA sourced as a range that holds.
+- The Cc_miller inner loop with no load current has 45.0 deg at ss with passives low and 10 pF, at its project limit.
+- The quiescent current reaches 71.9 uA at ff hot with a 1.62 V supply, and 72.9 uA there with a 0.8 V reference. The specification's quiescent-current limit holds at typical only (1.8 V, 27 C), so this is recorded here and not kept as a row.
 
 Attempts for the second circuit
 -------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, a fresh review of the changed compensation before it was sized, and a fresh review of the third circuit's stage 2 before it was sized. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
+Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, a fresh review of the changed compensation before it was sized, a fresh review of the third circuit's stage 2 before it was sized, and a fresh review of the vq follower's Miller compensation before its resistor was settled. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
 
 First review
 ------------
@@ -335,3 +335,60 @@ A review of the landed second circuit, run as a user would, found these faults. 
      - serious
      - ``make sim`` builds the layout first, every README command builds what it needs, and .ci/run runs ``make sim`` on its clean checkout before the tests.
      - .ci/run (the clean-clone CI run)
+
+Review of the vq follower's compensation
+----------------------------------------
+
+The vq follower's compensation went from a 0.5 pF Cs at vq_gate to vdd to a 2 pF Miller capacitor across Ms with a nulling resistor, because the follower's own loop had 2.4 deg with 1 mA sourced and the whole buffer rang after 1 mA sourced load steps (design notes, load steps of 1 mA sourced). Before the resistor was settled, a fresh review read only the specification and the changed plan with its first-cut netlists (Rz 54 kOhm by its comment, 58.7 kOhm as simulated), and ran 144 ngspice runs of its own on the schematic at the four corners: the follower's loop opened at the Ms gate with Tian's two injections (85 runs, 0 to 100 nF, no load current and 100 uA and 1 mA each way), the main loop at six loads and four load currents, 1 mA sourced load steps, 0.4 V steps into 100 nF, a kick at 0 pF, wake-up, the quiescent current, noise and supply rejection, each beside a copy with the old Cs. It did not run the extracted core, mismatch, the load steps at fast_hot and slow_hot or sunk load steps. Its findings are below with what we did. The sign-off run is ``signoff run signoff/kindly_load.toml`` of commit 73825f1, on the extracted core (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - F1
+     - 100 nF with 1 mA sourced: the main loop has 38.4 deg at typical, 35.6 deg at slow_cold and 44.3 deg at slow_hot, 2.0 to 2.4 deg less than with the old Cs. 42.4 deg at slow_hot with 1 mA sunk, as before.
+     - serious
+     - Not fixed. The miss is older than the change. A smaller Cs gives some of it back (1 pF: 37.1 deg at slow_cold, design run) but leaves the follower less margin against the wiring at vq_z (finding F4), so Cs stays at 2 pF. Listed with its figure.
+     - load_phase_margin (sign-off run); signoff/pending
+   * - F2
+     - 0 pF with 1 mA sourced oscillates at 214 to 246 MHz (300 to 500 mV peak-to-peak) at typical and slow_cold, with the old Cs too. At slow_cold the loop bench still reads 101.7 deg and 7.4 dB there.
+     - serious
+     - Not from the change. It is the Cc_miller inner loop with the Mp current of 1 mA (design notes, attempts on the light loads while sourcing). A loop broken at vout cannot show a local loop that is unstable by itself, so the inner-loop rows and the load bench's ripple judge this case, and they fail there.
+     - load_miller_loop_phase_margin, load_ripple at 0 pF (sign-off run); signoff/pending
+   * - F3
+     - Editing the cload and iload lines at the top of a loop or load deck changes nothing, because the deck's last .param block sets them again.
+     - serious
+     - No change. The decks are written by ``signoff sim``, which puts each run's values in that last block, and the bench's own ``.param iload`` is the default for rows that name no load current. Every sweep goes through ``signoff sim --at`` (``make load-sweep``, ``make follower-loop``).
+     - the run folders' run.sp
+   * - F4
+     - The follower's margin falls about 0.2 deg per fF of capacitance at vq_z or vq_gate, because that capacitance and Rz make a pole near the follower's crossing: 62.1 deg with none, 44.6 deg with 100 fF at vq_z (typical, 10 pF, 1 mA sourced).
+     - moderate
+     - Confirmed on the extracted core, where vq_z carries about 50 fF to ac ground (extracted netlist): with Rz 58 kOhm the follower had 36.6 to 41.3 deg with 0 and 10 pF and 1 mA sourced. Rz of 30 and 40 kOhm gave 49.9 and 47.9 deg at worst over the four corners, 0 and 10 pF and 1 mA either way, the first limited by sinking and the second by sourcing, so Rz is 35 kOhm (design runs on the extracted core).
+     - ``make follower-loop`` (design notes)
+   * - F5
+     - With 100 nF and a sourced load the follower's phase passes -180 deg at 10 to 50 kHz while its gain is 41 to 83 dB.
+     - minor
+     - No change. The follower is conditionally stable there with 41 dB or more in hand, and the reviewer's 0.4 V steps into 100 nF with 1 mA sourced settled as with the old Cs (25.2 against 24.8 us rising, typical).
+     - ``make follower-loop`` lists every such crossing
+   * - F6
+     - The specification has no load-step limits, and the reviewer's window after the step still held a slow tail of 0.19 mV/us.
+     - minor
+     - The project's load_error and load_ripple rows set 2 mV and 1 mV, 20 to 25 us after the step. The tail is the RD-CD doublet recharging (design notes), and the rows stay listed.
+     - load_error, load_ripple (sign-off run); signoff/pending
+   * - F7
+     - Rz was 58.7 kOhm, not the 54 kOhm of its comment, and not 2 / gm(Mqr) (64 to 97 kOhm). The layout comment said that the substrate reached vq_gate only through Rz, which Cs itself contradicts.
+     - minor
+     - Rz is now 35 kOhm, chosen on the extracted core (finding F4), and its comment gives that reason. The layout comment now gives the real reason for the plate's side.
+     - spice/mirror_stage.spice, layout/kindly_load.py
+   * - F8
+     - Wake-up about 1 us slower (27.1 against 25.9 us at typical, 10 pF), and supply rejection at 10 MHz up to 6 dB worse with 1 nF and 1 mA sourced.
+     - minor
+     - No change. The wake-up row's limit is 50 us, and the supply rows are read at 10 kHz, where nothing moved.
+     - wakeup, psrr_10k (sign-off run)
+
+Checked and found sound by the review, on the schematic with Rz 58.7 kOhm: the follower's loop at every one of its 85 points (62.0 deg and 19.3 dB at worst), the recovery from 1 mA sourced steps at 10 pF to 1 nF (about 0.8 mV of ripple, where the old Cs rang at 66 to 280 mV), 0.4 V steps into 100 nF (42.0 us at worst, slow_hot), the quiescent current (66.78 uA), the input noise at 10 kHz (53.7 nV/rtHz), the right-half-plane zero of Rz against 1 / gm(Ms) (near 31 MHz at slow_cold with 1 mA sunk, by its own estimate) and the corner spread of Rz and Cs.

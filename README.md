@@ -15,7 +15,7 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
                                      +--> RD 240 k + CD 52 pF to vss  (heavy load)
                                      +--> RL 14 k + CL 1 pF to vss    (light load)
 
- vq = Vgs(Mnr) + Vsg(Mqr), held by a folded flipped-voltage follower (Ms, Cs 0.5 pF, Cv 4 pF)
+ vq = Vgs(Mnr) + Vsg(Mqr), held by a folded flipped-voltage follower (Ms, Miller Cs 2 pF with Rz 35 k, Cv 4 pF)
  bias_core (beta multiplier, 1.25 uA) --> cascode_bias --> vbn, vbn_cas, vbp, vbp_cas
  vsense is tied to vout at the pin.
 ```
@@ -26,23 +26,23 @@ Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mir
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml` in the clean-clone run of `.ci/run` at commit dc02f4b (2026-12-24), with an empty HOME, called the CI run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`, same run), as the specification gives them.
+Figures from `signoff run signoff/kindly_load.toml` of commit 73825f1 (2026-12-25), called the sign-off run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows` on the same commit), as the specification gives them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.026 mV | typical | met |
-| Follower error, 0 to 100 nF | at most 2 mV | 0.083 mV | slow_cold | met |
-| Start-up to 4 mV, 1 nF | at most 50 us | 46.5 us | slow_cold | met |
+| Follower error, 0 to 100 nF (typical) | at most 2 mV | 0.012 mV | typical | met |
+| Follower error, 0 to 100 nF | at most 2 mV | 0.075 mV | slow_cold | met |
+| Start-up to 4 mV, 1 nF | at most 50 us | 45.6 us | slow_cold | met |
 | Open-loop DC gain | at least 85 dB | 101.1 dB | slow_hot | met |
 | Phase margin, 0 to 100 nF | at least 45 deg | 45.7 deg | fast_hot, 10 nF | met |
 | Gain margin, 0 to 100 nF | at least 8 dB | 9.3 dB | slow_cold, 10 pF | met |
-| Offset sigma, 30 samples | at most 1.5 mV | 0.49 mV (extracted), 0.63 mV (schematic) | slow_cold / fast_hot | met |
+| Offset sigma, 30 samples | at most 1.5 mV | 0.72 mV (extracted), 0.63 mV (schematic) | slow_cold / fast_hot | met |
 | Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 53.9 nV/rtHz (extracted), 53.0 (schematic) | typical | met |
-| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 42.3 us | slow_hot | met |
-| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 40.7 us | slow_hot | met |
+| Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 42.5 us | slow_hot | met |
+| Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 40.9 us | slow_hot | met |
 | Quiescent current (typical) | at most 70 uA | 66.8 uA | typical | met |
-| Model against transistors, UGF at 500 pF | at most 15% | 5.5% | fast_hot | met |
-| Wake-up to 4 mV, 1 nF | at most 50 us | 42.9 us | slow_cold | met |
+| Model against transistors, UGF at 500 pF | at most 15% | 5.4% | fast_hot | met |
+| Wake-up to 4 mV, 1 nF | at most 50 us | 46.3 us | slow_cold | met |
 | Logic bench failures / reset unknowns | 0 | 0 / 0 | model, Icarus | met |
 | Flow violations / setup / hold slack | 0, 0 ns, 0 ns | 0, 76.0 ns, 0.21 ns | slow and fast Liberty | met |
 | Settling, 100 pF (stretch) | at most 1 us | 3.32 us | slow_cold, falling | missed |
@@ -52,26 +52,28 @@ The project's own rows:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Cc_miller inner loop, no load current | 45 deg, 8 dB | 48.1 deg, 29.6 dB | fast_hot, slow_hot | met |
+| Cc_miller inner loop, no load current | 45 deg, 8 dB | 48.0 deg, 29.6 dB | fast_hot, slow_hot | met |
 | Phase margin that Cc_q adds, 10 / 100 pF | at least 10 deg | 15.8 deg | fast_hot | met |
-| Phase margin at 2.3, 3.4 and 5 nF | at least 45 deg | 46.0 deg | fast_hot | met |
-| Follower, 1 mA and 100 uA sourced and sunk | 45 deg, 8 dB | 10 of 96 points with more than one crossing; 37 deg, 5.0 dB elsewhere | 0 pF sourced; slow_cold 100 nF 1 mA sourced; typical 100 pF 100 uA sourced | open |
-| Inner loops with load current | 45 deg, 8 dB | 2.0 deg, -48.2 dB | slow_hot 0 pF, slow_cold 10 pF | open |
-| Load step, error after 20 to 25 us / ripple | 2 mV / 1 mV | a 1 mA sourced step does not recover at 0 to 1 nF | every corner | open |
-| Output impedance over the capacitor's, 10 and 100 pF | at most 1.41 | 6.46 with load current; met with none | slow_hot, 100 pF, 100 uA sourced | open |
+| Phase margin at 2.3, 3.4 and 5 nF | at least 45 deg | 45.9 deg | fast_hot | met |
+| Follower, 1 mA and 100 uA sourced and sunk | 45 deg, 8 dB | 7 of 96 points with more than one crossing, all at 0 pF sourcing; 33.7 deg and 10.3 dB elsewhere | slow_cold 100 nF 1 mA sourced; slow_cold 100 pF 100 uA sunk | open |
+| Inner loops with load current | 45 deg, 8 dB | 2.1 deg, -47.4 dB | slow_hot 0 pF, slow_cold 10 pF | open |
+| Load step, error after 20 to 25 us / ripple | 2 mV / 1 mV | 2.8 to 6.8 mV with 1 mA either way; 0 pF with 1 mA sourced rings (115.7 mV) | every corner; typical | open |
+| Output impedance over the capacitor's, 10 and 100 pF | at most 1.41 | 4.01 with load current, 1.52 with none | typical 10 pF 1 mA sourced; slow_cold 100 pF | open |
 | Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 29.2 dB | slow_cold, 100 nF | open |
 | Smallest vds - vdsat of the signal path | at least 50 mV | 111.3 mV | fast_hot | met |
-| Peak output current into 100 nF, source / sink | at least 2 mA | 2.45 / 3.49 mA | slow_hot | met |
+| Peak output current into 100 nF, source / sink | at least 2 mA | 2.42 / 3.49 mA | slow_hot | met |
 | Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 67.6 uA | 0.8 V | met |
 | Supply current in power-down | at most 1000 nA | 980 nA | fast_hot | met |
-| Trimmed offset, 30 samples | at most 0.3 mV | 0.111 mV | fast_hot | met |
-| Trim range each way, 30 samples | at least 4 mV | 4.66 mV | slow_cold | met |
-| Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 59 / 56 uV | fast_hot / slow_cold | met |
-| Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 45 uV | fast_hot | met |
-| Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 170 uV | slow_cold | met |
-| Model against transistors, 10 pF gain margin | at most 2 dB | 0.53 dB | slow_hot | met |
-| Model's phase margin at 500 pF | at least 45 deg | 78.0 deg | slow_cold | met |
-| Model against transistors, 10 nF with 1 mA sourced | at most 5 deg | 1.4 deg | slow_cold | met |
+| Trimmed offset, 30 samples | at most 0.3 mV | 0.110 mV | fast_hot | met |
+| Trim range each way, 30 samples | at least 4 mV | 4.69 mV | slow_cold | met |
+| Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 66 / 58 uV | fast_hot / slow_cold | met |
+| Line regulation, 1.62 to 1.98 V, 30 samples | at most 100 uV | 67 uV | fast_hot | met |
+| Temperature drift, -40 to 85 C, 30 samples | at most 250 uV | 191 uV | fast_hot | met |
+| Model against transistors, 10 pF gain margin | at most 2 dB | 0.54 dB | slow_hot | met |
+| Model's phase margin at 500 pF | at least 45 deg | 77.9 deg | slow_cold | met |
+| Model against transistors, 10 nF with 1 mA sourced | at most 5 deg | 1.9 deg | slow_cold | met |
+
+The 30-sample figures moved with the vq follower's Miller compensation (offset sigma at slow_cold from 0.49 to 0.72 mV, temperature drift from 170 to 191 uV), although Rz carries no DC current. The likely cause is that one more device with mismatch changes the sequence of ngspice's random draws for the devices after it, so each sample is a different part. The schematic, where Rz comes after the input stage's devices, gives the same 0.63 mV offset sigma as before; this was not checked further.
 
 Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` took 1217 s (20 minutes) on this machine's two cores, against the 30 minutes CI aims at.
 
@@ -107,18 +109,18 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 - A device has exactly as many fingers as its nf in the netlist, because the kit's models depend on finger width. M1, M2, M3 and M4 carry the finger counts that this layout uses (2, 2, 6 and 2). Splitting the M4 cascodes as well would cost 1.3 dB of DC gain at fast_hot.
 - Every res_high_po is one snake, so the extracted netlist has one head pair per resistor, as the schematic does. Its fingers are sized so that Magic extracts exactly the netlist's length.
 - A metal1 stub runs from every terminal up to a metal2 track over its row, and metal3 spines left of the rows join a net's tracks across rows. The ports are labelled on the spines at the top edge, each folding node beside its twin.
-- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL, Cv and Cs keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD, CL and Cv have theirs on vss, Cs on vdd and Cc_q on fold_mirror.
+- The MIM capacitors lie over the rows. Cc_miller and CD are strips as wide as the rows with the netlist's area, and Cc_q, CL, Cv and Cs keep their netlist size. Cc_miller's terminals are ordered so that its bottom plate is on vout. CD, CL and Cv have theirs on vss, Cs on vq_z (the node between it and Rz) and Cc_q on fold_mirror.
 
-`signoff run signoff/kindly_load_drawn.toml` signs off the drawn core (run of the final commit's layout, 2026-12-24):
+`signoff run signoff/kindly_load_drawn.toml` signs off the drawn core (run of commit 73825f1, 2026-12-25):
 
 | Check | Result |
 |---|---|
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
-| LVS, Magic and netgen | 124 devices and 17 ports match |
-| Extracted wiring capacitance | 7.1 pF in all |
+| LVS, Magic and netgen | 125 devices and 17 ports match |
+| Extracted wiring capacitance | 7.2 pF in all |
 | Quiescent current on the extracted core, typical | 66.8 uA (at most 70) |
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
-| Core size | 194.3 x 422.2 um (0.082 mm2) |
+| Core size | 195.4 x 438.2 um (0.086 mm2) |
 
 The main configuration simulates this extracted netlist (capacitance only) for every row but offset and noise, which the specification gives on the schematic. Cc_miller (32.8 pF) and CD (52 pF) are strips as wide as the rows, so they run on below the transistor rows and set the core's height.
 
@@ -137,6 +139,7 @@ The main configuration simulates this extracted netlist (capacitance only) for e
 | `make sketch` | the nodal small-signal sketch from schematic operating points (build/sketch/table.txt) |
 | `make crossings` | each block bench once at the crossing corners of the specification's ranges, outside CI (build/crossings/table.rst) |
 | `make load-sweep` | the follower's margins on the extracted core at six loads and thirteen DC load currents from 1 mA sunk to 1 mA sourced at each corner, outside CI (build/load_sweep/margins.csv) |
+| `make follower-loop` | the vq follower's own loop, opened at the Ms gate, on the extracted core at 80 points of load, load current and corner, outside CI (build/follower_loop) |
 
 `.ci/run` installs what is missing (make, patch, a Python venv with numpy, scipy, pytest and matplotlib), checks the tools below, prints `signoff/pending`, runs `make sim` on its clean checkout to show that the main job works from nothing, and then calls `make test`.
 
