@@ -203,7 +203,11 @@ The follower holds these margins with any capacitor from 0 to 100 nF at the DC l
 - Sourcing up to 100 uA: 10 pF to 100 nF hold a single crossing with 10.7 dB or more, and 41 to 43 deg at 10 nF. 0 pF has more than one 0 dB crossing at typical, slow_cold and slow_hot.
 - Sourcing 1 mA: 10 pF to 100 nF hold a single crossing with 13 dB or more, and 34 to 53 deg at 100 nF. 0 pF rings after a 1 mA step at every corner. With 10 pF to 100 nF the step recovers, and leaves 2.9 to 5.5 mV after 20 to 25 us, a slow tail of the RD-CD branch (design notes).
 
-``make load-sweep`` (thirteen load currents on the extracted core, commit 73825f1, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes. At ff with a 1.62 V supply and 85 C, 1 mA sourced drives vo1 low enough that the loop gain falls to 46 dB (``make crossings``, design notes).
+.. figure:: loop_margins.png
+
+   Phase and gain margin against load at five load currents, the model at 60 loads (lines) beside the extracted core's six (points), ``make sweep`` on commit 73825f1.
+
+With no load current the worst point between the six loads is 45.2 deg at fast_hot with 7.57 nF (extracted core, design notes). ``make load-sweep`` (thirteen load currents on the extracted core, commit 73825f1, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes. At ff with a 1.62 V supply and 85 C, 1 mA sourced drives vo1 low enough that the loop gain falls to 46 dB (``make crossings``, design notes).
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

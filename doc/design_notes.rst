@@ -258,6 +258,47 @@ Load-current sweep
 
 With Cs from vq_gate to vdd (commit after dc02f4b) the same sweep gave the same range and figures within 0.6 deg and 0.1 dB up to 30 uA sourced, and no single crossing at 5, 9 and 5 of 24 points with 100 uA, 300 uA and 1 mA sourced. The follower holds 45 deg and 8 dB at every load and corner from 300 uA sunk to 10 uA sourced. The first run of the sweep stopped because tools/load_sweep.py looked for run folders named with ``{:g}`` (cload_0), while signoff sim names them by the Python form of each value (cload_0.0); the tool now builds the same names, and a test holds them.
 
+Dense load sweep of the final circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make sweep`` on commit 73825f1 (7.9 minutes on two ngspice processes, build/sweep/margins.csv, doc/loop_margins.png) fitted the model at each corner and load current and ended with no failure. Worst phase margin, model over 60 loads / extracted core over six:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1 mA sunk
+     - 57.5 / 60.7 deg
+     - 57.8 / 58.9 deg
+     - 39.2 / 41.3 deg
+     - 56.4 / 62.5 deg
+   * - 100 uA sunk
+     - 53.0 / 55.6 deg
+     - 56.9 / 58.3 deg
+     - 52.5 / 55.8 deg
+     - 49.9 / 50.8 deg
+   * - none
+     - 45.4 / 46.4 deg
+     - 46.2 / 47.6 deg
+     - 45.4 / 46.3 deg
+     - 44.7 / 45.7 deg
+   * - 100 uA sourced
+     - 41.5 / 41.7 deg
+     - 42.2 / 42.6 deg
+     - 41.2 / 41.6 deg
+     - 41.0 / 41.3 deg
+   * - 1 mA sourced
+     - 36.2 / 36.6 deg
+     - 34.2 / 33.7 deg
+     - 41.8 / 42.7 deg
+     - 46.2 / 52.0 deg
+
+With no load current the model dips to 44.7 deg at fast_hot near 7.6 nF, between the six loads. Loop runs of the extracted core there (``signoff sim signoff/kindly_load.toml loop --corner fast_hot,typical,slow_hot --at cload=5e-9,6.2e-9,7.57e-9,9.24e-9``) give 45.2 deg at fast_hot with 7.57 nF, 45.3 deg with 6.2 nF and 45.9 to 46.7 deg at typical and slow_hot, so the 45 deg of the specification holds between the rows with no load current, by 0.2 deg. With a load current the model has no figure only at 0 to 16 pF while sourcing (10 to 12 of its loads with 100 uA, 4 to 14 with 1 mA), where the extracted core has one crossing at 10 pF and none at 0 pF. The hole at 1.5 to 2.8 nF with 1 mA sourced that the second circuit's sweep found is gone. At the six loads the model is within 2.6 deg of the extracted core at every corner and load current wherever both have a figure, so the larger gaps in the table are dips of the model between the six loads.
+
 Load steps of 1 mA sourced
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -288,9 +329,9 @@ Rz was first 58 kOhm. The fresh review of the change (design review) found the f
 Two misses remain with 1 mA sourced (sign-off run):
 
 - 0 pF rings at every corner (error 5.1 to 34.8 mV and ripple 1.1 to 115.7 mV, the largest at typical). The schematic oscillates by itself there at 214 to 246 MHz (the review's kick deck), with the old Cs too. It is the Cc_miller inner loop of the next section, not the vq follower.
-- With 10 pF to 100 nF the error 20 to 25 us after the step is 2.9 to 5.5 mV, over the 2 mV of the row, with 0.71 to 1.15 mV of ripple (1 mA sunk: 2.8 to 6.8 mV). It is a slow tail, not an offset: at typical with 10 pF the error is 5.58 mV at 10 us, 2.09 mV at 25 us and 0.52 mV at 50 us, and 0.2 mV at DC. To carry Mq's 35 uA, vo1 moves about 0.18 V. CD then recharges through RD with a time constant near 15 us (the RD-CD doublet near 13 kHz), and the input must carry RD's current, so vout stays off by about (vo1 - v(nd)) / (gm1 RD). A smaller tail needs a smaller vo1 step for the same Mq current, a larger gm1 RD or a faster doublet, and each of those moves the heavy-load crossings or the quiescent current (attempts for the second circuit). The rows stay open.
+- With 10 pF to 100 nF the error 20 to 25 us after the step is 2.9 to 5.5 mV, over the 2 mV of the row, with 0.71 to 1.15 mV of ripple (1 mA sunk: 2.8 to 6.8 mV). It is a slow tail, not an offset: at typical with 10 pF (first cut with Rz 58 kOhm, extracted core, design run) the error is 5.58 mV at 10 us, 2.09 mV at 25 us and 0.52 mV at 50 us, and 0.2 mV at DC. To carry Mq's 35 uA, vo1 moves about 0.18 V. CD then recharges through RD with a time constant near 15 us (the RD-CD doublet near 13 kHz), and the input must carry RD's current, so vout stays off by about (vo1 - v(nd)) / (gm1 RD). A smaller tail needs a smaller vo1 step for the same Mq current, a larger gm1 RD or a faster doublet, and each of those moves the heavy-load crossings or the quiescent current (attempts for the second circuit). The rows stay open.
 
-Two smaller faults turned up in the same run:
+Two smaller faults turned up in the release run:
 
 - The logic bench, which runs the control block around the Verilog-A model, stopped with "timestep too small" near the first power-down. The refitted model's vq follower is a stiff loop that bias_on switches, and trapezoidal steps rang on it. The bench now integrates with Gear, and its rows pass.
 - The planted fault halved_miller_capacitor was judged on the model's 500 pF phase margin. With the third circuit that margin falls from about 81 to 56 deg with the slip, which its 45 deg row does not see. The fault is now judged on the transistors' margin between 2.3 and 5 nF (38.2 deg at typical with the slip, schematic design run).
@@ -339,6 +380,11 @@ Each attempt below is a design run on the schematic at slow_cold (and slow_hot w
      - no (10 and 100 nF fall)
 
 None of these moves the 0 pF case, because G itself is what the inner loop sees. What would: an output stage whose gm3 grows less with current (Mp in strong inversion, which costs drive at slow_cold), or a Cc_q path whose damping scales with gm3. Neither was tried.
+
+Output impedance with no load current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The zout row asks that the output impedance stay within 1.41 times the capacitor's own at 10 and 100 pF. With no load current the sign-off run gives 1.18 to 1.35 at 10 pF and 1.43 to 1.52 at 100 pF (slow_cold the worst), so 100 pF misses at every corner. The circuit before the Miller Cs gave 1.54 there at slow_cold, and the schematic gives 1.36 (1.38 before), so the extracted wiring adds about 0.16 (design runs, ``signoff sim signoff/kindly_load.toml zout --corner typical,slow_cold --at cload=1e-10 --at iload=0``, with and without ``--schematic``). The peak lies at 2.7 MHz, five times the loop's crossing at 100 pF, where the light-load pair that Cc_q and the M4 mirror damp sits (a closed-loop Q of 1.14 at 2.5 MHz in the sketch). It is not the vq follower's: with Rz of 30 and 40 kOhm the extracted core gives 1.515 both times. More Cc_q would damp the pair but loads vo1 at the 10 nF crossing, whose margin is 45.2 deg at fast_hot between the rows (dense load sweep above). No attempt was run, and the row stays listed with its figure.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

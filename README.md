@@ -79,7 +79,7 @@ Every open item, with its reason and best figure, is in `signoff/pending`, which
 
 ### Release run
 
-`signoff run signoff/kindly_load.toml --release` at commit ef51d56 (the third circuit with a vss-referenced vbp_cas, since taken back) ended SIGNOFF FAIL (exit 1) after 55 minutes on two cores, shared with other runs: a release allows no open item. Besides the rows listed in signoff/pending it failed the trim range at slow_cold and the logic bench (the model's stiff vq loop under trapezoidal integration), and two planted faults: halved_miller_capacitor, which its model row no longer saw, and output_before_bias, which cannot be judged while the logic bench fails. All four were mended after the run (design notes, third circuit). No release is cut while the rows in signoff/pending stand.
+`signoff run signoff/kindly_load.toml --release -j 5`, on the circuit of commit 73825f1 (2026-12-25), ended SIGNOFF FAIL (exit 1) after 32 minutes, with other runs sharing the machine: a release allows no open item. It failed exactly the ten rows that signoff/pending lists (the load-current rows, zout_peaking and psrr_10k) and passed the other 40 rows, the lock and all three planted faults. The earlier release run at ef51d56 had also failed the trim range at slow_cold, the logic bench and two planted faults, which were mended before this one. No release is cut while the rows in signoff/pending stand.
 
 ## Ports
 
