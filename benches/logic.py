@@ -42,6 +42,7 @@ SERIAL_CODE = -9
 RELEASE_1 = 2.05e-6
 UNTRIMMED = (140e-6, 150e-6)
 SHIFT = 150.05e-6
+SHIFTING = (SHIFT, SHIFT + 6.25 * CLOCK)  # the code reaches the DAC a clock after trim_shift falls
 SERIAL = (240e-6, 250e-6)
 RESET_2 = 250.05e-6
 RELEASE_2 = 254.05e-6
@@ -249,6 +250,15 @@ def check_trim(waves, name, span, expected, reference):
     return checks
 
 
+def check_trim_held(waves, name, span, expected):
+    """The DAC keeps its code while a serial load shifts through the shadow register."""
+    bits = [level(waves, f"trim{bit}", span) for bit in range(5, -1, -1)]
+    if None in bits:
+        return [Check(f"{name}, code held", False, "a trim pin moves while the load shifts")]
+    code = bits_code(bits)
+    return [Check(f"{name}, code held", code == expected, f"code {code:+d} while shifting, expected {expected:+d}")]
+
+
 def check_power_down(waves, start):
     time = waves["time"]
     pd = crossing(time, waves["pd"], VDD / 2, True, start)
@@ -314,6 +324,7 @@ def run_checks(waves):
     for span in RESET_WINDOWS:
         checks += check_reset(waves, span)
     checks += check_trim(waves, "untrimmed", UNTRIMMED, 0, VOS)
+    checks += check_trim_held(waves, "serial shift", SHIFTING, 0)
     checks += check_trim(waves, "serial shift", SERIAL, SERIAL_CODE, untrimmed)
     checks += check_trim(waves, "pins at reset release", PINS, PINS_CODE, untrimmed)
     checks += check_power_down(waves, POWER_DOWN - CLOCK)

@@ -307,12 +307,12 @@ The wake-up time is the bias start (about 2 us), the 4 us wait and the recharge 
 Trim interface
 --------------
 
-trim5 is the sign and trim4 to trim0 the magnitude, so the code runs from -31 to +31, and a positive code raises vout. The code is loaded from trim_pins on the third clock after rst_n rises, or shifted in MSB first on trim_sdi while trim_shift is 1. Every shift reaches the DAC at once, so a serial load should be made in power-down: in operation vout follows every intermediate code for a clock. The range is 5.7 mV or more each way at slow_cold (trim_range_up and trim_range_down, 30 samples), against four times the untrimmed sigma.
+trim5 is the sign and trim4 to trim0 the magnitude, so the code runs from -31 to +31, and a positive code raises vout. The code is loaded from trim_pins on the third clock after rst_n rises, or shifted in MSB first on trim_sdi while trim_shift is 1. A serial load shifts through a shadow register, and the new code reaches the DAC in one step on the clock after trim_shift falls, so a load can be made in operation and moves vout once. The range is 4.69 mV or more each way at slow_cold (trim_range_up and trim_range_down, 30 samples), against four times the untrimmed sigma.
 
 Control block
 -------------
 
-The control block (rtl/kindly_load_ctrl.sv) was taken through the stock OpenROAD flow on sky130hd at 10 MHz (``make flow``, in the sign-off run). It has no routing, DRC or antenna violations. The worst setup slack is 76.0 ns and the worst hold slack 0.21 ns, over the slow and fast Liberty with a 5% derate. Its bench around the model reports 0 failures, and the Icarus reset test finds no unknown output.
+The control block (rtl/kindly_load_ctrl.sv) was taken through the stock OpenROAD flow on sky130hd at 10 MHz (``make flow``, with the shadow register). It has no routing, DRC or antenna violations. The worst setup slack is 75.3 ns and the worst hold slack 0.23 ns, over the slow and fast Liberty with a 5% derate. Its bench around the model reports 0 failures, and the Icarus reset test finds no unknown output.
 
 Curves
 ------

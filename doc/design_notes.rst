@@ -1511,7 +1511,7 @@ The offset moved because the added devices renumber the extracted netlist, so th
 Trim and power-down logic
 -------------------------
 
-rtl/kindly_load_ctrl.sv holds the 6-bit trim register and the power-down sequencer. Every register is reset asynchronously by an internal reset that a two-stage synchroniser releases on the second rising clock edge after rst_n rises. The trim register takes trim_pins on the next edge, so the pins must be stable from the release of rst_n until three clock edges later. Loading from the pins wins over trim_shift on that edge. After it, each edge with trim_shift high shifts trim_sdi in at trim0, so the first bit sent ends in trim5.
+rtl/kindly_load_ctrl.sv holds the 6-bit trim register and the power-down sequencer. Every register is reset asynchronously by an internal reset that a two-stage synchroniser releases on the second rising clock edge after rst_n rises. The trim register takes trim_pins on the next edge, so the pins must be stable from the release of rst_n until three clock edges later. Loading from the pins wins over trim_shift on that edge. After it, each edge with trim_shift high shifts trim_sdi into a shadow register at bit 0, so the first bit sent ends in bit 5, and the edge after trim_shift falls copies the shadow register to trim in one step. The DAC therefore never sees the codes in between: a load moves vout once, by the difference of the two codes. The logic bench checks it (serial shift, code held), and with the RTL before the shadow register that check fails (design run of the bench on a scratch copy).
 
 .. list-table::
    :header-rows: 1
@@ -1563,7 +1563,7 @@ benches/flow.py runs the flow in its own folder and then flow/timing.tcl in Open
 Results
 ~~~~~~~
 
-``signoff sim signoff/kindly_load.toml logic`` and ``signoff sim signoff/kindly_load.toml flow``:
+``signoff sim signoff/kindly_load.toml logic`` and ``signoff sim signoff/kindly_load.toml flow`` with the shadow register:
 
 .. list-table::
    :header-rows: 1
@@ -1573,9 +1573,9 @@ Results
      - Limit
      - Run time
    * - failures
-     - 0 of 20 checks
+     - 0 of 21 checks
      - 0
-     - 41 s
+     - 17 s
    * - reset_unknowns
      - 0
      - 0
@@ -1583,16 +1583,16 @@ Results
    * - violations
      - 0
      - 0
-     - 74 s
+     - 85 s
    * - setup_slack_ns
-     - 76.05 (slow), 78.62 (fast)
+     - 75.34 (slow), 78.35 (fast)
      - at least 0
      -
    * - hold_slack_ns
-     - 0.86 (slow), 0.21 (fast)
+     - 1.30 (slow), 0.23 (fast)
      - at least 0
      -
 
-The routed block holds 169 cells (17 flip-flops and 51 hold buffers) in 1394 um2. Setup slack is set by the 20 ns port budgets, since the logic itself is a few nanoseconds deep.
+With the shadow register the routed block holds 24 flip-flops, 72 logic cells, 67 timing-repair buffers and 4 clock-tree cells, 1832 um2 of cells at 54% utilisation (it was 17 flip-flops in 1394 um2). Setup slack is set by the 20 ns port budgets, since the logic itself is a few nanoseconds deep.
 
 The fault output_before_bias swaps en_bias and en_out in the wake-up branch, so the output stage comes on before its bias. ``signoff run signoff/kindly_load.toml --only faults`` reported it caught by logic_bench (3 failed checks), and the faults check of ``make test`` passed with it.

@@ -211,8 +211,8 @@ The offset trim, the power-down switches and the control logic were sized before
    * - P2
      - Trim loaded by serial shift. The register drives the DAC directly, so vout passes through every intermediate code (loading -1 over +1 passes +24, 6.8 mV at fast_hot, for 100 ns).
      - moderate
-     - Open. A shadow register copied in one clock would remove it. Until then the datasheet must say to shift in power-down. Listed in signoff/pending (trim_shift_glitch).
-     - logic bench (checks the final code only)
+     - Fixed. A serial load shifts into a shadow register, which is copied to the DAC on the clock after trim_shift falls.
+     - logic bench (serial shift, code held, which fails on the RTL before the fix, design run)
    * - P3
      - Power-down current with the logic. Waking needs the 10 MHz clock, and the clocked flops draw a few tenths of a microampere beside the 864 nA of the core at fast_hot.
      - moderate

@@ -33,17 +33,28 @@ module kindly_load_ctrl #(
     end
 
     // TRIM REGISTER
-    logic trim_loaded;
+    // A serial load shifts into trim_shadow and reaches the DAC in one step, on the clock after
+    // trim_shift falls, so the buffer never sees the codes in between.
+    logic       trim_loaded;
+    logic       trim_shifting;
+    logic [5:0] trim_shadow;
 
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            trim        <= 6'b0;
-            trim_loaded <= 1'b0;
+            trim          <= 6'b0;
+            trim_shadow   <= 6'b0;
+            trim_loaded   <= 1'b0;
+            trim_shifting <= 1'b0;
         end else if (!trim_loaded) begin
             trim        <= trim_pins;
+            trim_shadow <= trim_pins;
             trim_loaded <= 1'b1;
-        end else if (trim_shift) begin
-            trim <= {trim[4:0], trim_sdi};
+        end else begin
+            trim_shifting <= trim_shift;
+            if (trim_shift)
+                trim_shadow <= {trim_shadow[4:0], trim_sdi};
+            else if (trim_shifting)
+                trim <= trim_shadow;
         end
     end
 

@@ -26,7 +26,7 @@ Cc_q sets the Q of the light-load pair. Its current reaches vo1 through fold_mir
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml` of commit 73825f1 (2026-12-25), called the sign-off run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows` on the same commit), as the specification gives them.
+Figures from `signoff run signoff/kindly_load.toml` of commit 73825f1 (2026-12-25), called the sign-off run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. The logic and flow rows come from `signoff sim` of the commit after it, which adds the trim's shadow register. Offset and noise also run on the schematic (`make schematic-rows` on the same commit), as the specification gives them.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -44,7 +44,7 @@ Figures from `signoff run signoff/kindly_load.toml` of commit 73825f1 (2026-12-2
 | Model against transistors, UGF at 500 pF | at most 15% | 5.4% | fast_hot | met |
 | Wake-up to 4 mV, 1 nF | at most 50 us | 46.3 us | slow_cold | met |
 | Logic bench failures / reset unknowns | 0 | 0 / 0 | model, Icarus | met |
-| Flow violations / setup / hold slack | 0, 0 ns, 0 ns | 0, 76.0 ns, 0.21 ns | slow and fast Liberty | met |
+| Flow violations / setup / hold slack | 0, 0 ns, 0 ns | 0, 75.3 ns, 0.23 ns | slow and fast Liberty | met |
 | Settling, 100 pF (stretch) | at most 1 us | 3.32 us | slow_cold, falling | missed |
 | Open-loop DC gain (stretch) | at least 100 dB | 101.1 dB | slow_hot | met |
 
