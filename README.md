@@ -75,7 +75,7 @@ The project's own rows:
 
 The 30-sample figures moved with the vq follower's Miller compensation (offset sigma at slow_cold from 0.49 to 0.72 mV, temperature drift from 170 to 191 uV), although Rz carries no DC current. The likely cause is that one more device with mismatch changes the sequence of ngspice's random draws for the devices after it, so each sample is a different part. The schematic, where Rz comes after the input stage's devices, gives the same 0.63 mV offset sigma as before; this was not checked further.
 
-Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` took 1217 s (20 minutes) on this machine's two cores, against the 30 minutes CI aims at.
+Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` on a clean clone of commit 4564b47 with an empty HOME ended with exit 0 in 1346 s (22 minutes), against the 30 minutes CI aims at. Its `signoff run` gave every figure of the sign-off run above to the last digit, except the flow rows, which changed with the shadow register, and ended SIGNOFF OPEN with only the listed rows open; `signoff run signoff/kindly_load_drawn.toml` ended SIGNOFF PASS.
 
 ### Release run
 
