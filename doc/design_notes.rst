@@ -1202,6 +1202,30 @@ The step is Iu/64 over gm1. We allot 0.3 mV of the error budget to the trimmed r
 
 The ladder's mismatch shows at the trim4 transition, where the whole current of the lower bits hands over to trim4. The step from code 15 to 16 (msb_step_mv, printed by the bench) spreads over 0.14 to 0.50 mV across the 90 samples, against a mean step of 0.18 to 0.28 mV, so that single step can exceed the 0.3 mV allotment. The trim3 transitions (7 to 8, 23 to 24) show it too, less strongly. The ladder stays monotonic (the smallest of these steps is 0.14 mV), so the search ends on the two codes either side of zero and leaves at most half the widest step, 0.25 mV at worst. The trimmed_offset row checks the residual itself. Units of four times the area would halve this spread, but 17 of them at w=4 l=8 would be wider than the core's rows.
 
+The step moves with temperature, because Iu and gm1 do not track. A fixed code of 16 on each side (trim4, about 3 mV), on the schematic with no mismatch, gives these figures (accuracy bench with the code tied at the wrapper, ``signoff sim signoff/kindly_load.toml accuracy --schematic --samples 0`` at the four corners on a scratch copy, commit 4cb226d), as vout - vref (0.02 mV or less at code 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (supply and process)
+     - -40 C
+     - 27 C or the corner's own
+     - 85 C
+   * - typical
+     - 2.61 / -2.58 mV
+     - 3.07 / -3.05 mV
+     - 3.48 / -3.48 mV
+   * - slow_cold and slow_hot
+     - 2.56 / -2.52 mV
+     -
+     - 3.38 / -3.38 mV
+   * - fast_hot
+     - 2.69 / -2.66 mV
+     -
+     - 3.63 / -3.65 mV
+
+A part trimmed at 27 C with that code is therefore left about 0.46 mV low at -40 C and 0.41 mV high at 85 C at typical, on top of its untrimmed drift, and about 0.3 mV each way for the code that cancels a 3-sigma offset. The step rises 1.32 to 1.35 times from -40 to 85 C. The temperature_drift row measures untrimmed parts and does not see it, so the item stays in signoff/pending. A step that tracks the offset's own temperature behaviour needs a ladder reference that follows gm1.
+
 Trim search
 ~~~~~~~~~~~
 

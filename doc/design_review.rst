@@ -207,7 +207,7 @@ The offset trim, the power-down switches and the control logic were sized before
      - Trim over temperature. The step is Iu/64 over gm1 and rises about 1.5 times from -40 to 85 C (0.18 to 0.28 mV across the corners). A part trimmed once at 27 C to code 8 is left about 0.4 mV off at -40 C and -0.36 mV at 85 C, so about 15% of parts miss the 0.3 mV residual at the ends (estimate from the corner steps, no run).
      - serious
      - Open. The trim search trims at each corner, which hides it. A step that tracks the offset's own temperature behaviour needs a reworked reference for the ladder. Listed in signoff/pending (trim_temperature).
-     - trim rows (step at each corner, CI run); no run of a fixed code over temperature yet
+     - trim rows (step at each corner, CI run); a fixed code over temperature, design run (design notes, offset trim): 0.46 mV low at -40 C and 0.41 mV high at 85 C for code 16 at typical
    * - P2
      - Trim loaded by serial shift. The register drives the DAC directly, so vout passes through every intermediate code (loading -1 over +1 passes +24, 6.8 mV at fast_hot, for 100 ns).
      - moderate
