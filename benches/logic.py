@@ -231,15 +231,20 @@ def error(waves, span):
 
 # CHECKS
 
+def trim_code(waves, span):
+    """The code at the model's trim pins, or None when a pin moves in span."""
+    bits = [level(waves, f"trim{bit}", span) for bit in range(5, -1, -1)]
+    return None if None in bits else bits_code(bits)
+
+
 def check_trim(waves, name, span, expected, reference):
     """The code at the model's pins, and the move of vout - vref from reference that it makes."""
-    bits = [level(waves, f"trim{bit}", span) for bit in range(5, -1, -1)]
+    code = trim_code(waves, span)
     enabled = [level(waves, "en_bias", span), level(waves, "en_out", span)]
     checks = []
-    if None in bits:
+    if code is None:
         checks.append(Check(f"{name}, trim pins", False, "a trim pin moves in the window"))
         return checks
-    code = bits_code(bits)
     checks.append(Check(f"{name}, trim pins", code == expected, f"code {code:+d}, expected {expected:+d}"))
     checks.append(Check(f"{name}, buffer on", enabled == [1, 1], f"en_bias, en_out {enabled}"))
     move = error(waves, span) - reference
@@ -252,10 +257,9 @@ def check_trim(waves, name, span, expected, reference):
 
 def check_trim_held(waves, name, span, expected):
     """The DAC keeps its code while a serial load shifts through the shadow register."""
-    bits = [level(waves, f"trim{bit}", span) for bit in range(5, -1, -1)]
-    if None in bits:
+    code = trim_code(waves, span)
+    if code is None:
         return [Check(f"{name}, code held", False, "a trim pin moves while the load shifts")]
-    code = bits_code(bits)
     return [Check(f"{name}, code held", code == expected, f"code {code:+d} while shifting, expected {expected:+d}")]
 
 

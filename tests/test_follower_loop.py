@@ -38,7 +38,7 @@ def test_extracted_fingers_move_to_the_probe_gate():
 
 
 def test_extracted_core_without_both_fingers_is_refused():
-    with pytest.raises(follower_loop.ProbeError, match="found 1 Ms fingers"):
+    with pytest.raises(follower_loop.ProbeError, match="found 1 Ms devices in kindly_load_core"):
         follower_loop.open_extracted(EXTRACTED[:2] + EXTRACTED[3:])
 
 
@@ -51,7 +51,7 @@ def test_schematic_ms_moves_to_the_probe_gate():
 
 
 def test_schematic_without_ms_is_refused():
-    with pytest.raises(follower_loop.ProbeError, match="found 0 XMs"):
+    with pytest.raises(follower_loop.ProbeError, match="found 0 Ms devices in mirror_stage"):
         follower_loop.open_schematic([SCHEMATIC[0], SCHEMATIC[1], SCHEMATIC[3]])
 
 

@@ -16,7 +16,6 @@ OUT = ROOT / "build" / "follower_loop"
 CORNERS = "typical,slow_cold,slow_hot,fast_hot"
 LOADS = "0,1e-11,1e-9,1e-7"
 CURRENTS = "-1e-3,-1e-4,0,1e-4,1e-3"  # A sourced
-MIN_DC_GAIN_DB = 20.0  # the follower's own gain, not the buffer's
 MIN_PM_DEG = 45.0
 TIMEOUT = 900  # s for one ngspice run
 PROBE = ["Vfinj ms_g vq_gate dc 0 ac 0", "Ifinj 0 vq_gate dc 0 ac 0"]
@@ -30,42 +29,43 @@ class ProbeError(RuntimeError):
 # Ms is rewired to a new gate node ms_g, fed from vq_gate through a zero-volt source, so that the
 # loop bench's deck can add Tian's two injections for the follower after its own two.
 
-def open_extracted(lines):
-    """Flat extracted core: Ms is every pfet_01v8_lvt w=4 l=1 finger with its gate on vq_gate."""
+def open_at_ms(lines, subckt, is_ms, expected):
+    """Move the gate of every line of subckt that is_ms picks to ms_g, and add the probe."""
     opened, inside, count = [], False, 0
     for line in lines:
         fields = line.split()
-        if line.lower().startswith(".subckt kindly_load_core"):
+        if line.lower().startswith(f".subckt {subckt} "):
             inside = True
         elif inside and line.lower().startswith(".ends"):
             opened += PROBE
             inside = False
-        elif (inside and len(fields) > 5 and fields[2] == "vq_gate" and "pfet_01v8_lvt" in fields[5]
-              and {fields[1], fields[3]} == {"xmir_vq", "vdd"} and "w=4" in fields and "l=1" in fields):
+        elif inside and is_ms(fields):
             fields[2] = "ms_g"
             line = " ".join(fields)
             count += 1
         opened.append(line)
-    if count != 2:
-        raise ProbeError(f"found {count} Ms fingers in the extracted core, expected 2")
-    return opened, "xdut.xbuf"
+    if count != expected:
+        raise ProbeError(f"found {count} Ms devices in {subckt}, expected {expected}")
+    return opened
+
+
+def extracted_finger(fields):
+    # The flat extracted core names no device, so Ms is each pfet_01v8_lvt w=4 l=1 finger with its
+    # gate on vq_gate between xmir_vq and vdd.
+    return (len(fields) > 5 and fields[2] == "vq_gate" and "pfet_01v8_lvt" in fields[5]
+            and {fields[1], fields[3]} == {"xmir_vq", "vdd"} and "w=4" in fields and "l=1" in fields)
+
+
+def open_extracted(lines):
+    return open_at_ms(lines, "kindly_load_core", extracted_finger, 2), "xdut.xbuf"
+
+
+def schematic_ms(fields):
+    return fields[:3] == ["XMs", "vq", "vq_gate"]
 
 
 def open_schematic(lines):
-    opened, inside, count = [], False, 0
-    for line in lines:
-        if line.lower().startswith(".subckt mirror_stage"):
-            inside = True
-        elif inside and line.lower().startswith(".ends"):
-            opened += PROBE
-            inside = False
-        elif inside and line.startswith("XMs vq vq_gate "):
-            line = line.replace("XMs vq vq_gate ", "XMs vq ms_g ", 1)
-            count += 1
-        opened.append(line)
-    if count != 1:
-        raise ProbeError(f"found {count} XMs lines in mirror_stage, expected 1")
-    return opened, "xdut.xbuf.xmir"
+    return open_at_ms(lines, "mirror_stage", schematic_ms, 1), "xdut.xbuf.xmir"
 
 
 def probe_deck(run, prefix):
@@ -129,15 +129,17 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=OUT)
     args = parser.parse_args(argv)
 
-    loopgain.MIN_DC_GAIN_DB = MIN_DC_GAIN_DB
     command = ["signoff", "sim", CONFIG, "loop", "--corner", args.corner, "--at", f"cload={args.cload}",
                "--at", f"iload={args.iload}", "-j", str(args.jobs), "--out", str(args.out)]
     if args.schematic:
         command.append("--schematic")
+    # signoff sim exits 1 when a row of the loop bench misses, which the light loads do while
+    # sourcing, so only a missing run folder counts against the sweep.
     subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     runs = sorted(path.parent for path in (args.out / "spec" / "loop").glob("*/run.sp"))
-    if not runs:
-        print(f"follower loop: signoff sim made no loop runs in {args.out}")
+    expected = len(args.corner.split(",")) * len(args.cload.split(",")) * len(args.iload.split(","))
+    if len(runs) != expected:
+        print(f"follower loop: signoff sim made {len(runs)} loop runs in {args.out}, expected {expected}")
         return 1
 
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
