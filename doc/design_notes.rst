@@ -1535,7 +1535,7 @@ The offset moved because the added devices renumber the extracted netlist, so th
 Trim and power-down logic
 -------------------------
 
-rtl/kindly_load_ctrl.sv holds the 6-bit trim register and the power-down sequencer. Every register is reset asynchronously by an internal reset that a two-stage synchroniser releases on the second rising clock edge after rst_n rises. The trim register takes trim_pins on the next edge, so the pins must be stable from the release of rst_n until three clock edges later. Loading from the pins wins over trim_shift on that edge. After it, each edge with trim_shift high shifts trim_sdi into a shadow register at bit 0, so the first bit sent ends in bit 5, and the edge after trim_shift falls copies the shadow register to trim in one step. The DAC therefore never sees the codes in between: a load moves vout once, by the difference of the two codes. The logic bench checks it (serial shift, code held), and with the RTL before the shadow register that check fails (design run of the bench on a scratch copy).
+rtl/kindly_load_ctrl.sv holds the 6-bit trim register and the power-down sequencer. Every register is reset asynchronously by an internal reset that a two-stage synchroniser releases on the second rising clock edge after rst_n rises. The trim register takes trim_pins on the next edge, so the pins must be stable from the release of rst_n until three clock edges later. Loading from the pins wins over trim_shift on that edge. After it, each edge with trim_shift high shifts trim_sdi into a shadow register at bit 0, so the first bit sent ends in bit 5, and the edge after trim_shift falls copies the shadow register to trim in one step. The DAC therefore never sees the codes in between: a load moves vout once, by the difference of the two codes. The logic bench checks it (serial shift, code held), and with the RTL before the shadow register that check fails (design run of the bench on a scratch copy). The longer trim block moved the sequencer down by 11 lines, so the planted fault output_before_bias, a patch on the sequencer, was remade at the new line numbers; the logic bench still catches it with 3 failed checks (design run on a patched copy).
 
 .. list-table::
    :header-rows: 1

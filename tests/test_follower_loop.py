@@ -70,3 +70,20 @@ def test_deck_that_is_not_the_loop_bench_is_refused(tmp_path):
     (tmp_path / "run.sp").write_text("tran 1n 1u\n")
     with pytest.raises(follower_loop.ProbeError, match="not the loop bench"):
         follower_loop.probe_deck(tmp_path, "xdut.xbuf")
+
+
+# FAILURES
+
+def test_run_without_ms_is_a_failed_point(tmp_path):
+    run = tmp_path / "spec" / "loop" / "typical_cload_1e-11_iload_0.001"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("\n".join(SCHEMATIC[:2] + SCHEMATIC[3:]) + "\n")
+    (run / "run.sp").write_text(DECK)
+    margin, line = follower_loop.describe(run)
+    assert margin is None
+    assert "FAILED" in line and "found 0 Ms devices" in line
+
+
+def test_missing_run_folder_fails_the_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(follower_loop.subprocess, "run", lambda *args, **kwargs: None)
+    assert follower_loop.main(["--out", str(tmp_path)]) == 1
