@@ -12,8 +12,9 @@ from kindly_load.command import CommandBench  # noqa: E402
 from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # noqa: E402
 from kindly_load.model_deck import (BUFFER_LINE, MODEL_LINE, DeckError, compared, flat_core, load_current,  # noqa: E402
                                      loop_deck, model_preamble)
-from kindly_load.model_fit import NODES, FitError, admittance, fit, model_card  # noqa: E402
+from kindly_load.model_fit import NODES, FitError, admittance, check_card, fit, model_card  # noqa: E402
 
+SOURCE = ROOT / "model" / "kindly_load.va"
 OSDI = ROOT / "build" / "model" / "kindly_load.osdi"
 TOP = ROOT / "spice" / "kindly_load.spice"
 CELL = "kindly_load_core"
@@ -26,7 +27,7 @@ LIMIT_SWING = 0.2  # V that vout is forced away from vref for the output current
 # Circuit nets of the model's nodes in the extracted core
 NETS = {"vref": "vref", "vsense": "vsense", "fold_out": "fold_out", "fold_mirror": "fold_mirror",
         "vbp_cas": "vbp_cas", "md": "xin_md", "vbn_cas": "vbn_cas", "vo1": "vo1", "nd": "xcomp_nd", "nl": "xcomp_nl",
-        "drive": "xmir_drive", "vq": "xmir_vq", "vq_gate": "vq_gate", "vo2": "vo2", "vout": "vout"}
+        "nq": "xcomp_nq", "drive": "xmir_drive", "vq": "xmir_vq", "vq_gate": "vq_gate", "vo2": "vo2", "vout": "vout"}
 
 # Core ports in the runs: powered, untrimmed, both folding-node pairs joined
 PORTS = {"vdd": "vdd", "vss": "0", "vref": "vref", "vout": "vout", "vsense": "vsense",
@@ -228,6 +229,10 @@ if __name__ == "__main__":
         fail(f"operating point off with {iload:.4g} A sourced: offset {offset:.4g} V, tail {tail:.4g} A, "
              f"limits {source:.4g} {sink:.4g} A")
     parameters.update(vout_op=vout_op, vos=offset, i_tail=tail / 2, i_source=source, i_sink=sink, i_load=iload)
+    try:
+        check_card(parameters, SOURCE)
+    except FitError as error:
+        fail(str(error))
     card = model_card(parameters)
     (run_folder / "kindly_load_fit.model").write_text(card + "\n")
 

@@ -18,7 +18,7 @@ from kindly_load.loopgain import RunError, margins, read_run, tian_loop_gain  # 
 
 DECK = ROOT / "benches" / "loop_miller.sp"
 TOP = ROOT / "spice" / "kindly_load.spice"
-CQ_LINE = re.compile(r"^(X\S+\s+vo2\s+fold_mirror(?:_comp)?\s+sky130_fd_pr__cap_mim_m3_1)\s+(.*)$", re.MULTILINE | re.IGNORECASE)
+CQ_LINE = re.compile(r"^(X\S+\s+vo2\s+(?:xcomp_)?nq\s+sky130_fd_pr__cap_mim_m3_1)\s+(.*)$", re.MULTILINE | re.IGNORECASE)
 CQ_CUT = "w=0.7 l=0.7"  # 1 fF, the smallest square the kit's model takes
 
 
@@ -36,7 +36,8 @@ def deck_body():
 
 
 def cut_cq(netlist):
-    # The schematic names it XCq; the extracted netlist numbers it, so it is found by its nets.
+    # The schematic names it XCq; the extracted netlist numbers it, so it is found by its nets, vo2 and
+    # the node it shares with Rq.
     cut, count = CQ_LINE.subn(lambda match: f"{match.group(1)} {CQ_CUT}", netlist)
     if count != 1:
         fail(f"found {count} Cc_q lines in the cell netlist, expected exactly 1")

@@ -1,16 +1,17 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
 
 # Model nodes, each forced in turn by an AC source through a large capacitor while the others are
 # held at AC ground, so that one run gives one column of the nodal admittance matrix.
-NODES = ("vref", "vsense", "fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "nd", "nl", "drive", "vq",
-         "vq_gate", "vo2", "vout")
+NODES = ("vref", "vsense", "fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "nd", "nl", "nq", "drive",
+         "vq", "vq_gate", "vo2", "vout")
 
 # Capacitances between model nodes that the model carries, by parameter name. A pair that is
 # the gate and drain of a transconductance is written gate first.
-COUPLINGS = {("vout", "fold_out"): "cc_miller", ("vo2", "fold_mirror"): "cc_q",
+COUPLINGS = {("vout", "fold_out"): "cc_miller", ("vo2", "nq"): "cc_q",
              ("vo1", "vout"): "c_vo1_out", ("vo2", "vout"): "c_vo2_out",
              ("fold_out", "vbp_cas"): "c_gs_out", ("vo1", "vbp_cas"): "c_gd_out",
              ("fold_mirror", "vbp_cas"): "c_gs_mirror", ("md", "vbp_cas"): "c_gd_mirror",
@@ -27,7 +28,11 @@ MIN_POINTS = 5
 # Parameters that must come out positive for the model to mean anything
 POSITIVE = ("gm_pair", "gmc_out", "gmc_mirror", "g_vbp_cas", "g_vbn_cas", "g_md", "gm4", "rd", "rl", "gmq",
             "gmq_source", "g_drive", "gm7", "g_vo2", "gms", "gm_fold", "g_vq", "g_vq_gate", "c_vq", "gm3", "gmf", "g_out",
-            "cc_miller", "cc_q", "cd", "cl")
+            "cc_miller", "cc_q", "rq", "cd", "cl")
+
+# Parameters that no stage run gives, left at the model's defaults: the logic bench's trim step and
+# the output's discharge in power-down
+DEFAULTS = ("trim_step", "g_discharge")
 
 
 class FitError(ValueError):
@@ -119,6 +124,12 @@ def fit(frequency, matrix, nodes=NODES):
     def cm(row, column):
         return float(-C[index[row], index[column]])
 
+    def resistance(name, a, b):
+        if not g(a, b) < 0:
+            raise FitError(f"{name}: {g(a, b):.4g} S into {a} per volt of {b} from the stage runs, expected the "
+                           f"negative value of a resistor between them")
+        return -1.0 / g(a, b)
+
     def coupling(a, b):
         # The gate row holds the plain gate-drain capacitance, as the drain row adds the transcapacitance.
         if (b, a) in TRANSCAPACITANCES:
@@ -148,11 +159,15 @@ def fit(frequency, matrix, nodes=NODES):
     p["cm4"] = cm("vo1", "md")
 
     # VO1 AND ITS DAMPING BRANCHES
-    p["rd"] = -1.0 / g("vo1", "nd")
+    p["rd"] = resistance("rd", "vo1", "nd")
     p["g_nd"] = g("nd", "nd") - 1.0 / p["rd"]
-    p["rl"] = -1.0 / g("vo1", "nl")
+    p["rl"] = resistance("rl", "vo1", "nl")
     p["g_nl"] = g("nl", "nl") - 1.0 / p["rl"]
     p["g_vo1"] = g("vo1", "vo1") - p["gdsc_out"] - 1.0 / p["rd"] - 1.0 / p["rl"]
+
+    # CC_Q BRANCH
+    p["rq"] = resistance("rq", "nq", "fold_mirror")
+    p["g_fold_mirror"] -= 1.0 / p["rq"]
 
     # STAGE 2
     p["gdsq"] = max(-g("vq", "drive"), 0.0)
@@ -193,7 +208,7 @@ def fit(frequency, matrix, nodes=NODES):
     ground = {node: float(C[index[node], index[node]]) - modelled[node] for node in nodes}
     p["cd"] = ground["nd"]
     p["cl"] = ground["nl"]
-    for node in ("fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "drive", "vq", "vq_gate", "vo2"):
+    for node in ("fold_out", "fold_mirror", "vbp_cas", "md", "vbn_cas", "vo1", "nq", "drive", "vq", "vq_gate", "vo2"):
         p[f"c_{node}"] = ground[node]
     p["c_out"] = ground["vout"]
 
@@ -206,6 +221,22 @@ def fit(frequency, matrix, nodes=NODES):
             p[name] = max(value, 0.0)
     p["g_vo1"] = max(p["g_vo1"], 1e-12)
     return p
+
+
+def declared(source):
+    """Names of the parameters that a Verilog-A source declares, in its order."""
+    return re.findall(r"^\s*parameter\s+real\s+(\w+)", Path(source).read_text(encoding="utf-8"), re.MULTILINE)
+
+
+def check_card(parameters, source):
+    """Fail unless parameters sets every parameter of the model in source but DEFAULTS, and no other."""
+    names = declared(source)
+    unfitted = [name for name in names if name not in parameters and name not in DEFAULTS]
+    if unfitted:
+        raise FitError(f"{Path(source).name} has {', '.join(unfitted)}, which neither the fit nor the bench sets")
+    unknown = [name for name in parameters if name not in names]
+    if unknown:
+        raise FitError(f"{Path(source).name} has no parameter {', '.join(unknown)}")
 
 
 def model_card(parameters, name="kindly_load_fit"):

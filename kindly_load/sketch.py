@@ -1,17 +1,22 @@
+import math
 from dataclasses import dataclass
 
 import numpy as np
 from scipy.linalg import eig
 
-from kindly_load.loopgain import margins
+from kindly_load.loopgain import Margins, margins
 
-NODES = ("vsense", "vref", "tail", "fold_out", "fold_mirror", "vbp_cas", "md", "m4a", "m4b", "vbn_cas",
-         "vo1", "nd", "nl", "drive", "vq", "ref_n", "fold", "vq_gate", "vq_z", "vo2", "vout")
+NODES = ("vsense", "vref", "tail", "fold_out", "fold_out_comp", "fold_mirror", "vbp_cas", "md", "m4a", "m4b",
+         "vbn_cas", "vo1", "nd", "nl", "nq", "drive", "vq", "ref_n", "fold", "vq_gate", "vq_z", "vo2", "vout")
 
 # Nodes without capacitance give eigenvalues near infinity rather than at it.
 POLE_CEILING_HZ = 1e13
 
 SWEEP_HZ = 10.0 ** (np.arange(-100, 901) / 100)  # 0.1 Hz to 1 GHz
+
+# G and C1eff are read here, inside the heavy-load window at 10 to 100 nF and below the drive,
+# vo2 and mirror poles, so both are nearly real and flat.
+WINDOW_HZ = 1e5
 
 
 @dataclass(frozen=True)
@@ -60,10 +65,12 @@ class Sketch:
 
     # VO1 AND ITS BRANCHES
     C_vo1: float
-    RD: float
-    CD: float
     RL: float
     CL: float
+
+    # HEAVY-LOAD DAMPING
+    RD: float  # vo1 to nd
+    CD: float  # nd to vss
 
     # STAGE 2
     gmq: float  # Mq
@@ -126,13 +133,31 @@ class Sketch:
 
     # COMPENSATION
     Cc_miller: float
-    Cc_q: float
+    Cc_q: float  # vo2 to nq
+    Rq: float  # nq to fold_mirror
+    C_nq: float
 
 
 @dataclass(frozen=True)
 class Pole:
     q: float  # inf on or right of the imaginary axis
     frequency_hz: float
+
+
+@dataclass(frozen=True)
+class InnerLoop:
+    margins: Margins  # by the loop_miller bench's rules
+    falling_crossings: int  # where |T| falls through 0 dB
+
+
+@dataclass(frozen=True)
+class Window:
+    resistance: float  # RD
+    transconductance: float  # G
+    capacitance: float  # C1eff
+    doublet_hz: float
+    crossing_hz: float | None  # None without a load capacitor
+    vo1_pole_hz: float
 
 
 # NETWORK
@@ -178,11 +203,45 @@ class Network:
         self.conductance(drain, source, gds)
         self.transcapacitance(drain, source, gate, source, cm)
 
+    def _kept(self, nodes):
+        net = Network(nodes)
+        rows = [self.index[name] for name in nodes]
+        net.G, net.C = self.G[np.ix_(rows, rows)], self.C[np.ix_(rows, rows)]
+        return net
+
+    def tied(self, kept, merged):
+        """A copy in which node merged and node kept are one node, named kept."""
+        net = Network(tuple(self.index))
+        for matrix, joined in ((self.G, net.G), (self.C, net.C)):
+            joined[:] = matrix
+            joined[self.index[kept], :] += joined[self.index[merged], :]
+            joined[:, self.index[kept]] += joined[:, self.index[merged]]
+        return net._kept([name for name in self.index if name != merged])
+
+    def grounded(self, node):
+        """A copy with node on AC ground."""
+        return self._kept([name for name in self.index if name != node])
+
+    def driven(self, frequency, node, held=()):
+        """Currents that sources holding node at 1 V and each held node at 0 V put into them, by name."""
+        admittance = self.G + 2j * np.pi * frequency * self.C
+        fixed = [self.index[name] for name in (node, *held)]
+        free = [number for number in range(len(self.index)) if number not in fixed]
+        voltage = np.zeros(len(self.index), dtype=complex)
+        voltage[self.index[node]] = 1.0
+        voltage[free] = np.linalg.solve(admittance[np.ix_(free, free)], -admittance[free, self.index[node]])
+        current = admittance @ voltage
+        return {name: complex(current[self.index[name]]) for name in (node, *held)}
+
 
 # SMALL-SIGNAL SKETCH
 # vdd, vss, vbp, vbn and vbcore are AC ground.
 
-def stamp(p, cload):
+def stamp(p, cload, break_miller=False):
+    """The sketch with cload on vout.
+
+    Cc_miller's plate is node fold_out_comp, tied to fold_out unless break_miller keeps the two apart.
+    """
     net = Network()
 
     # INPUT PAIR
@@ -227,10 +286,12 @@ def stamp(p, cload):
 
     # VO1 AND ITS BRANCHES
     net.capacitance("vo1", None, p.C_vo1)
-    net.conductance("vo1", "nd", 1.0 / p.RD)
-    net.capacitance("nd", None, p.CD)
     net.conductance("vo1", "nl", 1.0 / p.RL)
     net.capacitance("nl", None, p.CL)
+
+    # HEAVY-LOAD DAMPING
+    net.conductance("vo1", "nd", 1.0 / p.RD)
+    net.capacitance("nd", None, p.CD)
 
     # STAGE 2
     net.mosfet("drive", "vo1", "vq", p.gmq, p.gmbq, p.gdsq, p.Cmq)  # Mq
@@ -273,9 +334,11 @@ def stamp(p, cload):
     net.capacitance("vout", None, p.C_vout + cload)
 
     # COMPENSATION
-    net.capacitance("vout", "fold_out", p.Cc_miller)
-    net.capacitance("vo2", "fold_mirror", p.Cc_q)
-    return net
+    net.capacitance("vout", "fold_out_comp", p.Cc_miller)
+    net.capacitance("vo2", "nq", p.Cc_q)
+    net.conductance("nq", "fold_mirror", 1.0 / p.Rq)
+    net.capacitance("nq", None, p.C_nq)
+    return net if break_miller else net.tied("fold_out", "fold_out_comp")
 
 
 # LOOP GAIN AND POLES
@@ -300,14 +363,8 @@ def loop_gain(net, frequency, x="vout", y="vsense"):
 
 def closed_loop_poles(net, x="vout", y="vsense"):
     """Poles in rad/s with y tied to x, from det(G + s C) = 0."""
-    kept = [number for number in range(len(net.index)) if number != net.index[y]]
-    tied = []
-    for matrix in (net.G, net.C):
-        merged = matrix.copy()
-        merged[net.index[x], :] += merged[net.index[y], :]
-        merged[:, net.index[x]] += merged[:, net.index[y]]
-        tied.append(merged[np.ix_(kept, kept)])
-    poles = eig(-tied[0], tied[1], right=False)
+    tied = net.tied(x, y)
+    poles = eig(-tied.G, tied.C, right=False)
     return poles[np.isfinite(poles) & (np.abs(poles) < 2 * np.pi * POLE_CEILING_HZ)]
 
 
@@ -333,3 +390,70 @@ def figures(p, cload, frequency=SWEEP_HZ):
     """Outer-loop margins by the loop bench's rules, and the worst closed-loop pole."""
     net = stamp(p, cload)
     return margins(frequency, loop_gain(net, frequency), "outer"), worst_pole(closed_loop_poles(net))
+
+
+# CC_MILLER INNER LOOP
+
+def miller_loop_gain(net, frequency):
+    """Tian's T of the Cc_miller loop, broken between Cc_miller's plate and fold_out.
+
+    As in benches/loop_miller.sp, vsense is held on AC ground, so the outer loop is open.
+    """
+    return loop_gain(net.grounded("vsense"), frequency, x="fold_out_comp", y="fold_out")
+
+
+def inner_loop(net, frequency=SWEEP_HZ):
+    """The Cc_miller loop's margins on net with the plate apart, and how often its |T| falls through 0 dB.
+
+    The loop is a band pass, so it also rises through 0 dB once, a few Hz to a few hundred Hz up; only
+    a second fall marks a loop that crosses more than once.
+    """
+    gain = miller_loop_gain(net, frequency)
+    above = np.abs(gain) > 1.0
+    return InnerLoop(margins(frequency, gain, "inner"), int(np.count_nonzero(above[:-1] & ~above[1:])))
+
+
+def miller_loop(p, cload, frequency=SWEEP_HZ):
+    return inner_loop(stamp(p, cload, break_miller=True), frequency)
+
+
+def second_order_q(pm_deg):
+    """Q of the loop w0^2 / (s (s + w0 / Q)) that has the phase margin pm_deg, sqrt(cos pm) / sin pm.
+
+    None from 90 deg up, which no such loop reaches.
+    """
+    if pm_deg >= 90.0:
+        return None
+    if pm_deg <= 0.0:
+        return math.inf
+    pm = math.radians(pm_deg)
+    return math.sqrt(math.cos(pm)) / math.sin(pm)
+
+
+# HEAVY-LOAD WINDOW
+
+def vo1_load(net, frequency=WINDOW_HZ):
+    """G and C1eff of net at frequency, with vout and vsense held on AC ground.
+
+    vo1 is driven with 1 V. G is the magnitude of the current then drawn from vout, and C1eff the
+    imaginary part of vo1's driving-point admittance over omega, so Cc_q's Miller load through the M4
+    mirror and every other path back to vo1 count as the network has them.
+    """
+    current = net.driven(frequency, "vo1", held=("vout", "vsense"))
+    return abs(current["vout"]), current["vo1"].imag / (2 * np.pi * frequency)
+
+
+def window(p, cload, frequency=WINDOW_HZ):
+    """The heavy-load branch's window: the RD-CD doublet, the estimated crossing and the vo1 pole.
+
+    R is RD. G and C1eff come from vo1_load on the sketch with CD taken out, at frequency. The crossing gm1 R G / (2 pi CL) takes CL as the
+    load alone and is None without one.
+    """
+    # The negative stamp takes CD out and leaves RD hanging on nd.
+    net = stamp(p, cload)
+    net.capacitance("nd", None, -p.CD)
+    transconductance, capacitance = vo1_load(net, frequency)
+    resistance = p.RD
+    crossing = p.gm1 * resistance * transconductance / (2 * np.pi * cload) if cload > 0 else None
+    return Window(resistance, transconductance, capacitance, 1.0 / (2 * np.pi * resistance * p.CD), crossing,
+                  1.0 / (2 * np.pi * resistance * capacitance))

@@ -58,7 +58,7 @@ PLACEMENT = {
          "XMbias_inv_n XMout_nand_na XMout_nand_nb XMout_inv_n XMoff_vbn XMoff_vo1: ABCDEF", "XMoff_vout"],
     ],
     "compensation": [
-        ["XRd: 40", "XRl: 2"],
+        ["XRd: 40", "XRl: 2", "XRq: 2"],
     ],
 }
 
@@ -71,7 +71,8 @@ GUARDED = ["bias_core"]
 CAPACITORS = [
     ("XCq", "square"),   # bottom plate on fold_mirror, whose junctions dwarf the plate's few fF; over the bias core
     ("XCm", "strip"),    # bottom plate on vout, which the output stage drives; over the bias rows
-    ("XCd", "strip"),    # bottom plate on vss, so it shields the signal rows under it
+    ("XCo", "strip"),    # bottom plate on vss, so it shields the signal rows under it
+    ("XCd", "strip"),    # bottom plate on vss, as XCo's
     ("XCl", "square"),   # bottom plate on vss
     ("XCv", "square"),   # bottom plate on vss
     ("XCs", "square"),   # bottom plate on vq_z, whose wiring Rz keeps well above the follower's crossing

@@ -6,7 +6,7 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     electrical vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, trim1, trim2, trim3, trim4, trim5;
 
     // Internal nodes hold the small-signal voltage of the matching circuit node about its operating point.
-    electrical fold_out, fold_mirror, vbp_cas, md, vbn_cas, vo1, nd, nl, drive, vq, vq_gate, vo2;
+    electrical fold_out, fold_mirror, vbp_cas, md, vbn_cas, vo1, nd, nl, nq, drive, vq, vq_gate, vo2;
 
     // INPUT PAIR
     parameter real gm_pair = 20e-6 from (0:inf);        // current into each folding node per volt of vref - vsense
@@ -44,8 +44,8 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     // VO1 AND ITS DAMPING BRANCHES
     parameter real g_vo1 = 1e-8 from (0:inf);
     parameter real c_vo1 = 0.1e-12 from [0:inf);
-    parameter real rd = 280e3 from (0:inf);
-    parameter real cd = 45e-12 from (0:inf);
+    parameter real rd = 240e3 from (0:inf);             // vo1 to nd
+    parameter real cd = 52e-12 from (0:inf);            // nd to vss
     parameter real g_nd = 0.0 from [0:inf);
     parameter real rl = 14e3 from (0:inf);
     parameter real cl = 1e-12 from (0:inf);
@@ -85,9 +85,13 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
     parameter real i_load = 0.0;                        // current sourced into vout at the fit, below i_source
     parameter real g_discharge = 1e-4 from [0:inf);     // vout to vss in power-down
 
+    // CC_Q BRANCH
+    parameter real cc_q = 1.5e-12 from [0:inf);         // vo2 to nq
+    parameter real rq = 4.5e3 from (0:inf);             // nq to fold_mirror
+    parameter real c_nq = 0.02e-12 from [0:inf);
+
     // COUPLING CAPACITORS
     parameter real cc_miller = 20e-12 from [0:inf);     // vout to fold_out
-    parameter real cc_q = 2.9e-12 from [0:inf);         // vo2 to fold_mirror
     parameter real c_vo1_out = 0.0 from [0:inf);        // Mn gate to drain
     parameter real c_vo2_out = 0.0 from [0:inf);        // Mp gate to drain
 
@@ -183,9 +187,13 @@ module kindly_load_model(vdd, vss, vref, vout, vsense, en_bias, en_out, trim0, t
                                      - cm3 * ddt(V(vo2, vss)) - cmf * ddt(V(vo1, vss)))
                       + (1.0 - output_on) * g_discharge * V(vout, vss) + c_out * ddt(V(vout, vss));
 
+        // CC_Q BRANCH
+        I(vo2, nq) <+ cc_q * ddt(V(vo2, nq));
+        I(nq, fold_mirror) <+ V(nq, fold_mirror) / rq;
+        I(nq, vss) <+ c_nq * ddt(V(nq, vss));
+
         // COUPLING CAPACITORS
         I(vout, fold_out) <+ cc_miller * ddt(V(vout, fold_out));
-        I(vo2, fold_mirror) <+ cc_q * ddt(V(vo2, fold_mirror));
         I(vo1, vout) <+ c_vo1_out * ddt(V(vo1, vout));
         I(vo2, vout) <+ c_vo2_out * ddt(V(vo2, vout));
     end

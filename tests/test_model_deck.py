@@ -81,6 +81,20 @@ def test_leaf_blocks_are_expanded_with_the_extracted_net_names():
                     ".ends core"]
 
 
+def test_a_net_of_the_core_keeps_its_name_inside_a_block():
+    branch = """.subckt branch vss vo2 fold_mirror
+XCq vo2 nq sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XRq nq fold_mirror vss sky130_fd_pr__res_high_po w=0.35 l=3.6
+.ends branch
+"""
+    text = branch + ".subckt core vdd vss vo2 fold_mirror\nXcomp vss vo2 fold_mirror branch\n.ends core\n"
+    core = flat_core(text, "core").split(".subckt core")[1].splitlines()
+    assert core == [" vdd vss vo2 fold_mirror",
+                    "xxcomp_xcq vo2 xcomp_nq sky130_fd_pr__cap_mim_m3_1 w=27 l=27",
+                    "xxcomp_xrq xcomp_nq fold_mirror vss sky130_fd_pr__res_high_po w=0.35 l=3.6",
+                    ".ends core"]
+
+
 def test_a_flat_cell_comes_back_unchanged():
     text = ".subckt core vdd vss vo1\nXMn vo1 vo1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1\nC1 vo1 vss 1f\n.ends core\n"
     assert flat_core(text, "core") == text

@@ -17,9 +17,9 @@ KNOWN = dict(gm_pair=38e-6, cm_pair=0.25e-12, gmc_out=210e-6, gdsc_out=8e-6, g_f
              gmq_source=10.9e-6, gdsq=0.4e-6, g_drive=10.3e-6, c_drive=0.045e-12, gm7=52e-6, g_vo2=35e-6,
              c_vo2=0.08e-12, c_gs_q=0.026e-12, c_gd_q=0.007e-12, c_gd7=0.011e-12, g_vq=30e-6, c_vq=3.9e-12,
              gms=22.6e-6, gm_fold=29e-6, cm_fold=0.057e-12, g_vq_gate=29e-9, c_vq_gate=0.54e-12,
-             c_gd_s=0.015e-12, gm3=279e-6, gmf=394e-6, g_out=15e-6, c_out=0.44e-12, cc_miller=32.8e-12,
-             cc_q=2.2e-12, c_vo1_out=0.007e-12, c_vo2_out=0.0015e-12, cm3=0.057e-12, cmf=0.005e-12, cmq=0.01e-12,
-             cm7=-0.004e-12)
+             c_gd_s=0.015e-12, gm3=279e-6, gmf=394e-6, g_out=15e-6, c_out=63.3e-12, cc_miller=32.8e-12,
+             cc_q=1.55e-12, rq=4.5e3, c_nq=0.1e-12, c_vo1_out=0.007e-12, c_vo2_out=0.0015e-12, cm3=0.057e-12,
+             cmf=0.005e-12, cmq=0.01e-12, cm7=-0.004e-12)
 
 
 def stamp(p):
@@ -47,6 +47,7 @@ def stamp(p):
     net.conductance("vo1", None, p["g_vo1"])
     net.capacitance("vo1", None, p["c_vo1"])
     net.conductance("vo1", "nd", 1 / p["rd"])
+    net.conductance("nd", None, p["g_nd"])
     net.capacitance("nd", None, p["cd"])
     net.conductance("vo1", "nl", 1 / p["rl"])
     net.capacitance("nl", None, p["cl"])
@@ -78,7 +79,9 @@ def stamp(p):
     net.conductance("vout", None, p["g_out"])
     net.capacitance("vout", None, p["c_out"])
     net.capacitance("vout", "fold_out", p["cc_miller"])
-    net.capacitance("vo2", "fold_mirror", p["cc_q"])
+    net.capacitance("vo2", "nq", p["cc_q"])
+    net.conductance("nq", "fold_mirror", 1 / p["rq"])
+    net.capacitance("nq", None, p["c_nq"])
     net.capacitance("vo1", "vout", p["c_vo1_out"])
     net.capacitance("vo2", "vout", p["c_vo2_out"])
     return net
@@ -134,6 +137,16 @@ def test_the_output_transcapacitance_is_kept_apart_from_the_gate_drain_capacitan
     assert fitted["c_vo2_out"] == pytest.approx(KNOWN["c_vo2_out"], rel=0.02)
 
 
+def test_the_output_capacitor_counts_in_c_out(tmp_path):
+    net = stamp(dict(KNOWN, c_out=0.44e-12))
+    net.capacitance("vout", None, 60e-12)
+    write_columns(tmp_path, net)
+    fitted = fit(*admittance(tmp_path))
+    assert fitted["c_out"] == pytest.approx(60.44e-12, rel=0.02)
+    assert fitted["cc_miller"] == pytest.approx(KNOWN["cc_miller"], rel=0.02)
+    assert fitted["c_vo1_out"] == pytest.approx(KNOWN["c_vo1_out"], rel=0.02)
+
+
 @pytest.mark.parametrize("name", ["gmq", "gm7", "gms", "gm_fold"])
 def test_a_reversed_stage_2_device_fails(tmp_path, name):
     write_columns(tmp_path, stamp(dict(KNOWN, **{name: -KNOWN[name]})))
@@ -142,13 +155,43 @@ def test_a_reversed_stage_2_device_fails(tmp_path, name):
 
 
 def test_model_card_names_every_parameter():
-    card = model_card({"gm3": 2.5e-4, "cc_q": 2.9e-12})
-    assert card == ".model kindly_load_fit kindly_load_model gm3=2.500000e-04 cc_q=2.900000e-12"
+    card = model_card({"gm3": 2.5e-4, "cc_q": 1.5e-12})
+    assert card == ".model kindly_load_fit kindly_load_model gm3=2.500000e-04 cc_q=1.500000e-12"
+
+
+# HEAVY-LOAD AND CC_Q BRANCHES
+
+def test_a_doubled_damping_capacitor_stays_on_nd(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, cd=2 * KNOWN["cd"])))
+    fitted = fit(*admittance(tmp_path))
+    assert fitted["cd"] == pytest.approx(2 * KNOWN["cd"], rel=0.02)
+    for name in ("rd", "c_vo1", "g_vo1"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=0.02), name
+
+
+def test_nd_without_its_resistor_fails(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, rd=math.inf)))
+    with pytest.raises(FitError, match="^rd: "):
+        fit(*admittance(tmp_path))
+
+
+def test_a_doubled_q_resistor_stays_between_nq_and_fold_mirror(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, rq=2 * KNOWN["rq"])))
+    fitted = fit(*admittance(tmp_path))
+    assert fitted["rq"] == pytest.approx(2 * KNOWN["rq"], rel=0.02)
+    for name in ("g_fold_mirror", "gmc_mirror", "cc_q", "c_nq", "c_fold_mirror"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=0.02), name
+
+
+def test_nq_without_its_resistor_fails(tmp_path):
+    write_columns(tmp_path, stamp(dict(KNOWN, rq=math.inf)))
+    with pytest.raises(FitError, match="^rq: "):
+        fit(*admittance(tmp_path))
 
 
 # BROKEN RUN FILES
 
-@pytest.mark.parametrize("node", ["vo2", "drive", "vq_gate"])
+@pytest.mark.parametrize("node", ["vo2", "drive", "vq_gate", "nq"])
 def test_a_missing_column_fails(tmp_path, node):
     write_columns(tmp_path, stamp(KNOWN))
     (tmp_path / f"column_{node}.dat").unlink()

@@ -5,10 +5,10 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from test_model_fit import KNOWN, stamp
+from test_model_fit import KNOWN, stamp, write_columns
 
 from kindly_load.model_deck import MODEL_LINE, model_preamble
-from kindly_load.model_fit import NODES, model_card
+from kindly_load.model_fit import DEFAULTS, NODES, FitError, admittance, check_card, declared, fit, model_card
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model" / "kindly_load.va"
@@ -116,3 +116,41 @@ def test_a_doubled_stage_2_element_shows_in_the_gain(osdi, tmp_path, name):
     frequency, measured = open_loop(osdi, tmp_path, dict(OPEN, **{name: 2 * OPEN[name]}))
     assert np.max(np.abs(measured / expected(OPEN, frequency) - 1)) > 0.05
 
+
+# With Cc_q in, its branch through rq closes the M4 loop from vo2 back to vo1.
+WITH_CC_Q = dict(OPEN, cc_q=KNOWN["cc_q"])
+
+
+def test_the_model_solves_the_equations_with_the_cc_q_branch(osdi, tmp_path):
+    frequency, measured = open_loop(osdi, tmp_path, WITH_CC_Q)
+    assert measured == pytest.approx(expected(WITH_CC_Q, frequency), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["rd", "cd", "rq", "cc_q"])
+def test_a_doubled_damping_or_cc_q_element_shows_in_the_gain(osdi, tmp_path, name):
+    frequency, measured = open_loop(osdi, tmp_path, dict(WITH_CC_Q, **{name: 2 * WITH_CC_Q[name]}))
+    assert np.max(np.abs(measured / expected(WITH_CC_Q, frequency) - 1)) > 0.05
+
+
+# CARD AGAINST THE SOURCE
+
+BENCH_SET = dict(vout_op=1.0, vos=0.0, i_tail=5e-6, i_source=3e-3, i_sink=2e-3, i_load=0.0)
+
+
+def test_the_fit_and_the_bench_set_every_parameter_but_the_defaults(tmp_path):
+    write_columns(tmp_path, stamp(KNOWN))
+    check_card(dict(fit(*admittance(tmp_path)), **BENCH_SET), SOURCE)
+    assert set(DEFAULTS) <= set(declared(SOURCE))
+
+
+@pytest.mark.parametrize("name", ["rd", "rq", "c_nq", "i_load"])
+def test_an_unfitted_parameter_fails(name):
+    card = dict(KNOWN, **BENCH_SET)
+    del card[name]
+    with pytest.raises(FitError, match=f"^kindly_load.va has {name}, which neither"):
+        check_card(card, SOURCE)
+
+
+def test_a_parameter_that_the_model_lacks_fails():
+    with pytest.raises(FitError, match="^kindly_load.va has no parameter c_nd$"):
+        check_card(dict(KNOWN, **BENCH_SET, c_nd=0.4e-12), SOURCE)

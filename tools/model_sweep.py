@@ -101,8 +101,9 @@ def model_rows(name, corner, iload, jobs, failures):
 
 
 def extracted_rows(name, failures):
+    # The loop bench's mismatch rows are left out, so that each load has the nominal core's run alone.
     runs = signoff_sim("loop", name, OUT / name / "loop", "--at", f"cload={','.join(TRANSISTOR_LOADS)}",
-                       "--at", f"iload={','.join(f'{iload:g}' for iload in LOAD_CURRENTS)}")
+                       "--at", f"iload={','.join(f'{iload:g}' for iload in LOAD_CURRENTS)}", "--samples", "0")
     rows = []
     for folder in sorted(runs.glob(f"{name}_cload_*")):
         cload, iload = map(float, LOOP_FOLDER.search(folder.name).groups())

@@ -5,6 +5,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -13,7 +14,9 @@ sys.path.insert(0, str(ROOT))
 
 from kindly_load.netlist import NetlistError, logical_lines, read_subcircuits, split_instance  # noqa: E402
 from kindly_load.loopgain import Margins  # noqa: E402
-from kindly_load.sketch import Pole, Sketch, figures  # noqa: E402
+from kindly_load.sketch import (WINDOW_HZ, InnerLoop, Pole, Sketch, Window, figures, miller_loop,  # noqa: E402
+                                second_order_q, window)
+from load_sweep import CURRENTS  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "kindly_load.limits.toml"
 SPICE = ROOT / "spice"
@@ -21,10 +24,13 @@ LOOP_BENCH = ROOT / "benches" / "loop.sp"
 OUT = ROOT / "build" / "sketch"
 CORNER_KEYS = ("name", "process", "vdd", "temp")
 LOADS = (0.0, 1e-11, 1e-10, 1e-9, 1e-8, 1e-7)
-LOAD_CURRENTS = (-1e-3, -1e-4, 0.0, 1e-4, 1e-3)  # A drawn from vout, so negative is sunk
+# The currents of make load-sweep, in A sourced by the buffer. Iload runs from vout to 0 here as in the
+# loop bench, so a positive current leaves vout through Iload and a negative one is sunk by the buffer.
+LOAD_CURRENTS = CURRENTS
 VREF = 1.0
 MAX_OFFSET = 5e-3  # V, as in the loop bench
 TIMEOUT = 120  # s for one .op
+RUNS_AT_ONCE = 3  # ngspice runs of one thread each
 
 MOS_VALUES = ("gm", "gmbs", "gds", "id", "cgg", "cgs", "cgd", "cgb", "cdg", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
@@ -40,8 +46,8 @@ TRANSISTORS = {
     "output_stage": ["XMp", "XMn"],
     "cascode_bias": ["XMpc", "XMnc", "XMsc", "XMpk", "XMpcs"],
 }
-CAPACITORS = {"mirror_stage": ["XCs", "XCv"], "compensation": ["XCm", "XCq", "XCd", "XCl"]}
-RESISTORS = {"input_stage": ["XR2b"], "mirror_stage": ["XRz"], "compensation": ["XRd", "XRl"], "cascode_bias": ["XRnc", "XRpc"]}
+CAPACITORS = {"mirror_stage": ["XCs", "XCv"], "compensation": ["XCm", "XCq", "XCd", "XCl", "XCo"]}
+RESISTORS = {"input_stage": ["XR2b"], "mirror_stage": ["XRz"], "compensation": ["XRd", "XRl", "XRq"], "cascode_bias": ["XRnc", "XRpc"]}
 
 
 class OperatingPointError(RuntimeError):
@@ -160,7 +166,7 @@ def block(blocks, cell):
 
 def deck(corner, load_current, cells, reference=None):
     blocks = block_paths(cells)
-    lines = [f"* kindly_load operating point, {corner['name']}, {load_current:g} A drawn from vout",
+    lines = [f"* kindly_load operating point, {corner['name']}, {load_current:g} A sourced",
              header(corner)]
     lines += [f".include {path}" for path in sorted(SPICE.glob("*.spice"))]
     lines += [f"Vsupply supply 0 {corner['vdd']}", "Rsupply supply vdd 1", f"Vref refsrc 0 {VREF}",
@@ -321,7 +327,7 @@ def sketch_parameters(values):
         CgsC=m["XM3b"].Cgs, CgdC=m["XM3b"].Cgd,
         g2=degenerated(m["XM2b"], values["xr2b_r"]),
         C_fold_out=m["XM1b"].capbd + m["XM2b"].drain + m["XM3b"].capbs,
-        C_fold_mirror=m["XM1a"].capbd + m["XM2a"].drain + m["XM3a"].capbs,
+        C_fold_mirror=m["XM1a"].capbd + m["XM2a"].drain + m["XM3a"].capbs + values["xrq_c1"],
 
         gm4=m["XM4b"].gm, gds4=m["XM4b"].gds, Cm4=m["XM4b"].Cm,
         gm4c=m["XM4cb"].gm, gmb4c=m["XM4cb"].gmbs, gds4c=m["XM4cb"].gds, Cm4c=m["XM4cb"].Cm,
@@ -338,8 +344,9 @@ def sketch_parameters(values):
 
         C_vo1=(m["XM3b"].capbd + m["XM4cb"].capbd + m["XMq"].Cgb + m["XMn"].gate - m["XMn"].Cgd
                + near("XRd") + near("XRl")),
-        RD=values["xrd_r"], CD=values["xcd_c"] + values["xrd_c1"],
         RL=values["xrl_r"], CL=values["xcl_c"] + values["xrl_c1"],
+
+        RD=values["xrd_r"], CD=values["xcd_c"] + values["xrd_c1"],
 
         gmq=m["XMq"].gm, gmbq=m["XMq"].gmbs, gdsq=m["XMq"].gds, Cmq=m["XMq"].Cm,
         Cgsq=m["XMq"].Cgs, Cgdq=m["XMq"].Cgd,
@@ -365,9 +372,9 @@ def sketch_parameters(values):
 
         gm3=m["XMp"].gm, gds3=m["XMp"].gds, Cm3=m["XMp"].Cm, gmf=m["XMn"].gm, gdsf=m["XMn"].gds, Cmf=m["XMn"].Cm,
         Cgd3=m["XMp"].Cgd, Cgdf=m["XMn"].Cgd,
-        C_vout=m["XMp"].capbd + m["XMn"].capbd,
+        C_vout=m["XMp"].capbd + m["XMn"].capbd + values["xco_c"],
 
-        Cc_miller=values["xcm_c"], Cc_q=values["xcq_c"],
+        Cc_miller=values["xcm_c"], Cc_q=values["xcq_c"], Rq=values["xrq_r"], C_nq=near("XRq"),
     )
 
 
@@ -375,6 +382,27 @@ def operating_point(corner, load_current, folder, cells=None):
     text, names = deck(corner, load_current, cells or read_netlist())
     source = str(folder / "op.log")
     return check_follower(read_values(run(text, folder), names, source), source)
+
+
+def run_folder(corner_name, load_current, out=OUT):
+    return out / "op" / f"{corner_name}_{load_current * 1e6:+g}ua"
+
+
+def operating_points(runs, cells, out=OUT, workers=RUNS_AT_ONCE):
+    """The values of each (corner, load current) of runs, in that order, with at most workers runs at once.
+
+    The first failure cancels the runs not yet started and is raised when the running ones have ended.
+    """
+    pool = ThreadPoolExecutor(max_workers=workers)
+    try:
+        futures = [pool.submit(operating_point, corner, load_current, run_folder(corner["name"], load_current, out),
+                               cells)
+                   for corner, load_current in runs]
+        for future in as_completed(futures):
+            future.result()
+    finally:
+        pool.shutdown(cancel_futures=True)
+    return [future.result() for future in futures]
 
 
 # TABLE
@@ -397,6 +425,8 @@ class Point:
     cload: float
     result: Margins
     pole: Pole | None
+    window: Window
+    inner: InnerLoop  # Cc_miller loop
 
     @property
     def label(self):
@@ -404,7 +434,28 @@ class Point:
 
 
 def evaluate(corner_name, load_current, parameters, loads=LOADS):
-    return [Point(corner_name, load_current, cload, *figures(parameters, cload)) for cload in loads]
+    return [Point(corner_name, load_current, cload, *figures(parameters, cload), window(parameters, cload),
+                  miller_loop(parameters, cload))
+            for cload in loads]
+
+
+def window_cells(found):
+    crossing = "-" if found.crossing_hz is None else _format(found.crossing_hz)
+    return [_format(found.doublet_hz), crossing, _format(found.vo1_pole_hz)]
+
+
+def inner_cells(loop):
+    """Unity-gain frequency, phase margin and equivalent Q of the Cc_miller loop, and a note."""
+    result = loop.margins
+    if not result.unity_crossings:
+        return ["-", "-", "-"], "inner: " + "; ".join(result.notes)
+    if not loop.falling_crossings:
+        return ["-", "-", "-"], "inner: |T| does not fall back through 0 dB"
+    if loop.falling_crossings > 1:
+        places = ", ".join(_format(crossing.frequency) for crossing in result.unity_crossings)
+        return ["several", f"{result.pm_deg:.1f}", "several"], f"inner: 0 dB at {places} Hz"
+    q = second_order_q(result.pm_deg)
+    return [_format(result.ugf_hz), f"{result.pm_deg:.1f}", "-" if q is None else f"{q:.2f}"], ""
 
 
 def table_rows(points):
@@ -421,7 +472,10 @@ def table_rows(points):
             q = ["unstable", _format(pole.frequency_hz)]
         else:
             q = [f"{pole.q:.2f}", _format(pole.frequency_hz)]
-        rows.append([point.corner, f"{point.load_current * 1e6:+.0f}", farads(point.cload), *loop[:3], *q, loop[3]])
+        inner, inner_note = inner_cells(point.inner)
+        note = "; ".join(part for part in (loop[3], inner_note) if part)
+        rows.append([point.corner, f"{point.load_current * 1e6:+.0f}", farads(point.cload), *loop[:3], *q,
+                     *window_cells(point.window), *inner, note])
     return rows
 
 
@@ -437,11 +491,27 @@ def lowest(points):
     failed = [point.label for point in points if point.result.failures]
     if failed:
         lines.append(f"no figure at {len(failed)} of {len(points)} points: {'; '.join(failed)}")
+
+    # CC_MILLER LOOP
+    crossed = [point for point in points if point.inner.falling_crossings]
+    if crossed:
+        worst = min(crossed, key=lambda point: point.inner.margins.pm_deg)
+        lines.append(f"lowest Cc_miller loop phase margin: {worst.inner.margins.pm_deg:.1f} deg at {worst.label}")
+    single = [point for point in crossed
+              if point.inner.falling_crossings == 1 and second_order_q(point.inner.margins.pm_deg) is not None]
+    if single:
+        worst = max(single, key=lambda point: second_order_q(point.inner.margins.pm_deg))
+        lines.append(f"highest Cc_miller loop Q: {second_order_q(worst.inner.margins.pm_deg):.2f} at {worst.label}")
+    several = [point.label for point in crossed if point.inner.falling_crossings > 1]
+    if several:
+        lines.append(f"Cc_miller loop crosses 0 dB more than once at {len(several)} of {len(points)} points: "
+                     f"{'; '.join(several)}")
     return lines
 
 
 def render(rows):
-    head = ["corner", "iload_ua", "cload", "pm_deg", "gm_db", "ugf_hz", "worst_q", "q_freq_hz", "note"]
+    head = ["corner", "iload_ua", "cload", "pm_deg", "gm_db", "ugf_hz", "worst_q", "q_freq_hz", "doublet_hz",
+            "crossing_hz", "vo1_pole_hz", "inner_ugf_hz", "inner_pm_deg", "inner_q", "note"]
     widths = [max(len(str(row[column])) for row in [head, *rows]) for column in range(len(head) - 1)]
     lines = []
     for row in [head, *rows]:
@@ -462,15 +532,19 @@ def main(argv=None):
                         help="one corner (default every corner of the limits file)")
     args = parser.parse_args(argv)
 
+    runs = [(corners[name], load_current) for name in dict.fromkeys(args.corner or corners)
+            for load_current in LOAD_CURRENTS]
     points, parameters = [], []
     try:
-        cells = read_netlist()
-        for name in args.corner or corners:
-            for load_current in LOAD_CURRENTS:
-                folder = OUT / "op" / f"{name}_{load_current * 1e6:+.0f}ua"
-                sketch = sketch_parameters(operating_point(corners[name], load_current, folder, cells))
-                parameters.append(f"{name} {load_current * 1e6:+.0f} uA: {sketch}")
-                points += evaluate(name, load_current, sketch)
+        for (corner, load_current), values in zip(runs, operating_points(runs, read_netlist(), OUT)):
+            sketch = sketch_parameters(values)
+            found = evaluate(corner["name"], load_current, sketch)
+            branch = found[0].window
+            parameters.append(f"{corner['name']} {load_current * 1e6:+.0f} uA: {sketch}")
+            parameters.append(f"{corner['name']} {load_current * 1e6:+.0f} uA window at {WINDOW_HZ:g} Hz: "
+                              f"R {branch.resistance:.4g} Ohm, G {branch.transconductance:.4g} S, "
+                              f"C1eff {branch.capacitance:.4g} F")
+            points += found
     except OperatingPointError as error:
         print(f"sketch: {error}", file=sys.stderr)
         return 2
