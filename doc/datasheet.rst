@@ -3,7 +3,7 @@ kindly-load datasheet
 
 kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. It has an offset trim, a power-down mode and a small control block in SystemVerilog that loads the trim and sequences power-down and wake-up.
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` of commit 73825f1 (2026-12-25), called "sign-off run" below. The release run (``--release``) at commit ef51d56 had a vss-referenced vbp_cas and the vq follower's first compensation, which the final circuit does not keep. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` on the same commit) and (m) the Verilog-A model (``make sweep``).
+Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` of commit 639436e (2026-12-25), called "sign-off run" below. No release run has been made of this circuit. The core holds a 60 pF capacitor from vout to vss of its own (63 pF of output capacitance in all, the model's fit at typical), so the pin never sees less than that. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` on the same commit) and (m) the Verilog-A model (``make sweep``).
 
 Pins
 ----
@@ -81,7 +81,7 @@ The reference is driven through 5 kOhm with 100 ns edges and the supply through 
 Electrical characteristics
 --------------------------
 
-Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commit 73825f1), extracted core (x) or schematic (s), unless marked.
+Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commit 639436e), extracted core (x), unless marked.
 
 .. list-table::
    :header-rows: 1
@@ -102,45 +102,45 @@ Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commi
      - 85 dB min
    * - Phase margin, worst load (x)
      - 0 to 100 nF, six loads, no load current
-     - 46.4 deg
-     - 47.6 deg
-     - 45.7 deg
-     - 46.3 deg
+     - 49.5 deg
+     - 50.7 deg
+     - 48.6 deg
+     - 49.3 deg
      - 45 deg min
    * - Gain margin, worst load (x)
      - 0 to 100 nF, no load current
-     - 10.4 dB
-     - 9.3 dB
-     - 11.2 dB
-     - 10.9 dB
+     - 12.8 dB
+     - 13.2 dB
+     - 12.2 dB
+     - 14.1 dB
      - 8 dB min
    * - Offset sigma, 30 samples (x)
      - vref 1.0 V, untrimmed
-     - 0.71 mV
-     - 0.72 mV
-     - 0.71 mV
+     - 0.84 mV
+     - 0.82 mV
+     - 0.86 mV
      - 
      - 1.5 mV max
-   * - Input noise (x / s)
+   * - Input noise (x)
      - 10 kHz
-     - 53.9 / 53.0 nV/rtHz
+     - 54.4 nV/rtHz (x)
      - 
      - 
      - 
      - 100 nV/rtHz max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 nF
-     - 28.1 / 30.3 us
-     - 35.2 / 32.8 us
-     - 33.2 / 26.4 us
-     - 42.5 / 40.9 us
+     - 28.9 / 29.9 us
+     - 35.5 / 32.5 us
+     - 33.6 / 26.3 us
+     - 43.2 / 40.5 us
      - 50 us max
    * - Settling to 4 mV, rising / falling 0.4 V (x)
      - 100 pF
-     - 2.28 / 2.40 us
-     - 3.12 / 3.32 us
-     - 1.68 / 1.75 us
-     - 2.76 / 2.89 us
+     - 2.29 / 2.41 us
+     - 3.13 / 3.32 us
+     - 1.69 / 1.75 us
+     - 2.77 / 2.90 us
      - 1 us (stretch, not met)
    * - Peak source / sink current (x)
      - 100 nF step
@@ -168,28 +168,28 @@ Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commi
      - 11.3 nA
      - 7.1 nA
      - 980 nA
-     - 23.1 nA
+     - 23.0 nA
      - 1000 nA max (project)
    * - Wake-up to 4 mV (x)
      - 1 nF
      - 33.3 us
-     - 46.3 us
-     - 26.7 us
-     - 39.9 us
+     - 46.4 us
+     - 26.8 us
+     - 40.0 us
      - 50 us max
    * - Supply rejection at 10 kHz (x)
      - worst of 10 pF and 100 nF
      - 31.6 dB
-     - 29.2 dB
-     - 33.9 dB
      - 29.3 dB
+     - 34.0 dB
+     - 29.4 dB
      - 40 dB min (project, open)
    * - Model against transistors (m / x)
      - unity-gain frequency at 500 pF
-     - 4.8%
-     - 4.5%
-     - 5.4%
-     - 4.2%
+     - 4.7%
+     - 4.4%
+     - 5.3%
+     - 4.1%
      - 15% max
 
 Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them.
@@ -197,17 +197,20 @@ Offset sigma is taken at typical and the two extreme corners, and noise at typic
 Load current and load capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The follower holds these margins with any capacitor from 0 to 100 nF at the DC load currents below (sign-off run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns):
+The follower holds these margins with any capacitor from 0 to 100 nF at the DC load currents below (sign-off run, 96 loop points at 1 mA and 100 uA each way, and the load bench stepping the current on in 50 ns). Every point has a single 0 dB crossing.
 
-- Sinking up to 100 uA: 51 deg and 10.3 dB or more at every load and corner. Sinking 1 mA: the same except 41 deg at slow_hot with 100 nF. A 1 mA step leaves 2.8 to 6.8 mV after 20 to 25 us, over the 2 mV of the project's row, and a 100 uA step 1.9 mV or less.
-- Sourcing up to 100 uA: 10 pF to 100 nF hold a single crossing with 10.7 dB or more, and 41 to 43 deg at 10 nF. 0 pF has more than one 0 dB crossing at typical, slow_cold and slow_hot.
-- Sourcing 1 mA: 10 pF to 100 nF hold a single crossing with 13 dB or more, and 34 to 53 deg at 100 nF. 0 pF rings after a 1 mA step at every corner. With 10 pF to 100 nF the step recovers, and leaves 2.9 to 5.5 mV after 20 to 25 us, a slow tail of the RD-CD branch (design notes).
+- Sinking 100 uA: 51.9 deg and 10.1 dB or more at every load and corner. Sinking 1 mA: 10.7 dB or more, and 45 deg or more except 41.1 deg at slow_hot with 100 nF.
+- Sourcing 100 uA: 12.2 dB or more, and 44.4 deg or more, the lowest at 10 nF (44.4 to 44.9 deg at fast_hot, slow_hot and typical).
+- Sourcing 1 mA: 13.9 dB or more, and 45 deg or more except at 100 nF (37.0 deg at slow_cold, 40.1 at typical).
+- A 1 mA step either way leaves 4.1 to 6.8 mV 20 to 25 us after the step, a slow tail of the RD-CD branch, over the 2 mV of the project's row, and a 100 uA step 1.92 mV or less. No step rings.
+- The inner loops: the Cc_miller loop has 42.7 deg at worst (100 pF with 100 uA sunk, slow_cold) and the Cc_q loop 12.3 dB or more.
+- Output impedance over the load capacitor's own: 1.34 at worst at 10 and 100 pF. Against the pin's whole capacitance, including the 60 pF inside the core, it peaks at 1.61 to 1.74 with no load current and up to 2.29 with 100 uA sunk (design run, signoff/pending).
 
 .. figure:: loop_margins.png
 
-   Phase and gain margin against load at five load currents, the model at 60 loads (lines) beside the extracted core's six (points), ``make sweep`` on commit 73825f1.
+   Phase and gain margin against load at five load currents, the model at 60 loads (lines) beside the extracted core's six (points), ``make sweep`` on commit 639436e.
 
-With no load current the worst point between the six loads is 45.2 deg at fast_hot with 7.57 nF (extracted core, design notes). ``make load-sweep`` (thirteen load currents on the extracted core, commit 73825f1, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 10 uA sourced, which is the range this datasheet specifies. Outside it the rows are open in signoff/pending, with the attempts in the design notes. At ff with a 1.62 V supply and 85 C, 1 mA sourced drives vo1 low enough that the loop gain falls to 46 dB (``make crossings``, design notes).
+``make load-sweep`` (thirteen load currents on the extracted core, commit 639436e, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 50 uA sourced, which is the range this datasheet specifies. With no load current the model's worst point between the six loads is 47.5 deg at fast_hot near 6.2 nF (``make sweep``). Outside the range the rows are open in signoff/pending, with the attempts in the design notes.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -224,20 +227,20 @@ Supply rejection
      - 100 kHz
      - 1 MHz
    * - 10 pF, typical / worst corner
-     - 33.1 / 31.2 dB
+     - 33.2 / 31.2 dB
      - 13.7 / 11.9 dB
-     - 9.7 / 9.5 dB
+     - 9.3 / 8.8 dB
    * - 100 nF, typical / worst corner
-     - 31.6 / 29.2 dB
-     - 25.4 / 23.9 dB
-     - 53.6 / 50.0 dB
+     - 31.6 / 29.3 dB
+     - 24.9 / 23.5 dB
+     - 52.6 / 49.0 dB
 
 The table is from the sign-off run; the worst corner is the lowest of the four. The row's 40 dB at 10 kHz is not met: the folding nodes follow vdd into Cc_miller (design notes). With 10 pF the loop no longer rejects above a few hundred kHz, and near 10 MHz the ripple reaches vout at about its own size.
 
 Output accuracy
 ---------------
 
-The error of vout against vref at 1.0 V adds up from the terms below. The random terms are the worst of 30 mismatch samples at each corner in the release run at ef51d56 (x), except where named. The sign-off run of 73825f1 gives offset sigma 0.72 mV, load regulation 66 uV, line regulation 67 uV and drift 191 uV, from a different sample set (README, results). The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
+The error of vout against vref at 1.0 V adds up from the terms below. The random terms are the worst of 30 mismatch samples at each corner in the release run at ef51d56 (x), except where named. The sign-off run of 639436e gives offset sigma 0.86 mV, load regulation 59 uV, line regulation 73 uV and drift 255 uV (one sample over the 250 uV row, signoff/pending), from a different sample set (README, results). The systematic and noise terms are the second circuit's (CI run of commit 7b46230) and were not rerun.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,312 @@
 Design notes
 ============
 
-These notes keep each design failure met so far, with its cause and its fix. Figures named "sign-off run" come from ``signoff run signoff/kindly_load.toml`` of commit 73825f1, the final circuit, on the extracted core. Figures named "CI run" come from the same command in the clean-clone CI run of 2026-12-24 at commit dc02f4b, the circuit before the vq follower's Miller compensation. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below before its vbp_cas resistor went from 440 to 530 kOhm. The sections after the third circuit describe the second circuit unless they say otherwise.
+These notes keep each design failure met so far, with its cause and its fix. In the first section, on the fourth circuit, figures named "sign-off run" come from ``signoff run signoff/kindly_load.toml`` of commit 639436e, the final circuit, on the extracted core. In the sections after it they come from the same command at commit 73825f1, the third circuit. Figures named "CI run" come from the same command in the clean-clone CI run of 2026-12-24 at commit dc02f4b, the circuit before the vq follower's Miller compensation. Figures named "design run" come from ``signoff sim signoff/kindly_load.toml BENCH --corner CORNER`` on a scratch copy of spice/ that holds the change named beside them, on the schematic, with the core's wiring and no wire loads. Figures named "sketch" come from the nodal small-signal sketch (``make sketch``). Figures named "release run" come from ``signoff run signoff/kindly_load.toml --release`` on the extracted core at commit ef51d56, the circuit of the third section below before its vbp_cas resistor went from 440 to 530 kOhm. The sections after the third circuit describe the second circuit unless they say otherwise. Figures named "design run on the extracted core" come from ``signoff sim`` without ``--schematic`` on a scratch copy with its own layout.
+
+Fourth circuit: an output capacitor and a damped Cc_q
+-----------------------------------------------------
+
+The third circuit no longer oscillated when it sourced, but its datasheet range was 300 uA sunk to 10 uA sourced. Both misses follow from G, the transconductance seen from vo1, which rises about sixteen times from idle to 1 mA sourced (32 gm(Mq), sketch) and about eleven times to 1 mA sunk (gm(Mn)).
+
+- At 0 to 10 pF while sourcing, the Cc_miller inner loop (vout, Cc_miller, fold_out, M3b, vo1, G, vout) crossed at 50 to 100 MHz, above the fold pole, with 2 to 24 deg.
+- The Cc_q loop had under 8 dB of gain margin with 100 uA to 1 mA sourced.
+- At 1 to 100 nF the loop crosses near gm1 RD G / CL, which must lie between the RD-CD doublet and the pole that RD makes with C1eff, the capacitance vo1 carries (Cc_q's Miller load, the light-load branch and the gates of Mn and Mq). The crossing walks with G and CL, the window does not.
+
+The fourth circuit keeps the hybrid cascode compensation and the third circuit's stage 2. It adds two parts to the compensation block and changes one value.
+
+- XCo, a 60 pF MIM from vout to vss inside the core. The inner loop's gain above the fold pole is G Cc_miller / (s C1eff (Cc_miller + Cout)), so a fixed Cout lowers its crossing whatever the user puts on the pin. The buffer's own output capacitance is now 63 pF (fitted c_out at typical), and the load rows' 0 pF point is really 63 pF.
+- XRq, 4.5 kOhm (res_high_po 0.35/3.6, with its heads) in series with Cc_q. Its zero with Cc_q near 23 MHz lifts the Cc_q loop's gain margin with a sourced load, and the output impedance's peaking at 100 pF with it.
+- Cc_q from 2.2 to 1.5 pF, which lowers its Miller load on vo1 and so widens the heavy-load window.
+
+The core grew from 0.086 to 0.125 mm2 (196.5 by 637.8 um), most of it XCo's strip over the rows.
+
+Sketch before sizing
+~~~~~~~~~~~~~~~~~~~~
+
+The nodal sketch (``make sketch``, 52 operating points from the transistors at the four corners and the thirteen load currents of ``make load-sweep``, six loads each) now gives for each point the heavy-load window and the Cc_miller inner loop beside the outer margins: the RD-CD doublet 1 / (2 pi R CD), the estimated crossing gm1 R G / (2 pi CL) and the vo1 pole 1 / (2 pi R C1eff), with G and C1eff read off the sketch's own network at 100 kHz, and the inner loop's unity-gain frequency, phase margin and the Q of a second-order loop with that margin. The full table is build/sketch/table.txt. On the first cut of the plan (20 pF at vout, Cc_q 1.5 pF, and the damping branch of the next section with its two channels) the sketch gave 18.7 deg and a Q of 3.04 for the inner loop at slow_cold with 0 pF and 1 mA sourced (98 MHz), 44.7 deg for the outer loop at slow_cold with 100 nF and no load current, and at 100 nF with 1 mA sourced a crossing of 142 kHz against a vo1 pole of 264 kHz. On the transistors the same first cut read 23.8 deg and 44.7 deg at those points (design runs), so the sketch held within 5 deg where the loop is tight.
+
+The final circuit's sketch, summarised over the four corners and six loads for each load current (R is RD, 240 kOhm):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current (uA sourced)
+     - Lowest phase margin (deg)
+     - Lowest gain margin (dB)
+     - 100 nF, slow_cold: doublet / crossing / vo1 pole (kHz)
+     - 10 nF, slow_hot: doublet / crossing / vo1 pole (kHz)
+     - Cc_miller loop, lowest: crossing / margin (deg) / Q
+   * - -1000
+     - 42.3 (slow_hot, 100 nF)
+     - 12.5 (slow_cold, 100 pF)
+     - 9.96 / 215 / 169
+     - 9.36 / 1.62e+03 / 48.6
+     - 3.57 MHz / 46.7 / 1.14 (slow_cold, 1 nF)
+   * - -300
+     - 63.1 (slow_hot, 100 nF)
+     - 11.8 (slow_cold, 100 pF)
+     - 9.96 / 123 / 197
+     - 9.36 / 964 / 145
+     - 9.12 MHz / 45.2 / 1.18 (fast_hot, 100 pF)
+   * - -100
+     - 55.6 (fast_hot, 10 nF)
+     - 11.8 (slow_cold, 0 pF)
+     - 9.96 / 63.6 / 125
+     - 9.36 / 532 / 114
+     - 5.31 MHz / 45.2 / 1.18 (slow_cold, 100 pF)
+   * - -30
+     - 53.3 (slow_hot, 10 nF)
+     - 13.2 (slow_cold, 0 pF)
+     - 9.96 / 32.5 / 119
+     - 9.36 / 326 / 113
+     - 5.87 MHz / 56.0 / 0.90 (slow_cold, 0 pF)
+   * - -10
+     - 52.6 (slow_hot, 10 nF)
+     - 14.2 (fast_hot, 0 pF)
+     - 9.96 / 25.2 / 121
+     - 9.36 / 287 / 112
+     - 2.26 MHz / 56.9 / 0.88 (slow_hot, 100 pF)
+   * - +0
+     - 52.2 (slow_hot, 10 nF)
+     - 14.2 (fast_hot, 0 pF)
+     - 9.96 / 23.4 / 123
+     - 9.36 / 278 / 111
+     - 2.13 MHz / 53.8 / 0.95 (slow_hot, 100 pF)
+   * - +10
+     - 51.7 (slow_hot, 10 nF)
+     - 13.3 (slow_cold, 0 pF)
+     - 9.96 / 23.5 / 124
+     - 9.36 / 280 / 111
+     - 2.08 MHz / 51.6 / 1.01 (slow_hot, 100 pF)
+   * - +20
+     - 51.2 (slow_hot, 10 nF)
+     - 12.6 (slow_cold, 0 pF)
+     - 9.96 / 25.5 / 124
+     - 9.36 / 291 / 110
+     - 2.07 MHz / 50.2 / 1.04 (slow_hot, 100 pF)
+   * - +30
+     - 50.7 (slow_hot, 10 nF)
+     - 12.6 (slow_cold, 0 pF)
+     - 9.96 / 28.8 / 124
+     - 9.36 / 312 / 109
+     - 2.1 MHz / 49.5 / 1.06 (slow_hot, 100 pF)
+   * - +50
+     - 49.7 (slow_hot, 10 nF)
+     - 13.2 (fast_hot, 0 pF)
+     - 9.96 / 37.9 / 123
+     - 9.36 / 372 / 107
+     - 2.23 MHz / 49.2 / 1.07 (slow_hot, 100 pF)
+   * - +100
+     - 48.9 (slow_hot, 10 nF)
+     - 13.8 (fast_hot, 0 pF)
+     - 9.96 / 64.8 / 118
+     - 9.36 / 572 / 102
+     - 3.76 MHz / 50.2 / 1.04 (fast_hot, 100 pF)
+   * - +300
+     - 47.7 (slow_cold, 100 nF)
+     - 15.8 (slow_cold, 10 nF)
+     - 9.96 / 172 / 101
+     - 9.36 / 1.39e+03 / 89.9
+     - 1.5 MHz / 46.3 / 1.15 (slow_cold, 1 nF)
+   * - +1000
+     - 40.3 (slow_cold, 100 nF)
+     - 15.1 (slow_cold, 10 nF)
+     - 9.96 / 438 / 85.1
+     - 9.36 / 3.04e+03 / 83.9
+     - 2.45 MHz / 45.9 / 1.16 (typical, 1 nF)
+
+The estimated crossing passes the vo1 pole at 10 nF with any load current and at 100 nF from about 300 uA either way, so those are the points the heavy-load window still limits. The inner loop's Q stays at 1.18 or less at every point.
+
+Damping that follows G, tried and dropped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut turned the heavy-load branch round (CD from vo1 to nd, RD from nd to vss, so that nd rests at vss) and put two channels across RD: an nfet_01v8_lvt 0.42/3.2 gated by Mnd's gate, whose conductance follows the Mq current, and an nfet_01v8 0.42/4 gated by vo1, which follows Mn. At zero Vds a channel's conductance follows its overdrive as the copied device's gm does. The fresh review (design review, review of the fourth circuit) and the design runs below found three faults in it, and it was dropped.
+
+- The channels follow G only in part. From idle to 1 mA sourced G rose about sixteen times and the branch conductance 1.6 times. At idle they already carried 1.7 to 2.9 uS, which took the branch from 240 to 140 to 165 kOhm and the 100 nF margin to 44.7 deg at slow_cold.
+- Large signals. After a step nd swings by 0.4 V and the channels conduct with nd as their source, so vo1 sees CD directly while it slews, and CD is recharged during the slew. The falling 0.4 V step into 100 nF took 53.7 us at slow_hot, against 39.4 us without the channels (review). With RD raised to 430 kOhm, which gave back the idle margin, the sign-off configuration on the extracted core of that circuit read 52.6 us for start-up and 55.1 us for wake-up at slow_cold (limit 50 us for both), because nd then recovers through RD alone (design run of ``signoff run signoff/kindly_load.toml`` on the working tree, not committed). RD of 300 and 330 kOhm put wake-up at 50.3 and 52.0 us and the falling settle at 52.9 and 51.8 us at slow_hot (design runs on the extracted core).
+- With the branch turned round, CD's bottom plate (0.38 pF in the extracted netlist) sits on nd, which at the inner loop's frequencies is vo1. On the schematic that 0.38 pF alone took the Cc_miller loop with 100 uA sunk at 0 pF from 50.0 to 38.4 deg (typical, design run). A 2 pF CL gave back 9 deg there but cost 3 deg at 10 nF.
+
+With RD from vo1 to nd and CD from nd to vss, as in the third circuit, the plate sits on vss and the large-signal recovery is the third circuit's (start-up 45.6 us and wake-up 46.3 us at slow_cold, design run on the extracted core).
+
+Design runs
+~~~~~~~~~~~
+
+Each row is ``signoff sim signoff/kindly_load.toml BENCH --schematic`` (or on the extracted core where named) on a copy of the project with one change, at the four corners, six loads and load currents of 1 mA and 100 uA each way and none. Phase margin and gain margin are the worst of the loop bench, the Cc_miller loop and the Cc_q loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Loop
+     - Cc_miller loop
+     - Cc_q loop, gain margin
+     - Load error / ripple, worst
+     - Kept
+   * - First cut: 20 pF at vout, Cc_q 1.5 pF, branch turned round with both channels
+     - 44.7 deg (slow_cold, 100 nF, none)
+     - 23.8 deg (0 pF, 1 mA sourced)
+     - 6.6 dB (slow_cold, 1 mA sourced)
+     - 3.2 / 2.7 mV (slow_hot, 100 nF, 1 mA sunk)
+     - no
+   * - Vout capacitor 40 pF
+     - 44.7 deg
+     - 42.5 deg (slow_cold, 0 pF, 1 mA sourced)
+     - 6.5 dB
+     - 3.2 / 2.7 mV
+     - no
+   * - 40 pF, CD 78 pF (loop at 1 to 100 nF only)
+     - 53.2 deg
+     - 
+     - 
+     - 
+     - no
+   * - 40 pF, CD 78 pF, RD 430 kOhm, the sourcing channel doubled, RL 9.5 kOhm, CL 3 pF
+     - 50.1 deg
+     - 48.5 deg
+     - 9.4 dB
+     - 10.6 / 5.7 mV: the larger CD slows the tail after 1 mA steps
+     - no
+   * - The same with CD 65 pF
+     - 46.7 deg
+     - 48.5 deg
+     - 9.4 dB
+     - 6.6 / 5.0 mV
+     - no
+   * - Sinking channel doubled (0.42/2)
+     - 34.5 to 39.3 deg (100 nF, 1 mA sunk)
+     - 
+     - 
+     - 8.1 to 11.5 mV
+     - no
+   * - Mn doubled to 60/0.5 with its replica
+     - 46.8 deg
+     - 
+     - 
+     - 1 mA sourced shifts vout by 4.3 mV at fast_hot, because vo1 idles 40 mV lower
+     - no
+   * - 60 pF at vout, 4.5 kOhm with Cc_q, RD 430 kOhm, both channels (the review's variant)
+     - 49.1 deg
+     - 46.7 deg
+     - 10.0 dB
+     - 3.0 / 3.2 mV; falling settle 48.5 us at slow_hot
+     - no, start-up and wake-up (above)
+   * - The same, no channels, branch as in the third circuit (extracted core)
+     - 37.7 deg (slow_cold, 100 nF, 1 mA sourced)
+     - 42.2 deg (1 nF, 1 mA sourced)
+     - 
+     - 
+     - yes
+
+On the extracted core
+~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off run (``signoff run signoff/kindly_load.toml`` of commit 639436e, extracted core, four corners) against the third circuit's (73825f1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Third circuit
+     - Fourth circuit
+   * - Phase margin, no load current, worst of six loads
+     - 45.7 deg (fast_hot, 10 nF)
+     - 48.6 deg (fast_hot, 10 nF); 56.4 deg or more at 100 nF
+   * - Gain margin, no load current
+     - 9.3 dB (slow_cold, 10 pF)
+     - 12.2 dB (fast_hot, 0 pF)
+   * - Five mismatch samples at 10 pF and 10 nF (new rows)
+     - 44.55 deg at fast_hot, 10 nF (seeds of the loop bench, held-out runs)
+     - 47.8 deg and 12.2 dB
+   * - Follower with 1 mA and 100 uA either way
+     - 7 points with more than one crossing, 33.7 deg
+     - one crossing everywhere, 37.0 deg (slow_cold, 100 nF, 1 mA sourced), 10.1 dB; 6 of 96 under 45 deg
+   * - Cc_miller loop with load current
+     - 2.1 deg, -47.4 dB
+     - 42.7 deg, 14.6 dB; 8 of 96 under 45 deg
+   * - Cc_q loop with load current
+     - 16.7 deg, -1.8 dB
+     - 86.1 deg, 12.3 dB
+   * - Output impedance over the load capacitor's
+     - 4.01 (23 of 40 over 1.41)
+     - 1.34
+   * - Load step, error / ripple after 20 to 25 us
+     - 6.83 / 115.7 mV (0 pF with 1 mA sourced rang)
+     - 6.79 / 2.04 mV, no ringing
+   * - Phase margin Cc_q adds at 10 and 100 pF
+     - 15.8 deg
+     - 9.41 deg (slow_cold, 100 pF)
+   * - Settling into 100 nF, start-up, wake-up (slow corners)
+     - 42.5 / 40.9 us, 45.6 us, 46.3 us
+     - 43.2 / 40.5 us, 45.6 us, 46.4 us
+   * - Quiescent current, typical
+     - 66.8 uA
+     - 66.8 uA
+
+The offset sigma moved from 0.72 to 0.86 mV at worst and the temperature drift's worst sample from 191 to 255 uV (over the 250 uV row) with no change to the DC path, because the two added elements shift ngspice's sequence of mismatch draws (as the Miller Cs did before). The model rows hold (model_ugf 5.3% at worst, the 10 pF gain margin within 1.53 dB, 79.0 deg at 500 pF, the 10 nF margin with 1 mA sourced within 2.3 deg).
+
+What is still open, and why
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- 100 nF with 1 mA either way (37.0 to 41.1 deg) and 10 nF with 100 uA sourced (44.4 to 44.9 deg). The sketch puts the estimated crossing past the vo1 pole there. A larger CD (78 pF) brought every point from 1 to 100 nF to 53 deg (design run) but slowed the 1 mA step's tail to 10.6 mV, and the channels that followed G broke the large-signal rows. C1eff is 4.7 to 6.8 pF, mostly Cc_q's Miller load and CL, and the window is about CD / C1eff.
+- The 1 mA load step's tail. After the step vo1 moves by 0.3 to 0.4 V to carry the new current, CD recharges through RD (about 12 us), and the input must carry RD's current, so the error 20 us later is about dV1 / (gm1 RD) times exp(-20 us / (RD CD)). A faster doublet or a smaller RD moves the heavy-load crossing toward the doublet, and the channels that made RD smaller only at high current failed on large signals. At the hot corners 1 mA sourced also shifts vout by 1 to 1.8 mV at DC: vo1 falls to 0.31 V and M4cb goes into triode (Vds 0.05 V against 0.2 V of Vdsat), so the DC loop gain falls from 101 to 63 dB. vo1's range is bounded by the M4 cascode (about 0.45 V) and by M3b at 1.62 V (about 0.9 V), and the sourced and sunk swings (0.30 and 0.41 V at slow_hot) do not fit in it together. A wider Mq (64 um), a 1:8 drive mirror with a 4:1 replica and a wider Mn each moved one end by 25 to 40 mV and the other the wrong way (operating-point design runs).
+- The Cc_miller loop with 100 uA sunk at 0 to 100 pF (42.7 deg) and at 1 nF with 1 mA sourced (43.7 deg). Every 0.1 pF on vo1 costs the sunk case about 3 deg (design runs with 0.38 pF added).
+- The Q that Cc_q sets at 100 pF (cq_damping, 9.41 deg at slow_cold): a larger Cc_q narrows the heavy-load window (2.2 pF against 1.8 pF cost 1.7 deg at 10 nF with 100 uA sourced, design run).
+- The output impedance against the pin's whole capacitance, which the zout row cannot see with a capacitor inside the core (1.61 to 2.29, design run).
+
+Load-current sweep and model sweep
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make load-sweep JOBS=3`` on commit 639436e (312 runs, 3.7 minutes, build/load_sweep/margins.csv; the tool now passes ``--samples 0``, because the mismatch rows would otherwise run every point five more times):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load current
+     - Worst phase margin
+     - Worst gain margin
+   * - 1 mA sunk
+     - 41.1 deg (slow_hot, 100 nF)
+     - 10.7 dB (slow_cold, 100 pF)
+   * - 300 uA sunk
+     - 62.2 deg (fast_hot, 100 nF)
+     - 10.3 dB (slow_cold, 100 pF)
+   * - 100 uA sunk
+     - 51.9 deg (fast_hot, 10 nF)
+     - 10.1 dB (slow_cold, 0 pF)
+   * - 30 uA sunk
+     - 49.4 deg (fast_hot, 10 nF)
+     - 11.3 dB (slow_cold, 0 pF)
+   * - 10 uA sunk
+     - 48.9 deg (fast_hot, 10 nF)
+     - 12.3 dB (fast_hot, 0 pF)
+   * - none
+     - 48.6 deg (fast_hot, 10 nF)
+     - 12.2 dB (fast_hot, 0 pF)
+   * - 10 uA sourced
+     - 48.2 deg (fast_hot, 10 nF)
+     - 11.8 dB (slow_cold, 0 pF)
+   * - 20 uA sourced
+     - 47.8 deg (fast_hot, 10 nF)
+     - 11.1 dB (slow_cold, 0 pF)
+   * - 30 uA sourced
+     - 47.4 deg (slow_hot, 10 nF)
+     - 11.2 dB (slow_cold, 0 pF)
+   * - 50 uA sourced
+     - 46.2 deg (slow_hot, 10 nF)
+     - 11.4 dB (fast_hot, 0 pF)
+   * - 100 uA sourced
+     - 44.4 deg (fast_hot, 10 nF)
+     - 12.2 dB (fast_hot, 0 pF)
+   * - 300 uA sourced
+     - 43.9 deg (fast_hot, 10 nF)
+     - 12.6 dB (typical, 10 nF)
+   * - 1 mA sourced
+     - 37.0 deg (slow_cold, 100 nF)
+     - 13.9 dB (slow_cold, 100 nF)
+
+Every point has one crossing. The follower holds 45 deg and 8 dB at every load and corner from 300 uA sunk to 50 uA sourced (the third circuit: to 10 uA sourced), short of the 1 mA either way that this circuit aimed at.
+
+``make -o layout sweep`` on commit 639436e (6.8 minutes on two ngspice processes, doc/loop_margins.png) fitted the model at each corner and load current and ended with no failure. At the six loads the model is within 2.3 deg of the extracted core. With no load current it dips to 47.5 to 49.3 deg near 6.2 to 7.6 nF, between the six loads. With 100 uA sourced it dips to 44.2 to 45.5 deg at 9.2 to 13.7 nF, with 1 mA sourced to 37.7 deg at 82 nF (slow_cold) and 39.7 deg at 55 nF (typical), and with 1 mA sunk to 39.1 deg at 55 nF (slow_hot). Its gain margin with 1 mA sourced dips to 7.0 to 8.2 dB at 3 to 8 nF, where the extracted core has 13.5 dB or more at 1 and 10 nF; the model fits the vq follower from fixed entries at 1 MHz, and putting the measured vq and vq_gate entries into its matrix brings that margin back near the transistors' (9.9 to 16.1 dB against 14.5 dB at 1 nF, design run). No row judges it.
 
 Third circuit: a drive that follows the load current
 -----------------------------------------------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, a fresh review of the changed compensation before it was sized, a fresh review of the third circuit's stage 2 before it was sized, and a fresh review of the vq follower's Miller compensation before its resistor was settled. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
+Before design, concrete cases (headroom, range, stability and start-up at the worst corner) were worked through the plan by reading it and computing small linear sketches of the loop, with no circuit simulation. A second set of cases followed, then a review of the first circuit, a fresh review of the changed compensation before it was sized, a fresh review of the third circuit's stage 2 before it was sized, a fresh review of the vq follower's Miller compensation before its resistor was settled, and a fresh review of the fourth circuit's compensation before it was sized. Each finding below is stated in our terms with the fix we built, or the reason there is none, and the row or run that covers it. Row names are those of ``signoff/kindly_load.toml`` and its locked limits. Figures come from the ``signoff run`` of the clean-clone CI run of 2026-12-24, on the extracted core, unless a design run is named (design notes).
 
 First review
 ------------
@@ -392,3 +392,55 @@ The vq follower's compensation went from a 0.5 pF Cs at vq_gate to vdd to a 2 pF
      - wakeup, psrr_10k (sign-off run)
 
 Checked and found sound by the review, on the schematic with Rz 58.7 kOhm: the follower's loop at every one of its 85 points (62.0 deg and 19.3 dB at worst), the recovery from 1 mA sourced steps at 10 pF to 1 nF (about 0.8 mV of ripple, where the old Cs rang at 66 to 280 mV), 0.4 V steps into 100 nF (42.0 us at worst, slow_hot), the quiescent current (66.78 uA), the input noise at 10 kHz (53.7 nV/rtHz), the right-half-plane zero of Rz against 1 / gm(Ms) (near 31 MHz at slow_cold with 1 mA sunk, by its own estimate) and the corner spread of Rz and Cs.
+
+Review of the fourth circuit
+----------------------------
+
+The fourth circuit's first cut put 20 pF at vout, cut Cc_q to 1.5 pF and turned the heavy-load branch round with two channels across RD that follow the Mq and Mn currents (design notes, fourth circuit). Before sizing, a fresh review read only the specification and the changed plan with its first-cut netlists, and ran the loop, Cc_miller loop, Cc_q loop, load, zout, settle, start-up, follow, quiescent-current and supply-rejection benches on the schematic at the four corners, at 0, 3.3 pF, 10 pF, 100 pF, 1, 10 and 100 nF with 1 mA and 100 uA each way and none, with five fixed-seed mismatch samples (seed 1) on the loop at 10 pF, 10 nF and 100 nF, and seven one-change copies. It did not run the extracted core, the gain, noise, offset, accuracy, trim, Q-control, model, wake-up, power-down or headroom benches, mismatch on the inner loops, or corners outside the four. Its findings are below with what we did. The sign-off run is ``signoff run signoff/kindly_load.toml`` of commit 639436e on the extracted core (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 35 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - D1
+     - The Cc_miller loop has 23.8 deg at 0 pF with 1 mA sourced (typical and slow_cold), and under 45 deg from 200 to 300 uA sourced. It crosses at 50 to 85 MHz, because 20 pF at vout is too small for G at 1 mA sourced.
+     - serious
+     - XCo is 60 pF, which the review found to give 72 to 93 deg there. With it the Cc_miller loop has 42.7 deg at worst with a load current (slow_cold, 100 pF, 100 uA sunk) and 52.9 deg with none, and no longer rings with 1 mA sourced at 0 pF. 8 of 96 points stay under 45 deg (signoff/pending).
+     - load_miller_loop_phase_margin, miller_loop_phase_margin (sign-off run)
+   * - D2
+     - The Cc_q loop has 6.6 to 7.2 dB of gain margin at slow_cold with 1 mA sourced, at every load. It peaks at -6.5 dB near 84 MHz past -180 deg. The change does not cause it.
+     - serious
+     - XRq (4.5 kOhm with its heads) in series with Cc_q, which the review found to give 10.3 dB or more. The Cc_q loop now has 12.3 dB or more at every load current, and 21.1 dB with none. The phase margin that Cc_q adds to the inner loop fell to 9.41 deg at slow_cold with 100 pF, under the project's 10 deg (signoff/pending).
+     - load_q_loop_gain_margin, q_loop_gain_margin, cq_damping (sign-off run)
+   * - D3
+     - 100 nF with no load current: 44.7 deg at slow_cold, and four of five mismatch samples under 45 deg. The channels' idle conductance (1.7 to 2.9 uS) takes the branch from 240 to 140 to 165 kOhm. From idle to 1 mA sourced G rises about 16 times and the branch conductance only 1.6 times.
+     - serious
+     - The channels are gone (design notes, damping that follows G), so the branch is 240 kOhm at every load current. 100 nF with no load current has 56.4 deg at slow_cold, and the five mismatch samples at 10 pF and 10 nF hold 47.8 deg and 12.2 dB or more at the four corners.
+     - phase_margin, mismatch_phase_margin (sign-off run)
+   * - D4
+     - The falling 0.4 V step into 100 nF takes 53.7 us at slow_hot, against 39.4 us without the channels. nd swings by 0.4 V while vo1 slews, the channels clamp it, and the output overshoots twice as far.
+     - serious
+     - The channels are gone. Raising RD to 430 kOhm had brought the settle to 48.5 us but start-up and wake-up over 50 us (design notes). The falling step into 100 nF settles in 40.5 us at slow_hot, start-up takes 45.6 us and wake-up 46.3 us at slow_cold.
+     - settle_100n_fall, startup, wakeup (sign-off run)
+   * - D5
+     - The 1 mA load steps leave 2.05 to 2.19 mV at slow_hot up to 10 nF and 3.2 mV at 100 nF (ripple 2.7 mV), mostly the RD-CD tail. At the hot corners 1 mA sourced also pulls vo1 to 0.32 V, which puts XM4cb in triode, drops the DC loop gain to 63 dB and shifts vout by 1.8 mV at DC.
+     - serious
+     - Not fixed. Stronger channels shortened the tail but took the 100 nF margin with 1 mA sunk to 34 to 39 deg, and a larger CD slowed the tail (design notes). The DC shift needs vo1 held above about 0.45 V at 1 mA sourced, which a wider Mq or a 1:8 drive mirror did only by 25 to 40 mV (design notes). Without the channels the 1 mA steps leave 4.1 to 6.8 mV (48 of 96 points), as in the third circuit, and the DC shift is unchanged.
+     - load_error, load_ripple (sign-off run); signoff/pending
+   * - D6
+     - Output impedance peaks 1.52 times at 100 pF with 100 uA sourced (fast_hot) and 1.42 with 100 uA sunk (slow_cold). With a capacitor inside the core, the row at 10 pF cannot see loop peaking, because the internal capacitor takes most of the test current.
+     - moderate
+     - XRq, as for D2. The zout bench still divides by the load capacitor alone, so at 10 pF the datasheet gives the output impedance against the pin's whole capacitance from a design run. The row reads 1.34 at worst. Against the pin's whole capacitance the peak is 1.61 to 2.29 (41 of 60 points over 1.41, design run), which signoff/pending lists.
+     - zout_peaking (sign-off run); datasheet
+   * - D7
+     - Supply rejection at 10 kHz is 28.5 to 35.4 dB at every corner, with or without the change.
+     - moderate
+     - Not from this change. The row stays open for the supply-rejection work.
+     - psrr_10k (sign-off run); signoff/pending
+
+Checked and found sound by the review, on the schematic of the first cut: start-up (39.4 us at slow_cold), the follower's error and inner ripple (0.50 mV at most), the quiescent current (66.8 uA at typical), the drive into 100 nF (2.36 mA sourced and 3.28 mA sunk at slow_hot) and the outer loop from 0 to 10 nF at every load current (54.9 deg and 12.3 dB at least).

@@ -282,7 +282,7 @@ def table(runs, rows, corners, benches):
 # RUNS
 
 def simulate(bench, corner):
-    command = ["signoff", "sim", "-j", "1", str(SCRATCH), bench, "--corner", corner,
+    command = ["signoff", "sim", "-j", "1", str(SCRATCH), bench, "--corner", corner, "--samples", "0",
                "--out", str(OUT / "runs" / bench / corner)]
     for key, values in BENCHES[bench].items():
         command += ["--at", f"{key}=" + ",".join(str(float(value)) for value in values)]

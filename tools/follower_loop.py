@@ -130,7 +130,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     command = ["signoff", "sim", CONFIG, "loop", "--corner", args.corner, "--at", f"cload={args.cload}",
-               "--at", f"iload={args.iload}", "-j", str(args.jobs), "--out", str(args.out)]
+               "--at", f"iload={args.iload}", "-j", str(args.jobs), "--samples", "0", "--out", str(args.out)]
     if args.schematic:
         command.append("--schematic")
     # signoff sim exits 1 when a row of the loop bench misses, which the light loads do while

@@ -32,7 +32,8 @@ def corner_names(path=LIMITS):
 # RUNS
 
 def run_corner(corner, jobs, out):
-    command = ["signoff", "sim", CONFIG, "loop", "--corner", corner, "--out", str(out), "-j", str(jobs),
+    # The mismatch rows would run every point five more times; the sweep reads the nominal circuit.
+    command = ["signoff", "sim", CONFIG, "loop", "--corner", corner, "--out", str(out), "-j", str(jobs), "--samples", "0",
                "--at", "cload=" + ",".join(f"{load:g}" for load in LOADS),
                "--at", "iload=" + ",".join(f"{current:g}" for current in CURRENTS)]
     try:
