@@ -210,7 +210,7 @@ The follower holds these margins with any capacitor from 0 to 100 nF at the DC l
 
    Phase and gain margin against load at five load currents, the model at 60 loads (lines) beside the extracted core's six (points), ``make sweep`` on commit 639436e.
 
-``make load-sweep`` (thirteen load currents on the extracted core, commit 639436e, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 50 uA sourced, which is the range this datasheet specifies. With no load current the model's worst point between the six loads is 47.5 deg at fast_hot near 6.2 nF (``make sweep``). Outside the range the rows are open in signoff/pending, with the attempts in the design notes.
+``make load-sweep`` (thirteen load currents on the extracted core, commit 639436e, design notes) finds 45 deg and 8 dB or more at every load and corner from 300 uA sunk to 50 uA sourced, which is the range this datasheet specifies. With no load current the model's worst point between the six loads is 47.5 deg at fast_hot near 6.2 nF (``make sweep``). Outside the range the rows are open in signoff/pending, with the attempts in the design notes. At ff with a 1.62 V supply and 85 C (``make crossings``, design notes) the rising step into 100 nF takes 49.5 us, the peak source current is 1.74 mA, and 1 mA sourced drives vo1 low enough that the loop gain falls to 46 dB.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~

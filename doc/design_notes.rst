@@ -308,6 +308,108 @@ Every point has one crossing. The follower holds 45 deg and 8 dB at every load a
 
 ``make -o layout sweep`` on commit 639436e (6.8 minutes on two ngspice processes, doc/loop_margins.png) fitted the model at each corner and load current and ended with no failure. At the six loads the model is within 2.3 deg of the extracted core. With no load current it dips to 47.5 to 49.3 deg near 6.2 to 7.6 nF, between the six loads. With 100 uA sourced it dips to 44.2 to 45.5 deg at 9.2 to 13.7 nF, with 1 mA sourced to 37.7 deg at 82 nF (slow_cold) and 39.7 deg at 55 nF (typical), and with 1 mA sunk to 39.1 deg at 55 nF (slow_hot). Its gain margin with 1 mA sourced dips to 7.0 to 8.2 dB at 3 to 8 nF, where the extracted core has 13.5 dB or more at 1 and 10 nF; the model fits the vq follower from fixed entries at 1 MHz, and putting the measured vq and vq_gate entries into its matrix brings that margin back near the transistors' (9.9 to 16.1 dB against 14.5 dB at 1 nF, design run). No row judges it.
 
+Crossings of the fourth circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings JOBS=4`` on commit df1c03f (the circuit of 639436e, extracted core, 22.1 minutes, part of it at low priority beside the CI run; build/crossings/table.rst) ran every block bench once at the six crossing corners of the section on crossings below. It exits with the seven failures that the third circuit's run had: at ff hot with a 1.62 V supply the loop bench finds no figure with 1 mA sourced at 0 pF (DC loop gain 46.2 dB, vo1 near its floor), so that corner's load-current rows are not measured. Worst figures over the loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss cold
+     - ff hot, low supply
+     - ss, passives low
+     - ff, passives high
+     - sf
+     - fs
+   * - Start-up, 1 us ramp
+     - 38.6 us
+     - 29.2 us
+     - 32.3 us
+     - 33.8 us
+     - 28.2 us
+     - 29.3 us
+   * - DC gain
+     - 101.3 dB
+     - 99.5 dB
+     - 101.6 dB
+     - 102.8 dB
+     - 102.3 dB
+     - 103.2 dB
+   * - Phase margin, no load current
+     - 50.6 deg
+     - 49.0 deg
+     - 50.2 deg
+     - 49.5 deg
+     - 49.7 deg
+     - 49.4 deg
+   * - Gain margin, no load current
+     - 12.2 dB
+     - 13.2 dB
+     - 11.1 dB
+     - 13.8 dB
+     - 13.1 dB
+     - 12.6 dB
+   * - Cc_miller inner loop, no load current
+     - 54.7 deg
+     - 55.3 deg
+     - 54.0 deg
+     - 54.3 deg
+     - 55.2 deg
+     - 54.8 deg
+   * - Phase margin, 100 uA sourced
+     - 44.5 deg
+     - not measured, with the 1 mA run
+     - 43.7 deg
+     - 45.6 deg
+     - 45.3 deg
+     - 44.2 deg
+   * - Phase margin, 1 mA sourced
+     - 36.9 deg
+     - no figure (DC gain 46.2 dB)
+     - 37.3 deg
+     - 55.0 deg
+     - 40.7 deg
+     - 41.6 deg
+   * - Settling, 0.8 to 1.2 V / 1.2 to 0.8 V, 100 nF
+     - 32.8 / 28.9 us
+     - 49.5 / 34.8 us
+     - 29.6 / 25.3 us
+     - 44.1 / 32.9 us
+     - 29.1 / 29.4 us
+     - 35.8 / 30.3 us
+   * - Peak source current into 100 nF
+     - 3.20 mA
+     - 1.74 mA
+     - 3.22 mA
+     - 2.19 mA
+     - 3.65 mA
+     - 2.82 mA
+   * - Phase margin that Cc_q adds, worst of 10 and 100 pF
+     - 9.58 deg
+     - 12.2 deg
+     - 9.67 deg
+     - 15.7 deg
+     - 12.2 deg
+     - 14.1 deg
+   * - Quiescent current, vref 1.0 V
+     - 51.9 uA
+     - 71.9 uA
+     - 63.9 uA
+     - 66.4 uA
+     - 65.3 uA
+     - 68.3 uA
+   * - Wake-up, 1 nF
+     - 37.9 us
+     - 33.6 us
+     - 30.2 us
+     - 40.7 us
+     - 32.7 us
+     - 33.8 us
+
+Against the third circuit's crossings the margins with no load current rose by 2 to 4 deg and 2 to 3 dB, and the Cc_miller loop by 5 to 9 deg. The rising step into 100 nF at ff hot with a 1.62 V supply takes 49.5 us (limit 50 us). The peak source current there is 1.74 mA, under the project's 2 mA; the third circuit gives the same on the schematic (1.75 mA against 1.74 mA, ``signoff sim`` of the settle bench at that corner, design runs), so its crossing run missed it too, and the earlier section's list of misses left it out. The Cc_q damping misses its 10 deg at the two ss corners with cold passives as at slow_cold (signoff/pending), and the load-current rows miss where signoff/pending lists them.
+
 Third circuit: a drive that follows the load current
 -----------------------------------------------------
 

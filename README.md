@@ -26,7 +26,7 @@ Cc_q sets the Q of the light-load pair. Its current reaches vo1 through a 4.5 kO
 
 ## Results
 
-Figures from `signoff run signoff/kindly_load.toml` of commit 639436e (2026-12-25), called the sign-off run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`, printed by CI), as the specification gives them; the schematic figures below are from the third circuit (commit 73825f1), whose input stage is unchanged.
+Figures from `signoff run signoff/kindly_load.toml` of commit 639436e (2026-12-25), called the sign-off run. Every row runs on the extracted netlist of the drawn core (capacitance only) at typical (tt, 1.8 V, 27 C), slow_cold (ss, 1.62 V, -40 C, resistors and capacitors high), fast_hot (ff, 1.98 V, 85 C, low) and slow_hot (ss, 1.62 V, 85 C, high), unless its corner is named. Offset and noise also run on the schematic (`make schematic-rows`), as the specification gives them; the schematic figures below are from the clean-clone CI run of commit df1c03f, which has the same circuit.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -37,7 +37,7 @@ Figures from `signoff run signoff/kindly_load.toml` of commit 639436e (2026-12-2
 | Phase margin, 0 to 100 nF | at least 45 deg | 48.6 deg | fast_hot, 10 nF | met |
 | Gain margin, 0 to 100 nF | at least 8 dB | 12.2 dB | fast_hot, 0 pF | met |
 | Offset sigma, 30 samples | at most 1.5 mV | 0.86 mV (extracted), 0.63 mV (schematic) | fast_hot | met |
-| Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 54.4 nV/rtHz (extracted), 53.0 (schematic) | typical | met |
+| Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 54.4 nV/rtHz (extracted), 53.5 (schematic) | typical | met |
 | Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 43.2 us | slow_hot | met |
 | Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 40.5 us | slow_hot | met |
 | Quiescent current (typical) | at most 70 uA | 66.8 uA | typical | met |
@@ -76,7 +76,7 @@ The project's own rows:
 
 The 30-sample figures moved again with the fourth circuit (offset sigma from 0.72 to 0.86 mV, temperature drift from 191 to 255 uV) although its DC path is unchanged: each added device shifts ngspice's sequence of random draws, so each sample is a different part. One drift sample now stands over its row (signoff/pending).
 
-Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` on a clean clone of commit 4564b47 with an empty HOME ended with exit 0 in 1346 s (22 minutes), against the 30 minutes CI aims at. Its `signoff run` gave every figure of the sign-off run above to the last digit, except the flow rows, which changed with the shadow register, and ended SIGNOFF OPEN with only the listed rows open; `signoff run signoff/kindly_load_drawn.toml` ended SIGNOFF PASS.
+Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` on a clean clone of commit df1c03f (the circuit of 639436e) with `../shared` beside it and an empty HOME ended with exit 0 in 1686 s (28 minutes), against the 30 minutes CI aims at, with a run of `make crossings` at low priority sharing the machine for its first ten minutes. Its `signoff run` gave every figure of the sign-off run above to the last digit and ended SIGNOFF OPEN with only the rows of signoff/pending open; `signoff run signoff/kindly_load_drawn.toml` ended SIGNOFF PASS, and the three planted faults were caught. The commit after it changes only the README, the datasheet and the design notes.
 
 ### Release run
 
