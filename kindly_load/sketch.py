@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.linalg import eig
@@ -446,14 +446,10 @@ def vo1_load(net, frequency=WINDOW_HZ):
 def window(p, cload, frequency=WINDOW_HZ):
     """The heavy-load branch's window: the RD-CD doublet, the estimated crossing and the vo1 pole.
 
-    R is RD. G and C1eff come from vo1_load on the sketch with CD taken out, at frequency. The crossing gm1 R G / (2 pi CL) takes CL as the
-    load alone and is None without one.
+    R is RD. G and C1eff come from vo1_load on the sketch without CD, at frequency. The crossing
+    gm1 R G / (2 pi CL) takes CL as the load alone and is None without one.
     """
-    # The negative stamp takes CD out and leaves RD hanging on nd.
-    net = stamp(p, cload)
-    net.capacitance("nd", None, -p.CD)
-    transconductance, capacitance = vo1_load(net, frequency)
-    resistance = p.RD
-    crossing = p.gm1 * resistance * transconductance / (2 * np.pi * cload) if cload > 0 else None
-    return Window(resistance, transconductance, capacitance, 1.0 / (2 * np.pi * resistance * p.CD), crossing,
-                  1.0 / (2 * np.pi * resistance * capacitance))
+    transconductance, capacitance = vo1_load(stamp(replace(p, CD=0.0), cload), frequency)
+    crossing = p.gm1 * p.RD * transconductance / (2 * np.pi * cload) if cload > 0 else None
+    return Window(p.RD, transconductance, capacitance, 1.0 / (2 * np.pi * p.RD * p.CD), crossing,
+                  1.0 / (2 * np.pi * p.RD * capacitance))

@@ -33,7 +33,8 @@ def corner_names(path=LIMITS):
 
 def run_corner(corner, jobs, out):
     # The mismatch rows would run every point five more times; the sweep reads the nominal circuit.
-    command = ["signoff", "sim", CONFIG, "loop", "--corner", corner, "--out", str(out), "-j", str(jobs), "--samples", "0",
+    command = ["signoff", "sim", CONFIG, "loop", "--corner", corner, "--out", str(out), "-j", str(jobs),
+               "--samples", "0",
                "--at", "cload=" + ",".join(f"{load:g}" for load in LOADS),
                "--at", "iload=" + ",".join(f"{current:g}" for current in CURRENTS)]
     try:

@@ -347,7 +347,6 @@ def sketch_parameters(values):
         RL=values["xrl_r"], CL=values["xcl_c"] + values["xrl_c1"],
 
         RD=values["xrd_r"], CD=values["xcd_c"] + values["xrd_c1"],
-
         gmq=m["XMq"].gm, gmbq=m["XMq"].gmbs, gdsq=m["XMq"].gds, Cmq=m["XMq"].Cm,
         Cgsq=m["XMq"].Cgs, Cgdq=m["XMq"].Cgd,
         gm_nd=m["XMnd"].gm, gds_nd=m["XMnd"].gds, Cm_nd=m["XMnd"].Cm,
