@@ -3,7 +3,7 @@ kindly-load datasheet
 
 kindly-load buffers a 0.8 to 1.2 V reference onto a pin of a SKY130 chip and is stable with 0 to 100 nF on that pin. It has an offset trim, a power-down mode and a small control block in SystemVerilog that loads the trim and sequences power-down and wake-up.
 
-Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` of commit 639436e (2026-12-25), called "sign-off run" below. No release run has been made of this circuit. The core holds a 60 pF capacitor from vout to vss of its own (63 pF of output capacitance in all, the model's fit at typical), so the pin never sees less than that. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` on the same commit) and (m) the Verilog-A model (``make sweep``).
+Unless a row says otherwise, every figure comes from ``signoff run signoff/kindly_load.toml`` of commit 639436e (2026-12-25), called "sign-off run" below. No release run has been made of this circuit. The core holds a 60 pF capacitor from vout to vss of its own (63 pF of output capacitance in all at typical and 57 to 70 pF over the corners, the model bench's fit in the sign-off run), so the pin never sees less than that. (x) marks the extracted netlist of the drawn core (capacitance only), (s) the schematic (``make schematic-rows`` on the same commit) and (m) the Verilog-A model (``make sweep``).
 
 Pins
 ----

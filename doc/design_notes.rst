@@ -6,19 +6,19 @@ These notes keep each design failure met so far, with its cause and its fix. In 
 Fourth circuit: an output capacitor and a damped Cc_q
 -----------------------------------------------------
 
-The third circuit no longer oscillated when it sourced, but its datasheet range was 300 uA sunk to 10 uA sourced. Both misses follow from G, the transconductance seen from vo1, which rises about sixteen times from idle to 1 mA sourced (32 gm(Mq), sketch) and about eleven times to 1 mA sunk (gm(Mn)).
+The third circuit no longer oscillated when it sourced, but its datasheet range was 300 uA sunk to 10 uA sourced (``make load-sweep`` on 73825f1). Both misses follow from G, the transconductance seen from vo1, which rises about sixteen times from idle to 1 mA sourced (32 gm(Mq), sketch) and about eleven times to 1 mA sunk (gm(Mn)).
 
-- At 0 to 10 pF while sourcing, the Cc_miller inner loop (vout, Cc_miller, fold_out, M3b, vo1, G, vout) crossed at 50 to 100 MHz, above the fold pole, with 2 to 24 deg.
-- The Cc_q loop had under 8 dB of gain margin with 100 uA to 1 mA sourced.
+- At 0 to 10 pF while sourcing, the Cc_miller inner loop (vout, Cc_miller, fold_out, M3b, vo1, G, vout) crossed at 50 to 100 MHz, above the fold pole, with 2 to 24 deg (sign-off run of 73825f1, and design runs of the first cut below).
+- The Cc_q loop had under 8 dB of gain margin with 100 uA to 1 mA sourced (-1.8 dB at worst, sign-off run of 73825f1).
 - At 1 to 100 nF the loop crosses near gm1 RD G / CL, which must lie between the RD-CD doublet and the pole that RD makes with C1eff, the capacitance vo1 carries (Cc_q's Miller load, the light-load branch and the gates of Mn and Mq). The crossing walks with G and CL, the window does not.
 
 The fourth circuit keeps the hybrid cascode compensation and the third circuit's stage 2. It adds two parts to the compensation block and changes one value.
 
-- XCo, a 60 pF MIM from vout to vss inside the core. The inner loop's gain above the fold pole is G Cc_miller / (s C1eff (Cc_miller + Cout)), so a fixed Cout lowers its crossing whatever the user puts on the pin. The buffer's own output capacitance is now 63 pF (fitted c_out at typical), and the load rows' 0 pF point is really 63 pF.
-- XRq, 4.5 kOhm (res_high_po 0.35/3.6, with its heads) in series with Cc_q. Its zero with Cc_q near 23 MHz lifts the Cc_q loop's gain margin with a sourced load, and the output impedance's peaking at 100 pF with it.
+- XCo, a 60 pF MIM from vout to vss inside the core. The inner loop's gain above the fold pole is G Cc_miller / (s C1eff (Cc_miller + Cout)), so a fixed Cout lowers its crossing whatever the user puts on the pin. The buffer's own output capacitance is now 63 pF at typical and 57 to 70 pF over the corners (the model bench's fitted c_out in the sign-off run), and the load rows' 0 pF point is really 63 pF.
+- XRq, 4.5 kOhm (res_high_po 0.35/3.6, with its heads) in series with Cc_q. Its zero with Cc_q, 1 / (2 pi 4.5 kOhm 1.5 pF) or about 23 MHz, lifts the Cc_q loop's gain margin with a sourced load, and the output impedance's peaking at 100 pF with it.
 - Cc_q from 2.2 to 1.5 pF, which lowers its Miller load on vo1 and so widens the heavy-load window.
 
-The core grew from 0.086 to 0.125 mm2 (196.5 by 637.8 um), most of it XCo's strip over the rows.
+The core grew from 0.086 to 0.125 mm2 (196.5 by 637.8 um, ``signoff run signoff/kindly_load_drawn.toml`` of 73825f1 and 639436e), most of it XCo's strip over the rows.
 
 Sketch before sizing
 ~~~~~~~~~~~~~~~~~~~~
@@ -252,6 +252,14 @@ What is still open, and why
 - The Cc_miller loop with 100 uA sunk at 0 to 100 pF (42.7 deg) and at 1 nF with 1 mA sourced (43.7 deg). Every 0.1 pF on vo1 costs the sunk case about 3 deg (design runs with 0.38 pF added).
 - The Q that Cc_q sets at 100 pF (cq_damping, 9.41 deg at slow_cold): a larger Cc_q narrows the heavy-load window (2.2 pF against 1.8 pF cost 1.7 deg at 10 nF with 100 uA sourced, design run).
 - The output impedance against the pin's whole capacitance, which the zout row cannot see with a capacitor inside the core (1.61 to 2.29, design run).
+
+Bench and tool faults met on the way
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- The Q-control bench found no Cc_q line in the first sign-off configuration run with XRq, because it looked for the capacitor between vo2 and fold_mirror (the extracted netlist numbers it). It now finds Cc_q by vo2 and nq (xcomp_nq when extracted), its nets beside Rq.
+- The two planted faults on the compensation block stopped applying once its lines moved ("1 out of 1 hunk FAILED"). Both patches were made again on the new lines; swapped_folding_nodes now moves Rq's end to fold_out, so that Cc_q still lands on the wrong folding node. All three faults are caught in the sign-off run.
+- The logic bench, which runs the Verilog-A model on its default parameters, stopped with "timestep too small" near 213 us when c_out's default was set to the new 60 pF, so the default stays at 0.5 pF (the model bench sets the fitted value). It failed as well in the first sign-off run of the channel circuit, which ran while the model was being edited.
+- The new mismatch rows made ``signoff sim`` of the loop bench run every point five more times. ``make sweep`` then crashed on the run folders named ``_sample_N``, and ``make load-sweep`` and ``make crossings`` ran each loop point six times (stopped and rerun). The four tools that call the loop bench now pass ``--samples 0``.
 
 Load-current sweep and model sweep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

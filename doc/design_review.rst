@@ -436,7 +436,7 @@ The fourth circuit's first cut put 20 pF at vout, cut Cc_q to 1.5 pF and turned 
      - Output impedance peaks 1.52 times at 100 pF with 100 uA sourced (fast_hot) and 1.42 with 100 uA sunk (slow_cold). With a capacitor inside the core, the row at 10 pF cannot see loop peaking, because the internal capacitor takes most of the test current.
      - moderate
      - XRq, as for D2. The zout bench still divides by the load capacitor alone, so at 10 pF the datasheet gives the output impedance against the pin's whole capacitance from a design run. The row reads 1.34 at worst. Against the pin's whole capacitance the peak is 1.61 to 2.29 (41 of 60 points over 1.41, design run), which signoff/pending lists.
-     - zout_peaking (sign-off run); datasheet
+     - zout_peaking (sign-off run); the zout bench with the whole-pin figure added (design run on the extracted core, design notes); signoff/pending (zout_whole_pin)
    * - D7
      - Supply rejection at 10 kHz is 28.5 to 35.4 dB at every corner, with or without the change.
      - moderate

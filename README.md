@@ -22,7 +22,7 @@ kindly-load is a reference buffer for SKY130 power-management chips. It copies a
 
 Stage 2 is a current mirror driven from vo1 through a PMOS. Mq feeds the diode Mnd, M7 copies it 4:1 into vo2, and vo2 is loaded only by the diode Md, which Mp copies 8:1. vo2's conductance therefore follows the Mp current, and the transconductance seen from vo1 stays near gmf + gm3 from 1 mA sunk to 1 mA sourced instead of growing with the stage-2 gain. The class-AB current is set by a replica: Vsg(Mq) + Vgs(Mn) equals Vgs(Mnr) + Vsg(Mqr), so at idle Mn runs near 12 bias units and Mq near half a unit, and the product of the Mn and Mp currents is held while the buffer sources or sinks.
 
-Cc_q sets the Q of the light-load pair. Its current reaches vo1 through a 4.5 kOhm resistor, fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. The resistor keeps the Cc_q loop's gain margin when Mq carries a sourced load. RD-CD makes vo1 resistive at the 1 to 100 nF crossings, and RL-CL damps vo1 at 30 to 60 MHz. A 60 pF capacitor from vout to vss inside the core keeps the Cc_miller inner loop's crossing below the fold pole when the buffer sources 1 mA into a small load, so the pin never carries less than 63 pF.
+Cc_q sets the Q of the light-load pair. Its current reaches vo1 through a 4.5 kOhm resistor, fold_mirror and the M4 mirror, which is nfet_01v8_lvt so that its pole sits near 7 MHz with less flicker noise than the plain device would give. The resistor keeps the Cc_q loop's gain margin when Mq carries a sourced load. RD-CD makes vo1 resistive at the 1 to 100 nF crossings, and RL-CL damps vo1 at 30 to 60 MHz. A 60 pF capacitor from vout to vss inside the core keeps the Cc_miller inner loop's crossing below the fold pole when the buffer sources 1 mA into a small load, so the pin never carries less than 57 to 70 pF over the corners (63 pF at typical, the model bench's fit in the sign-off run).
 
 ## Results
 
