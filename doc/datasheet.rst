@@ -150,21 +150,21 @@ Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commi
      - 2.4 / 3.5 mA
      - 2 mA min (project)
    * - Start-up to 4 mV (x)
-     - 1 nF, 1 us and 1 ms ramps
+     - 1 nF, 1 us and 1 ms ramps. The start-up figures are with both enables tied high. A fast supply ramp can then take vout to vdd before it settles.
      - 28.9 us
      - 45.6 us
      - 21.3 us
      - 36.3 us
      - 50 us max
    * - Quiescent current (x)
-     - vref 1.0 V, no load
+     - vref 1.0 V, no load, no mismatch
      - 66.8 uA
      - 
      - 
      - 
      - 70 uA max
    * - Supply current in power-down (x)
-     - analog core only
+     - analog core only, no mismatch
      - 11.3 nA
      - 7.1 nA
      - 980 nA
@@ -193,6 +193,8 @@ Figures from the sign-off run (``signoff run signoff/kindly_load.toml`` of commi
      - 15% max
 
 Offset sigma is taken at typical and the two extreme corners, and noise at typical, as the specification gives them.
+
+The quiescent and power-down currents are of the part without mismatch. Mismatch spreads them with the bias core's current.
 
 Load current and load capacitor
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -282,7 +284,7 @@ The error of vout against vref at 1.0 V adds up from the terms below. The random
      - 0.58 mV plus the trim's drift
      -
 
-The trim's drift is open. Its step follows the bias current over gm1 and rises about 1.5 times from -40 to 85 C, so a code set at 27 C moves by up to code x 0.05 mV at either end (about 0.4 mV for a 2 sigma part, review estimate). No run of a fixed code over temperature has been made yet.
+The trim's drift is open. Its step follows the bias current over gm1 and rises 1.32 to 1.35 times from -40 to 85 C, so a part trimmed at 27 C with code 16 (about 3 mV) is left 0.46 mV low at -40 C and 0.41 mV high at 85 C at typical (accuracy bench with the code tied, schematic, no mismatch, four corners, design run on 4cb226d).
 
 Power-down and wake-up
 ----------------------

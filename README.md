@@ -40,7 +40,7 @@ Figures from `signoff run signoff/kindly_load.toml` of commit 639436e (2026-12-2
 | Input noise at 10 kHz (typical) | at most 100 nV/rtHz | 54.4 nV/rtHz (extracted), 53.5 (schematic) | typical | met |
 | Settling, 0.8 to 1.2 V, 100 nF | at most 50 us | 43.2 us | slow_hot | met |
 | Settling, 1.2 to 0.8 V, 100 nF | at most 50 us | 40.5 us | slow_hot | met |
-| Quiescent current (typical) | at most 70 uA | 66.8 uA | typical | met |
+| Quiescent current (typical, no mismatch) | at most 70 uA | 66.8 uA | typical | met |
 | Model against transistors, UGF at 500 pF | at most 15% | 5.3% | fast_hot | met |
 | Wake-up to 4 mV, 1 nF | at most 50 us | 46.4 us | slow_cold | met |
 | Logic bench failures / reset unknowns | 0 | 0 / 0 | model, Icarus | met |
@@ -63,8 +63,8 @@ The project's own rows:
 | Supply rejection at 10 kHz, 10 pF and 100 nF | at least 40 dB | 29.3 dB | slow_cold, 100 nF | open |
 | Smallest vds - vdsat of the signal path | at least 50 mV | 111.3 mV | fast_hot | met |
 | Peak output current into 100 nF, source / sink | at least 2 mA | 2.42 / 3.49 mA | slow_hot | met |
-| Quiescent current at 0.8 and 1.2 V reference (typical) | at most 70 uA | 67.6 uA | 0.8 V | met |
-| Supply current in power-down | at most 1000 nA | 980 nA | fast_hot | met |
+| Quiescent current at 0.8 and 1.2 V reference (typical, no mismatch) | at most 70 uA | 67.6 uA | 0.8 V | met |
+| Supply current in power-down (no mismatch) | at most 1000 nA | 980 nA | fast_hot | met |
 | Trimmed offset, 30 samples | at most 0.3 mV | 0.108 mV | fast_hot | met |
 | Trim range each way, 30 samples | at least 4 mV | 4.66 mV | slow_cold | met |
 | Load regulation, 100 uA sourced / sunk, 30 samples | at most 250 uV | 59 / 50 uV | fast_hot / slow_cold | met |
@@ -119,7 +119,7 @@ The core is drawn by one klayout.db script, layout/kindly_load.py, which reads e
 | DRC, the kit's KLayout deck and Magic's full rules | no violation |
 | LVS, Magic and netgen | 127 devices and 17 ports match |
 | Extracted wiring capacitance | 9.9 pF in all |
-| Quiescent current on the extracted core, typical | 66.8 uA (at most 70) |
+| Quiescent current on the extracted core, typical, no mismatch | 66.8 uA (at most 70) |
 | Planted fault, a missing gate via on diode fingers | caught by LVS |
 | Core size | 196.5 x 637.8 um (0.125 mm2) |
 
