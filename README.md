@@ -76,7 +76,7 @@ The project's own rows:
 
 The 30-sample figures moved again with the fourth circuit (offset sigma from 0.72 to 0.86 mV, temperature drift from 191 to 255 uV) although its DC path is unchanged: each added device shifts ngspice's sequence of random draws, so each sample is a different part. One drift sample now stands over its row (signoff/pending).
 
-Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` on a clean clone of commit d2b37bd (the circuit of 639436e) with `../shared` beside it and an empty HOME ended with exit 0 in 1461 s (24 minutes), against the 30 minutes CI aims at; an earlier clean-clone run of df1c03f took 1686 s with `make crossings` sharing the machine. Its `signoff run` gave every figure of the sign-off run above to the last digit and ended SIGNOFF OPEN with only the rows of signoff/pending open; `signoff run signoff/kindly_load_drawn.toml` ended SIGNOFF PASS, and the three planted faults were caught. The commits after it change only the README and the design notes.
+Every open item, with its reason and best figure, is in `signoff/pending`, which CI prints, and the design notes give the attempts behind each. The run ends SIGNOFF OPEN while that list is not empty; only a last line of SIGNOFF PASS is signed off. The three planted faults (swapped folding nodes, a halved Miller capacitor, a sequencer that releases the output first) are each caught. `.ci/run` on a clean clone of commit d2b37bd (the circuit of 639436e) with `../shared` beside it and an empty HOME ended with exit 0 in 1461 s (24 minutes), against the 30 minutes CI aims at; an earlier clean-clone run of df1c03f took 1686 s with `make crossings` sharing the machine. Its `signoff run` gave every figure of the sign-off run above to the last digit and ended SIGNOFF OPEN with only the rows of signoff/pending open; `signoff run signoff/kindly_load_drawn.toml` ended SIGNOFF PASS, and the three planted faults were caught. The commits after it change only the README, the datasheet and the design notes.
 
 ### Release run
 
